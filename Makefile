@@ -1,0 +1,49 @@
+PYTHON   ?= python3
+PDK_ROOT ?= /opt/pdk
+HD       := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+HD_LIB   := $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+HD_SPICE := $(HD)/spice/sky130_fd_sc_hd.spice
+CONFIG   := signoff/channel.toml
+CORNER   ?= tt
+
+export TMPDIR := /tmp
+
+.PHONY: all rtl function bench unit test signoff clean
+
+all: function
+
+rtl: build/rtl/channel_ctrl.spice
+
+build/rtl/channel_ctrl.json: rtl/channel_ctrl.sv
+	@mkdir -p $(@D)
+	yosys -q -l build/rtl/synth.log -p "read_slang $<; hierarchy -top channel_ctrl; \
+	  synth -top channel_ctrl -flatten; \
+	  dfflibmap -liberty $(HD_LIB) -dont_use *lpflow*; \
+	  abc -liberty $(HD_LIB) -dont_use *lpflow* -dont_use *probe*; \
+	  hilomap -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; \
+	  opt_clean -purge; stat; write_json $@"
+
+build/rtl/channel_ctrl.spice: build/rtl/channel_ctrl.json ossicle/netlist.py
+	$(PYTHON) -m ossicle.netlist $< $(HD_SPICE) $@ --top channel_ctrl
+
+# whole channel at one corner, with its figures
+function: rtl
+	signoff sim $(CONFIG) function --corner $(CORNER)
+
+# one bench at one corner: make bench BENCH=cmstep CORNER=slow_cold
+bench: rtl
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: rtl
+	signoff run $(CONFIG)
+
+# the pending list is printed whatever the verdict
+test: rtl unit
+	@status=0; signoff run $(CONFIG) || status=$$?; \
+	  echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,99 @@
+Design notes
+============
+
+Each note records a failure met while designing the first cut, its cause and its fix.
+
+Transconductor and common-mode feedback
+---------------------------------------
+
+Gate-bias element model fault
+   An nMOS element of W = 0.42 um and L = 20 um stopped ngspice at ss and -40 C with "Pclm not positive".
+   The L = 20 um bin of the kit is broken there. The element is now L = 14 um with a wider replica.
+
+Slow drift after hold release
+   With 250 fF sense capacitors the refresh time constant was about 2 us, and the small offset between the
+   hold and run states drifted for microseconds, which read as 15 % overshoot in the first step run.
+   Cs is now 60 fF, so the refresh time constant is about 0.5 us.
+
+Precharge at slow_cold
+   The transmission gates on the vcm and output side barely conduct at mid-rail at 1.62 V and -40 C, so the
+   output CM sat 36 mV low at hold release. Those switches now use nfet_01v8_lvt.
+
+Common-mode ripple
+   Switch charge leaves 1 to 3 mV peak to peak of 16 MHz ripple on the outputs, more than the 1 mV settling
+   window. Dummy switches on vcmc and more capacitance on vcmc did not reduce it. Settling is judged on the
+   common mode averaged over each 62.5 ns clock period.
+
+Replica systematic offset
+   The diode replicas sit at a drain voltage of about 0.64 V against the cell's 0.9 V, so the cell runs
+   about 0.6 uA out of balance and the output CM sits 4 to 7 mV off vcm. The replica drain voltages are to be
+   matched in replica_bias.
+
+gmin in the gate-bias bench
+   The default gmin of ngspice puts about 0.6 pA on each gate, as large as the leakage being measured, so
+   the gatebias bench sets gmin to 1e-15.
+
+Bias generator
+--------------
+
+Start-up load model fault
+   A pMOS load of W = 0.42 um and L = 20 um fails at ss and -40 C with the same model fault as above. It is
+   now two devices of L = 6 um in series.
+
+Start-up stuck at slow_cold
+   A strong kick device from the mirror node to the reference gate made a second equilibrium at 74 nA, too
+   low for the sense device to trip. The kick now pulls the mirror node weakly to vss.
+
+Oscillation without compensation
+   Without the mirror-gate capacitor the reference does not settle at tt (period-averaged current between
+   3.4 and 8.4 uA), as the design review predicted. 6.3 pF puts the mirror pole 6.6 times below the loop
+   limit at every corner. A planted fault removes it and the startup bench must fail.
+
+Trim step
+   A DAC law of (27 + k) / (43 - k) gave a 0.41 dB step at tt. It is now (31 + k) / (47 - k), 0.36 dB.
+
+False operating point
+   The switched source capacitor leaves the source node without a DC path, so .nodeset alone finds a false
+   state at 13 uA instead of 18 uA, and holding only the source node latches the loop at over 1 mA. Every
+   bench therefore starts the reference from en low through its start-up branch.
+
+ngspice control language
+   An inline comment after an element fails, alterparam takes no expression, and ``>`` in ``let`` is not a
+   comparison (``gt`` is). The decks follow those rules.
+
+Clock and charge sharing
+------------------------
+
+Effective rotating capacitance
+   Switch junctions, overlap and channel charge add to each CR plate, so the effective CR is about 328 fF per
+   side at tt against 295 fF of MIM (371 fF at slow_cold, 268 fF at fast_hot). CH and the trim centre use the
+   measured value.
+
+Pole low at fast_hot
+   With an ideal current drive the pole comes out about 10 % below tt at fast_hot in both ranges. It follows
+   the ff process, not temperature, and is likely signal-dependent channel charge of the wide lvt switches.
+   Narrower nMOS switches or half-size dummies are the candidate fixes.
+
+Floating CR plates in common mode
+   The plates of a floating CR drop about 0.33 V in common mode at each switch turn-off. That charge is common
+   mode only and the CMFB absorbs it, but it is a CM load that the CMFB design has to carry.
+
+Fit errors in the development benches
+   A first CR settling fit did not remove the ramp of the input current and read 6.4 ns, and a first pole fit
+   from ratios of successive slots amplified 1 mV of jitter. Both were replaced by least-squares fits.
+
+Control logic
+-------------
+
+Transistor-level cost of the control logic
+   The first channel_ctrl (a 10-bit counter, registered hold and ready, and flip-flops with multiplexers for
+   the settings) mapped to 735 transistors and ran at about 50 s of CPU per simulated microsecond on its own,
+   more than the whole analog filter. The settings are now latches that close when en_sync rises, and hold
+   and ready are decoded from a counter that stops at the ready count (533 transistors).
+
+Whole-filter benches
+--------------------
+
+Common-mode step size
+   A 25 fF injection capacitor gave a 32 mV step, not 50 mV, because the output CM node carries the sense
+   capacitors and switch junctions as well as the 400 fF load. The injection capacitors are now 39 fF.

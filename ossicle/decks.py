@@ -1,0 +1,82 @@
+"""Stimulus of the filter benches: supply, clock, enable, hold, code, range and tones."""
+
+from . import simulate
+
+CLOCK_PERIOD = 15.625e-9
+EDGE = 100e-12
+
+
+def pwl(name, node, points):
+    """A logic source through 1 kOhm stepping to each (time, level) with real edges; level 1 is vdd."""
+    def level(value):
+        return "{vdd}" if value else "0"
+
+    values = [f"0 {level(points[0][1])}"]
+    for (time, new), (_, old) in zip(points[1:], points[:-1]):
+        values.append(f"{time:.6g} {level(old)}")
+        values.append(f"{time + EDGE:.6g} {level(new)}")
+    return f"v{name} {name}_source 0 pwl({' '.join(values)})\nr{name} {name}_source {node} 1k\n"
+
+
+def code_sources(segments):
+    """Trim bits from (time, code) segments."""
+    lines = []
+    for bit in range(4):
+        points = [(time, (code >> bit) & 1) for time, code in segments]
+        lines.append(pwl(f"trim{bit}", f"trim{bit}", points))
+    return "".join(lines)
+
+
+def tone_sources(tones):
+    """Differential tones (frequency, differential peak) through 500 Ohm a side."""
+    lines = []
+    for side, sign in (("p", 1), ("n", -1)):
+        previous = "0"
+        for index, (frequency, peak) in enumerate(tones):
+            node = f"tone_{side}{index}"
+            offset = "{vdd/2}" if index == 0 else "0"
+            lines.append(f"vtone_{side}{index} {node} {previous} sin({offset} {sign * peak / 2:.6g} {frequency:.6g})\n")
+            previous = node
+        lines.append(f"rsource_{side} {previous} in{side} 500\n")
+    return "".join(lines)
+
+
+def filter_deck(title, *, stop, enable_at, hold, codes, range_2m, tones, saves, table, extra="", nodeset="",
+                temp=None, vdd=None, ramp=None):
+    if ramp is None:
+        supply = "vsupply vdd 0 {vdd}"
+        enable = pwl("enable", "en", [(0, 0), (enable_at, 1)])
+    else:
+        # supply ramp through 1 Ohm, and en tied to the supply as a board would tie it
+        supply = f"vsupply supply_source 0 pwl(0 0 {ramp:.6g} {{vdd}})\nrsupply supply_source vdd 1"
+        enable = "renable vdd en 1k"
+    body = [
+        title,
+        simulate.header(temp=temp, vdd=vdd),
+        simulate.netlist(),
+        simulate.levels(),
+        ".option num_threads=1",
+        supply,
+        f"vclock clock_source 0 pulse(0 {{vdd}} {0 if ramp is None else ramp:.6g} 100p 100p 7.7125n 15.625n)",
+        "rclock clock_source clk 50",
+        enable,
+        pwl("hold", "hold", hold),
+        pwl("range", "range_q", [(0, int(range_2m))]),
+        code_sources(codes),
+        tone_sources(tones),
+        "xfilter vdd 0 inp inn outp outn vcm clk en hold range_q trim0 trim1 trim2 trim3 filter",
+        "cload_p outp 0 400f",
+        "cload_n outn 0 400f",
+        extra,
+        nodeset,
+        ".save " + " ".join(saves),
+        f".tran 2n {stop:.6g}",
+        ".control",
+        "run",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {table}.txt " + " ".join(saves),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(body) + "\n"

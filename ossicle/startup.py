@@ -1,0 +1,110 @@
+"""Start-up of the filter from a fast supply ramp, a slow supply ramp and en, then a kick of the reference."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import bench, decks, measure, simulate
+from .measure import MeasureError
+from .waveform import WaveformError
+
+HOLD_AFTER = 5.0e-6
+KICK_AT = 9.0e-6
+KICK = "ikick xfilter.xcore.xbias.mirror 0 pulse(0 6u {at:.6g} 100p 100p 10n 1)"
+SAVES = ["v(outp)", "v(outn)", "v(vcm)", "v(xfilter.xcore.vbn)", "v(xfilter.xcore.vbp)", "i(vsupply)"]
+
+# name, supply ramp, enable time, stop
+STARTS = [
+    ("ramp_fast", 1e-6, None, 12e-6),
+    ("ramp_slow", 10e-6, None, 21e-6),
+    ("enable", None, 1e-6, 12e-6),
+]
+
+
+def start_settling(table, start, final_from, final_to):
+    """Latest settling time of the supply current, bias lines, vcm and output common mode."""
+    time = table["time"]
+    period = 4 / bench.CLOCK_HZ
+    count = int((final_to - start) / period)
+    grid = start + period * (np.arange(count) + 1.0)
+
+    def averaged(values):
+        return grid, bench.period_means(time, values, start, start + count * period, period)
+
+    common = 0.5 * (table["v(outp)"] + table["v(outn)"])
+    current_grid, current = averaged(table["i(vsupply)"])
+    final_current = float(np.mean(current[current_grid >= final_from]))
+    times = {"supply_current": measure.settling(current_grid, current, start, final_from, final_to, 0.01 * abs(final_current))}
+    for name, values in (("vbn", table["v(xfilter.xcore.vbn)"]), ("vbp", table["v(xfilter.xcore.vbp)"]),
+                         ("vcm", table["v(vcm)"]), ("output_cm", common)):
+        grid_values, means = averaged(values)
+        times[name] = measure.settling(grid_values, means, start, final_from, final_to, 1e-3)
+    return times
+
+
+def kick_figures(table, at, stop):
+    """Peak of the vbn excursion after the kick, and the share of it left 1 us later."""
+    time = table["time"]
+    vbn = table["v(xfilter.xcore.vbn)"]
+    period = 4 / bench.CLOCK_HZ
+    before = float(np.mean(bench.period_means(time, vbn, at - 8 * period, at, period)))
+    count = int((stop - at) / period)
+    means = bench.period_means(time, vbn, at, at + count * period, period) - before
+    peak = float(np.max(np.abs(means)))
+    if peak <= 0:
+        raise MeasureError("the kick left no trace on vbn")
+    later = abs(float(means[int(1e-6 / period)]))
+    return {"kick_vbn_peak_mv": peak * 1e3, "kick_left_after_1us_pct": 100 * later / peak}
+
+
+def deck(name, ramp, enable_at, stop):
+    extra = KICK.format(at=KICK_AT) if name == "enable" else ""
+    release = (enable_at if ramp is None else ramp) + HOLD_AFTER
+    return decks.filter_deck(
+        f"ossicle-channel startup {name}",
+        stop=stop, enable_at=enable_at or 0.0, hold=[(0, 1), (release, 0)],
+        codes=[(0, 8)], range_2m=False, tones=[(250e3, 0.0)], saves=SAVES, table=name,
+        extra=extra, ramp=ramp)
+
+
+def main():
+    try:
+        folder = Path(simulate.environment("SIGNOFF_DIR"))
+        jobs = []
+        for name, ramp, enable_at, stop in STARTS:
+            text = deck(name, ramp, enable_at, stop)
+            jobs.append((name, ramp, enable_at, stop, simulate.start(text, folder, name)))
+        figures = {}
+        worst = 0.0
+        unsettled = 0
+        for name, ramp, enable_at, stop, job in jobs:
+            table = simulate.finish(job, required=SAVES)
+            start = enable_at if ramp is None else 0.0
+            final_to = KICK_AT if name == "enable" else stop
+            try:
+                times = start_settling(table, start, final_to - 1e-6, final_to)
+                settle = max(times.values())
+            except MeasureError:
+                # still moving at the end of the record: the record length is a lower bound
+                times = {}
+                settle = final_to - start
+                unsettled += 1
+            figures[f"settle_{name}_us"] = settle * 1e6
+            for part, value in times.items():
+                figures[f"settle_{name}_{part}_us"] = value * 1e6
+            worst = max(worst, settle)
+            if name == "enable":
+                figures.update(kick_figures(table, KICK_AT, stop))
+        figures["settle_us"] = worst * 1e6
+        figures["unsettled_runs"] = unsettled
+        bench.print_figures(figures)
+    except (MeasureError, WaveformError, OSError) as error:
+        print(f"startup: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

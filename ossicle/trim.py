@@ -1,0 +1,38 @@
+"""Production trim: measure at code 8, measure the code the law predicts, take its neighbour if closer."""
+
+import math
+
+TARGET_DB = 24.1
+NOMINAL_CODE = 8
+
+# gain change against code 8 in dB, from the g1 of the replica at each code at tt, 27 C, 1.8 V
+# (benches/trim_law.sp); the law is a current ratio (31 + k) / (47 - k), so it moves little with corner
+G1_US = [310.7, 323.9, 337.4, 351.3, 365.5, 380.0, 394.9, 410.2, 425.9, 442.1, 458.7, 475.8, 493.5, 511.7, 530.4, 549.9]
+LAW_DB = [20 * math.log10(value / G1_US[NOMINAL_CODE]) for value in G1_US]
+
+
+class TrimError(ValueError):
+    pass
+
+
+def predict(gain_at_nominal, target=TARGET_DB):
+    """The code whose law puts the gain closest to target, from the gain at code 8."""
+    if not math.isfinite(gain_at_nominal):
+        raise TrimError("gain at code 8 is not a number")
+    return min(range(len(LAW_DB)), key=lambda code: abs(gain_at_nominal + LAW_DB[code] - target))
+
+
+def choose(predicted, gain_at_predicted, target=TARGET_DB):
+    """The predicted code or its neighbour toward the target, whichever the law puts closer."""
+    if not 0 <= predicted < len(LAW_DB):
+        raise TrimError(f"code {predicted} is out of range")
+    if not math.isfinite(gain_at_predicted):
+        raise TrimError("gain at the predicted code is not a number")
+    step = 1 if gain_at_predicted < target else -1
+    neighbour = predicted + step
+    if not 0 <= neighbour < len(LAW_DB):
+        return predicted, gain_at_predicted
+    expected = gain_at_predicted + LAW_DB[neighbour] - LAW_DB[predicted]
+    if abs(expected - target) < abs(gain_at_predicted - target):
+        return neighbour, expected
+    return predicted, gain_at_predicted

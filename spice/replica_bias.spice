@@ -1,0 +1,220 @@
+.subckt replica_bias vdd vss en trim0 trim1 trim2 trim3 vbn vbp vcmc_nom vcm phia phia_b phib phib_b
+
+* enable and trim complements
+* minimum size, gate loads only
+xinv_en_n en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xinv_en_p en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xinv_trim0_n trim0_b trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xinv_trim0_p trim0_b trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xinv_trim1_n trim1_b trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xinv_trim1_p trim1_b trim1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xinv_trim2_n trim2_b trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xinv_trim2_p trim2_b trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xinv_trim3_n trim3_b trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xinv_trim3_p trim3_b trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* beta multiplier
+* one cell unit at the cell's current density
+xref_diode gate_ref gate_ref vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* four units for k = 4
+xref_wide0 mirror gate_ref source vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xref_wide1 mirror gate_ref source vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xref_wide2 mirror gate_ref source vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xref_wide3 mirror gate_ref source vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* two units keep vsg low at slow_cold
+xmirror_out0 gate_ref mirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmirror_out1 gate_ref mirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* matches the output pair
+xmirror_diode0 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmirror_diode1 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* reference current 1:1 into the dac
+xmirror_dac0 dac_in mirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmirror_dac1 dac_in mirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* switched source capacitor
+* 36 units of cr's 147.5 ff set gm
+xcs_ref0 sample vss sky130_fd_pr__cap_mim_m3_1 w=8.44 l=8.44
+xcs_ref1 sample vss sky130_fd_pr__cap_mim_m3_1 w=8.44 l=8.44
+xcs_ref2 sample vss sky130_fd_pr__cap_mim_m3_1 w=8.44 l=8.44
+xcs_ref3 sample vss sky130_fd_pr__cap_mim_m3_1 w=8.44 l=8.44
+xcs_ref4 sample vss sky130_fd_pr__cap_mim_m3_1 w=8.44 l=8.44
+xcs_ref5 sample vss sky130_fd_pr__cap_mim_m3_1 w=8.44 l=8.44
+xcs_ref6 sample vss sky130_fd_pr__cap_mim_m3_1 w=8.44 l=8.44
+xcs_ref7 sample vss sky130_fd_pr__cap_mim_m3_1 w=8.44 l=8.44
+xcs_ref8 sample vss sky130_fd_pr__cap_mim_m3_1 w=8.44 l=8.44
+xcs_ref9 sample vss sky130_fd_pr__cap_mim_m3_1 w=8.44 l=8.44
+xcs_ref10 sample vss sky130_fd_pr__cap_mim_m3_1 w=8.44 l=8.44
+xcs_ref11 sample vss sky130_fd_pr__cap_mim_m3_1 w=8.44 l=8.44
+xcs_ref12 sample vss sky130_fd_pr__cap_mim_m3_1 w=8.44 l=8.44
+xcs_ref13 sample vss sky130_fd_pr__cap_mim_m3_1 w=8.44 l=8.44
+xcs_ref14 sample vss sky130_fd_pr__cap_mim_m3_1 w=8.44 l=8.44
+xcs_ref15 sample vss sky130_fd_pr__cap_mim_m3_1 w=8.44 l=8.44
+xcs_ref16 sample vss sky130_fd_pr__cap_mim_m3_1 w=8.44 l=8.44
+xcs_ref17 sample vss sky130_fd_pr__cap_mim_m3_1 w=8.44 l=8.44
+xcs_ref18 sample vss sky130_fd_pr__cap_mim_m3_1 w=8.44 l=8.44
+xcs_ref19 sample vss sky130_fd_pr__cap_mim_m3_1 w=8.44 l=8.44
+xcs_ref20 sample vss sky130_fd_pr__cap_mim_m3_1 w=8.44 l=8.44
+xcs_ref21 sample vss sky130_fd_pr__cap_mim_m3_1 w=8.44 l=8.44
+xcs_ref22 sample vss sky130_fd_pr__cap_mim_m3_1 w=8.44 l=8.44
+xcs_ref23 sample vss sky130_fd_pr__cap_mim_m3_1 w=8.44 l=8.44
+xcs_ref24 sample vss sky130_fd_pr__cap_mim_m3_1 w=8.44 l=8.44
+xcs_ref25 sample vss sky130_fd_pr__cap_mim_m3_1 w=8.44 l=8.44
+xcs_ref26 sample vss sky130_fd_pr__cap_mim_m3_1 w=8.44 l=8.44
+xcs_ref27 sample vss sky130_fd_pr__cap_mim_m3_1 w=8.44 l=8.44
+xcs_ref28 sample vss sky130_fd_pr__cap_mim_m3_1 w=8.44 l=8.44
+xcs_ref29 sample vss sky130_fd_pr__cap_mim_m3_1 w=8.44 l=8.44
+xcs_ref30 sample vss sky130_fd_pr__cap_mim_m3_1 w=8.44 l=8.44
+xcs_ref31 sample vss sky130_fd_pr__cap_mim_m3_1 w=8.44 l=8.44
+xcs_ref32 sample vss sky130_fd_pr__cap_mim_m3_1 w=8.44 l=8.44
+xcs_ref33 sample vss sky130_fd_pr__cap_mim_m3_1 w=8.44 l=8.44
+xcs_ref34 sample vss sky130_fd_pr__cap_mim_m3_1 w=8.44 l=8.44
+xcs_ref35 sample vss sky130_fd_pr__cap_mim_m3_1 w=8.44 l=8.44
+* about 1.3 ns with cs_ref, well inside the 15 ns phase
+xshare source phia sample vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* as the share switch
+xdump sample phib vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 20 pf, 0.24 us with the 12 kohm of cs_ref, sets the ripple on vbn
+xsmooth0 source vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xsmooth1 source vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xsmooth2 source vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xsmooth3 source vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xsmooth4 source vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xsmooth5 source vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xsmooth6 source vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xsmooth7 source vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xsmooth8 source vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xsmooth9 source vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xsmooth10 source vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xsmooth11 source vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xsmooth12 source vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xsmooth13 source vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xsmooth14 source vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xsmooth15 source vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+* 6 pf, mirror pole over 6 times below the loop limit
+xcomp0 mirror vdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcomp1 mirror vdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcomp2 mirror vdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcomp3 mirror vdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcomp4 mirror vdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+
+* start-up
+* two in series under a microamp, because the l = 20 bin fails at ss and -40 c
+xstart_load0 start_mid en_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xstart_load1 start en_b start_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* sinks far more than the load once the reference runs
+xstart_sense start gate_ref vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* pulls the mirror down, limited to tens of microamps
+xstart_kick mirror start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* minimum size
+xstart_clear start en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* disable clamps
+* minimum size, they only hold nodes while disabled
+xclamp_gate gate_ref en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xclamp_source source en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xclamp_mirror mirror en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xclamp_dac dac_in en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xclamp_trim dac_out en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xclamp_vbn vbn en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xclamp_vbp vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xclamp_vcmc vcmc_nom en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* trim dac, gain (n0 + k)/(m0 - k) with n0 = 31, m0 = 47
+* long units keep the dac in moderate inversion
+* unit groups are m copies, which share one mismatch draw and so overstate the dac's own
+* mismatch; the dac only scales the cell current, and each copy costs a device evaluation
+xdac_in dac_in dac_in vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=32
+xdac_in_bit0 dac_in dac_in_gate0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdac_in_bit1 dac_in dac_in_gate1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
+xdac_in_bit2 dac_in dac_in_gate2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
+xdac_in_bit3 dac_in dac_in_gate3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
+* same unit as the input array
+xdac_out dac_out dac_in vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=31
+xdac_out_bit0 dac_out dac_out_gate0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdac_out_bit1 dac_out dac_out_gate1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
+xdac_out_bit2 dac_out dac_out_gate2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
+xdac_out_bit3 dac_out dac_out_gate3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
+
+* dac gate selection
+* minimum size, they carry no current
+xsel_in0_n dac_in trim0_b dac_in_gate0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsel_in0_p dac_in trim0 dac_in_gate0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoff_in0 dac_in_gate0 trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsel_out0_n dac_in trim0 dac_out_gate0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsel_out0_p dac_in trim0_b dac_out_gate0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoff_out0 dac_out_gate0 trim0_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsel_in1_n dac_in trim1_b dac_in_gate1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsel_in1_p dac_in trim1 dac_in_gate1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoff_in1 dac_in_gate1 trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsel_out1_n dac_in trim1 dac_out_gate1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsel_out1_p dac_in trim1_b dac_out_gate1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoff_out1 dac_out_gate1 trim1_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsel_in2_n dac_in trim2_b dac_in_gate2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsel_in2_p dac_in trim2 dac_in_gate2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoff_in2 dac_in_gate2 trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsel_out2_n dac_in trim2 dac_out_gate2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsel_out2_p dac_in trim2_b dac_out_gate2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoff_out2 dac_out_gate2 trim2_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsel_in3_n dac_in trim3_b dac_in_gate3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsel_in3_p dac_in trim3 dac_in_gate3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoff_in3 dac_in_gate3 trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsel_out3_n dac_in trim3 dac_out_gate3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsel_out3_p dac_in trim3_b dac_out_gate3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoff_out3 dac_out_gate3 trim3_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* trimmed current to the replicas
+* two units at the cell pmos density
+xtrim_diode0 dac_out dac_out vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtrim_diode1 dac_out dac_out vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* four times the trim diode
+xfeed0 vbn dac_out vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xfeed1 vbn dac_out vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xfeed2 vbn dac_out vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xfeed3 vbn dac_out vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xfeed4 vbn dac_out vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xfeed5 vbn dac_out vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xfeed6 vbn dac_out vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xfeed7 vbn dac_out vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* replicas of the transconductor
+* cell input nmos units
+xreplica_n0 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xreplica_n1 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xreplica_n2 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xreplica_n3 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* half the vbn replica
+xsink_p0 vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsink_p1 vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* half the vbn replica
+xsink_cmc0 vcmc_nom vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsink_cmc1 vcmc_nom vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* cell signal pmos units
+xreplica_p0 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xreplica_p1 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xreplica_p2 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xreplica_p3 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* cell cm pmos units
+xreplica_cmc0 vcmc_nom vcmc_nom vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xreplica_cmc1 vcmc_nom vcmc_nom vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xreplica_cmc2 vcmc_nom vcmc_nom vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xreplica_cmc3 vcmc_nom vcmc_nom vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* vcm divider
+* about 300 ohm, matched by the bottom switch
+xvcm_on_p vcm_top en_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* about 300 ohm
+xvcm_on_n vcm_bottom en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* about 100 kohm a leg, 9 ua from the supply
+xvcm_upper vcm_top vcm vss sky130_fd_pr__res_high_po w=0.35 l=100
+xvcm_lower vcm vcm_bottom vss sky130_fd_pr__res_high_po w=0.35 l=100
+xclamp_vcm vcm en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 10 pf, 0.5 us with the divider, takes the reset charge
+xvcm_decouple0 vcm vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xvcm_decouple1 vcm vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xvcm_decouple2 vcm vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xvcm_decouple3 vcm vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xvcm_decouple4 vcm vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xvcm_decouple5 vcm vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xvcm_decouple6 vcm vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xvcm_decouple7 vcm vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+.ends replica_bias
