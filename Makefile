@@ -8,7 +8,7 @@ CORNER   ?= tt
 
 export TMPDIR := /tmp
 
-.PHONY: all rtl function bench unit test signoff clean
+.PHONY: all rtl function bench unit records test signoff plots clean
 
 all: function
 
@@ -40,10 +40,30 @@ unit:
 signoff: rtl
 	signoff run $(CONFIG)
 
+# benches that no row of the limits reads, kept as records of the design review at every corner
+RECORDS := gatebias gm_op nmos_noise phases trim_law
+
+records: rtl
+	@mkdir -p build/records
+	@status=0; for bench in $(RECORDS); do \
+	  ( signoff sim $(CONFIG) $$bench --out build/records/$$bench > build/records/$$bench.log 2>&1; \
+	    echo $$? > build/records/$$bench.status ) & \
+	done; wait; \
+	for bench in $(RECORDS); do \
+	  grep -E "^$$bench (tt|slow_cold|fast_hot):" build/records/$$bench.log; \
+	  good=$$(grep -E "^$$bench (tt|slow_cold|fast_hot): [a-z0-9_]+=" build/records/$$bench.log | grep -vcE "ngspice: |exited with|gave no value|no line"); \
+	  [ "$$good" = 3 ] && [ "$$(cat build/records/$$bench.status)" = 0 ] || { echo "record $$bench failed"; status=1; }; \
+	done; exit $$status
+
 # the pending list is printed whatever the verdict
 test: rtl unit
 	@status=0; signoff run $(CONFIG) || status=$$?; \
+	  $(MAKE) --no-print-directory records || status=1; \
 	  echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 clean:
 	rm -rf build
+
+# datasheet plots from the last sign-off run
+plots:
+	$(PYTHON) -m ossicle.plots

@@ -94,6 +94,44 @@ Transistor-level cost of the control logic
 Whole-filter benches
 --------------------
 
+Gate error read with the tone on it
+   The first gate-to-bias error of the function bench read 2.3 to 3.1 mV. Most of it was the input sample
+   that the coupling capacitors hold when hold is released, a differential step of the gates that decays at
+   the input high-pass corner and is no bias error. The bench now prints the common part of each gate pair
+   as ``gate_bias_error_mv`` (0.1 mV at tt) and the held sample apart as ``gate_held_input_mv``.
+
+Start-up settling read on simulator noise
+   The first startup bench judged 62.5 ns means of the supply current to 1 % and of every voltage to 1 mV.
+   At fast_hot the slow-ramp run never settled by that measure, because in steady state those means still
+   wander by 2.1 mV of output CM and 2.8 % of supply current, at the simulator's relative tolerance of 1e-3
+   on a 1 V node. Settling is now judged on 250 ns means, to 2 % of the supply current, 1 mV of vbn, vbp
+   and vcm, and 2 mV of output CM (5 % of the CM budget).
+
+Hold released during a slow supply ramp
+   With en tied to the supply, channel_ctrl starts its hold count once the logic sees en, about half way
+   up the ramp. A startup run that released hold 5 us after half of a 10 us ramp did not settle at
+   slow_cold within 21 us: the bias lines were still moving at release, the gates kept the wrong bias on
+   their coupling capacitors, and the output CM sat 0.25 V above vcm, recovering only at the input
+   high-pass corner. This is the failing case of the first design-review fault, met by the supply rather
+   than by en. The ramp runs release hold 5 us after the end of the ramp, and the datasheet requires en to
+   rise with the supply inside its range. A hold count started from a supply monitor would remove the
+   restriction.
+
+Output offset from the held input sample
+   Hold ties the transconductor gates to their bias lines while the input tone is present, so at release
+   the coupling capacitors keep the input of that instant as a differential offset, which decays at the
+   input high-pass corner of a few hundred hertz. In the function bench at tt it puts about -80 mV of
+   differential DC on the output. The gain, read as the fundamental, is not affected, and HD3 at 200 mVpp
+   stays below -73 dBc with it, but a receiver that needs a small output offset right after ready must
+   release hold with no signal at the input.
+
+Output conductance against the plan
+   ``gm_op`` reads g1/go of 163 at tt, where the plan asks for 212. Its go of 2.5 uS is that of the core at
+   its own bias with the common-mode refresh running, while the three devices of a side alone read 1.8 uS
+   at a stand-in bias in a development run. The difference is not broken down yet. go is then about
+   0.12 fs*CR rather than 0.1, which the trim absorbs at the cost of pole spread. Longer input devices are
+   the candidate fix for the next cut.
+
 Common-mode step size
    A 25 fF injection capacitor gave a 32 mV step, not 50 mV, because the output CM node carries the sense
    capacitors and switch junctions as well as the 400 fF load. The injection capacitors are now 39 fF.

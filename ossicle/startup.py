@@ -11,6 +11,13 @@ from .measure import MeasureError
 from .waveform import WaveformError
 
 HOLD_AFTER = 5.0e-6
+
+# Settling is judged on 250 ns means, beside which the steady-state wander of 62.5 ns means
+# (2 mV of output CM and 3 % of supply current at fast_hot) is simulator noise at reltol 1e-3.
+AVERAGE = 16 / bench.CLOCK_HZ
+CURRENT_TOLERANCE = 0.02
+BIAS_TOLERANCE = 1e-3
+OUTPUT_CM_TOLERANCE = 2e-3
 KICK_AT = 9.0e-6
 KICK = "ikick xfilter.xcore.xbias.mirror 0 pulse(0 6u {at:.6g} 100p 100p 10n 1)"
 SAVES = ["v(outp)", "v(outn)", "v(vcm)", "v(xfilter.xcore.vbn)", "v(xfilter.xcore.vbp)", "i(vsupply)"]
@@ -23,24 +30,28 @@ STARTS = [
 ]
 
 
-def start_settling(table, start, final_from, final_to):
-    """Latest settling time of the supply current, bias lines, vcm and output common mode."""
+def start_settling(table, start, final_from, final_to, span=AVERAGE):
+    """Latest settling time of the supply current, bias lines, vcm and output common mode.
+
+    Each signal is averaged over windows of span (whole clock periods), stamped at their ends.
+    """
     time = table["time"]
-    period = 4 / bench.CLOCK_HZ
-    count = int((final_to - start) / period)
-    grid = start + period * (np.arange(count) + 1.0)
+    count = int((final_to - start) / span)
+    grid = start + span * (np.arange(count) + 1.0)
 
     def averaged(values):
-        return grid, bench.period_means(time, values, start, start + count * period, period)
+        return bench.period_means(time, values, start, start + count * span, span)
 
     common = 0.5 * (table["v(outp)"] + table["v(outn)"])
-    current_grid, current = averaged(table["i(vsupply)"])
-    final_current = float(np.mean(current[current_grid >= final_from]))
-    times = {"supply_current": measure.settling(current_grid, current, start, final_from, final_to, 0.01 * abs(final_current))}
-    for name, values in (("vbn", table["v(xfilter.xcore.vbn)"]), ("vbp", table["v(xfilter.xcore.vbp)"]),
-                         ("vcm", table["v(vcm)"]), ("output_cm", common)):
-        grid_values, means = averaged(values)
-        times[name] = measure.settling(grid_values, means, start, final_from, final_to, 1e-3)
+    current = averaged(table["i(vsupply)"])
+    final_current = float(np.mean(current[grid >= final_from]))
+    times = {"supply_current": measure.settling(grid, current, start, final_from, final_to,
+                                                CURRENT_TOLERANCE * abs(final_current))}
+    for name, values, tolerance in (("vbn", table["v(xfilter.xcore.vbn)"], BIAS_TOLERANCE),
+                                    ("vbp", table["v(xfilter.xcore.vbp)"], BIAS_TOLERANCE),
+                                    ("vcm", table["v(vcm)"], BIAS_TOLERANCE),
+                                    ("output_cm", common, OUTPUT_CM_TOLERANCE)):
+        times[name] = measure.settling(grid, averaged(values), start, final_from, final_to, tolerance)
     return times
 
 
@@ -61,6 +72,8 @@ def kick_figures(table, at, stop):
 
 def deck(name, ramp, enable_at, stop):
     extra = KICK.format(at=KICK_AT) if name == "enable" else ""
+    # hold is released as channel_ctrl would release it after en rising with the supply up; en
+    # tied to a slowly ramping supply would start the count before the bias can settle
     release = (enable_at if ramp is None else ramp) + HOLD_AFTER
     return decks.filter_deck(
         f"ossicle-channel startup {name}",

@@ -27,9 +27,9 @@ def start_table(current_tau=0.5e-6, vcm_tau=0.8e-6, kick=0.0, stop=12e-6):
 
 def test_known_settling():
     times = startup.start_settling(start_table(), 1e-6, 8e-6, 9e-6)
-    # 1 % of the current: 4.6 tau; 1 mV of 0.9 V: 6.8 tau
-    assert times["supply_current"] == pytest.approx(4.6 * 0.5e-6, abs=0.1e-6)
-    assert times["vcm"] == pytest.approx(6.8 * 0.8e-6, abs=0.1e-6)
+    # 2 % of the current: 3.9 tau; 1 mV of 0.9 V: 6.8 tau; read late by at most two 250 ns means
+    assert 3.9 * 0.5e-6 <= times["supply_current"] <= 3.9 * 0.5e-6 + 0.5e-6
+    assert 6.8 * 0.8e-6 <= times["vcm"] <= 6.8 * 0.8e-6 + 0.5e-6
     assert max(times.values()) == times["vcm"]
 
 

@@ -1,0 +1,155 @@
+ossicle-channel datasheet
+=========================
+
+ossicle-channel is the I path of the receive IF channel filter of a Bluetooth Low Energy radio on SKY130 at
+1.8 V. It is a first-order charge-sharing IIR low-pass filter clocked at 64 MHz with 24 dB of gain, a 1 MHz or
+2 MHz bandwidth selected by ``range_2m``, and a 4-bit gain trim. The figures on this page come from the
+transistor-level schematic with junction areas and estimated wire loads. No figure comes from an extracted
+layout yet, and the error-and-noise model is not built yet.
+
+Operation
+---------
+
+``en`` low switches off the bias generator and the four-phase clock. When ``en`` rises, ``channel_ctrl``
+synchronises it, latches ``range_2m`` and ``trim0`` to ``trim3``, and keeps ``hold`` asserted for 320 clock
+periods (5 us), during which every transconductor gate is tied to its bias line and the outputs are shorted
+to each other. ``ready`` is asserted 64 periods (1 us) after ``hold`` is released. The bias generator settles
+in about 1.8 us and vcm in about 4 us from ``en`` at every corner. ``en`` must rise after ``vdd`` is inside
+its range: with ``en`` tied to a supply that ramps slower than about 5 us, the hold count starts before the
+bias can settle, and the output common mode then recovers only at the input high-pass corner.
+
+The gain at 250 kHz is
+
+.. math::
+
+   A = k_c \frac{1+\alpha}{2} |H(f)| \frac{g_1}{f_s C_R + g_o + f_{ref} C_r}
+
+with :math:`k_c` the input coupling divider, :math:`\alpha = C_H/(C_H+C_R)`, :math:`g_1` the
+transconductance of one inverter, :math:`g_o` its output conductance and :math:`f_{ref} C_r` the load of the
+common-mode refresh. The bias generator makes :math:`g_1` proportional to 16 MHz times a MIM capacitor built
+from the same unit as :math:`C_R`, so the untrimmed gain depends on the MOS spread only.
+
+Production trim
+---------------
+
+At 27 C and 1.8 V, in the 1 MHz range, a 250 kHz tone of 10 mVpp differential is applied at code 8 and the
+gain is measured as the fundamental of the differential output over a whole period after the ready time.
+The trim law then predicts the code that gives 24.1 dB. That code is measured too, and its neighbour toward
+24.1 dB is taken if the law puts it closer. The code is held over supply, temperature and both ranges. The
+law is the replica transconductance against code at tt (bench ``trim_law``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - code
+     - 0
+     - 2
+     - 4
+     - 6
+     - 8
+     - 10
+     - 12
+     - 14
+     - 15
+   * - gain change (dB)
+     - -2.74
+     - -2.02
+     - -1.33
+     - -0.66
+     - 0
+     - 0.64
+     - 1.28
+     - 1.91
+     - 2.22
+
+Results
+-------
+
+Figures of the sign-off run ``signoff run signoff/channel.toml`` of this revision, on the schematic, after the
+production trim at each corner's process. Corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, high
+resistors and capacitors) and fast_hot (ff, 1.98 V, 85 C, low resistors and capacitors).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - tt
+     - slow_cold
+     - fast_hot
+   * - gain at 250 kHz, 1 MHz range (dB)
+     - 23 to 25
+     - 24.09
+     - 23.50
+     - 24.57
+   * - gain at 250 kHz, 2 MHz range (dB)
+     - 23 to 25
+     - 24.05
+     - 23.43
+     - 24.56
+   * - -3 dB bandwidth, 1 MHz range (MHz)
+     - 0.85 to 1.15
+     - 0.983
+     - 1.011
+     - 0.916
+   * - -3 dB bandwidth, 2 MHz range (MHz)
+     - 1.7 to 2.3
+     - 1.982
+     - 2.106
+     - 1.810
+   * - trim code
+     -
+     - 7
+     - 8
+     - 6
+   * - untrimmed gain at code 8, whole channel (dB)
+     - 21 to 27
+     - 24.55
+     - 23.83
+     - 25.25
+   * - output CM distance from vcm (mV)
+     - 40
+     - 7.2
+     - 9.1
+     - 6.8
+   * - HD3 at 200 mVpp differential output (dBc)
+     - -40
+     - -73.7
+     - -77.0
+     - -77.5
+   * - CM step overshoot (%)
+     - 20
+     - 2.5
+     - 11.1
+     - 2.4
+   * - CM step settling to 1 mV (us)
+     - 5
+     - 0.35
+     - 1.10
+     - 1.97
+   * - start-up settling (us)
+     - 20
+     - STARTUP_TT
+     - STARTUP_SC
+     - STARTUP_FH
+   * - power at 64 MHz (mW)
+     - 1.1
+     - 0.246
+     -
+     -
+   * - input-referred offset sigma, 30 samples (mV)
+     - 4
+     - 0.69
+     -
+     -
+
+The bandwidth is the -3 dB point of the tones at 250 kHz and around the pole, against a low-frequency gain
+taken from the 250 kHz tone with a first-order correction.
+
+Figures not yet produced
+------------------------
+
+Input-referred noise comes from the error-and-noise model, which is not built yet. The ``nmos_noise`` bench
+records the .noise of one input nMOS at its size and current. The model's agreement with the transistors,
+the control logic's Icarus bench and its OpenROAD flow, and the drawn and extracted core are not built yet.
+Each of these stands in ``signoff/pending``.

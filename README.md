@@ -19,7 +19,63 @@ clk --> phase_clock --phi1..phi4--> charge_share, cmfb (phi1, phi3), replica_bia
 en, range_2m, trim --> channel_ctrl --> hold, ready, registered range and trim
 ```
 
-RESULTS_TABLE
+## Results
+
+All figures come from the transistor-level schematic, with junction areas on every MOSFET and estimated wire
+loads, in the sign-off run `signoff run signoff/channel.toml` of this revision (`make test`; table and values
+in `build/signoff/channel/spec/`). Nothing is drawn or extracted yet, and the error-and-noise model is not
+built. The passband rows are after the production trim at each corner's process.
+
+| figure | limit | tt | slow_cold | fast_hot | bench |
+|---|---|---|---|---|---|
+| gain at code 8, whole channel from en (dB) | 23 to 25 at tt, 21 to 27 | 24.55 | 23.83 | 25.25 | function |
+| power at 64 MHz (mW) | 1.1 | 0.246 | | | function |
+| trim code chosen | | 7 | 8 | 6 | passband |
+| gain at 250 kHz after trim, 1 MHz range (dB) | 23 to 25 | 24.09 | 23.50 | 24.57 | passband |
+| gain at 250 kHz after trim, 2 MHz range (dB) | 23 to 25 | 24.05 | 23.43 | 24.56 | passband |
+| -3 dB bandwidth, 1 MHz range (MHz) | 0.85 to 1.15 | 0.983 | 1.011 | 0.916 | passband |
+| -3 dB bandwidth, 2 MHz range (MHz) | 1.7 to 2.3 | 1.982 | 2.106 | 1.810 | passband |
+| output CM distance from vcm (mV) | 40 | 7.2 | 9.1 | 6.8 | passband |
+| HD3 at 200 mVpp differential output (dBc) | -40 (stretch -50) | -73.7 | -77.0 | -77.5 | passband |
+| CM step overshoot (%) | 20 | 2.5 | 11.1 | 2.4 | cmstep |
+| CM step settling to 1 mV (us) | 5 | 0.35 | 1.10 | 1.97 | cmstep |
+| start-up settling, worst of ramps and en (us) | 20 | STARTUP_TT | STARTUP_SC | STARTUP_FH | startup |
+| input-referred offset sigma, 30 samples (mV) | 4 | 0.69 | | | offset |
+| input-referred noise at 500 kHz (nV/rtHz) | 25 (stretch 15) | not built | | | model |
+| model against transistors (dB) | 0.5 | not built | | | model |
+
+The output CM error of the 30 offset samples at tt has a mean of -7.6 mV and a sigma of 3.9 mV, so its
+three-sigma spread of 11.8 mV added to the worst corner figure of the function bench (9.7 mV at slow_cold)
+gives 21.4 mV against 40 mV.
+
+Figures of the design-review records (`make records`, also run by `make test`):
+
+| figure | tt | slow_cold | fast_hot | bench |
+|---|---|---|---|---|
+| gate-bias element error, nMOS and pMOS gate (mV) | 0.0001, 0.0006 | 0.00002, 0.0008 | 0.035, 0.040 | gatebias |
+| gate-bias element resistance, smallest (MOhm) | 102 | 56 | 127 | gatebias |
+| gate-to-bias error at the start of the measured period (mV) | 0.10 | 0.71 | 0.02 | function |
+| g1 with the input divider, go, g1/go | 406 uS, 2.49 uS, 163 | 416 uS, 2.60 uS, 160 | 376 uS, 2.35 uS, 160 | gm_op |
+| trim span below and above code 8, largest step (dB) | 2.74, 2.22, 0.36 | 2.75, 2.24, 0.36 | 2.76, 2.23, 0.36 | trim_law |
+| phase gap, high time, slowest edge (ns) | 0.53, 15.0, 0.13 | 0.78, 14.7, 0.18 | 0.43, 15.1, 0.12 | phases |
+
+The input nMOS alone (four units of W = 8 um, L = 2 um at 18 uA) gives 18.7 nV/rtHz at 500 kHz referred to its
+gate, of which 14.3 nV/rtHz is flicker noise (`nmos_noise`, tt, .noise; flicker taken as the part above the
+200 MHz floor).
+
+![whole channel from en at tt](doc/function_tt.png)
+
+![passband after trim at tt](doc/passband_tt.png)
+
+The plots are made by `make plots` (`ossicle/plots.py`) from the run folders of the last sign-off run.
+
+## Simulation cost
+
+The whole sign-off run took 64 minutes of wall time and 499 CPU minutes on 8 cores, over the 30-minute aim.
+Measured alone at tt, the CPU time per simulated microsecond is about 143 s for the whole channel (function,
+whose 533-transistor control logic costs more than the filter), 46 s for the filter with its clock (cmstep,
+passband), 36 s for startup and 35 s for one offset sample. Under the load of the whole run the function
+bench took 46 minutes of wall time and sets the length of the run. A run on 2 cores has not been made.
 
 ## Using the repository
 
