@@ -65,7 +65,7 @@ law is the replica transconductance against code at tt (bench ``trim_law``):
 Results
 -------
 
-Figures of the sign-off run ``signoff run signoff/channel.toml`` of this revision, on the schematic, after the
+Figures of the sign-off run ``signoff run signoff/channel.toml`` of the first cut, on the schematic, after the
 production trim at each corner's process. Corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, high
 resistors and capacitors) and fast_hot (ff, 1.98 V, 85 C, low resistors and capacitors).
 
@@ -129,9 +129,9 @@ resistors and capacitors) and fast_hot (ff, 1.98 V, 85 C, low resistors and capa
      - 1.97
    * - start-up settling (us)
      - 20
-     - STARTUP_TT
-     - STARTUP_SC
-     - STARTUP_FH
+     - 16.0
+     - 15.8
+     - 16.8
    * - power at 64 MHz (mW)
      - 1.1
      - 0.246

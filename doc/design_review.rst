@@ -66,8 +66,8 @@ which ``make records`` runs at every corner through ``signoff sim``, and ``make 
      - Major
      - Hold sequence keeps every whole-filter run short; faults aim at short benches; long sweeps are make
        targets.
-     - CI prints its wall time; CPU seconds per simulated microsecond are in the README. The whole run took
-       64 minutes on 8 cores, over the 30-minute aim; a 2-core run has not been made.
+     - CI prints its wall time; CPU seconds per simulated microsecond are in the README. The whole of
+       ``.ci/run`` took 70 minutes on 8 cores, over the 30-minute aim; a 2-core run has not been made.
    * - DR9
      - Three corners leave skew and crossed temperature untested.
      - Minor

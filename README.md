@@ -22,7 +22,7 @@ en, range_2m, trim --> channel_ctrl --> hold, ready, registered range and trim
 ## Results
 
 All figures come from the transistor-level schematic, with junction areas on every MOSFET and estimated wire
-loads, in the sign-off run `signoff run signoff/channel.toml` of this revision (`make test`; table and values
+loads, in the sign-off run `signoff run signoff/channel.toml` of the first cut (`make test`; table and values
 in `build/signoff/channel/spec/`). Nothing is drawn or extracted yet, and the error-and-noise model is not
 built. The passband rows are after the production trim at each corner's process.
 
@@ -39,22 +39,24 @@ built. The passband rows are after the production trim at each corner's process.
 | HD3 at 200 mVpp differential output (dBc) | -40 (stretch -50) | -73.7 | -77.0 | -77.5 | passband |
 | CM step overshoot (%) | 20 | 2.5 | 11.1 | 2.4 | cmstep |
 | CM step settling to 1 mV (us) | 5 | 0.35 | 1.10 | 1.97 | cmstep |
-| start-up settling, worst of ramps and en (us) | 20 | STARTUP_TT | STARTUP_SC | STARTUP_FH | startup |
+| start-up settling, worst of ramps and en (us) | 20 | 16.0 | 15.8 | 16.8 | startup |
 | input-referred offset sigma, 30 samples (mV) | 4 | 0.69 | | | offset |
 | input-referred noise at 500 kHz (nV/rtHz) | 25 (stretch 15) | not built | | | model |
 | model against transistors (dB) | 0.5 | not built | | | model |
 
-The output CM error of the 30 offset samples at tt has a mean of -7.6 mV and a sigma of 3.9 mV, so its
-three-sigma spread of 11.8 mV added to the worst corner figure of the function bench (9.7 mV at slow_cold)
-gives 21.4 mV against 40 mV.
+The output CM error of the 30 offset samples at tt has a mean of -7.5 mV and a sigma of 4.1 mV (worst
+sample 17.7 mV), so its three-sigma spread of 12.2 mV added to the worst corner figure of the function bench
+(9.7 mV at slow_cold) gives 21.9 mV against 40 mV.
 
-Figures of the design-review records (`make records`, also run by `make test`):
+Figures of the design-review records (`make records`, also run by `make test`, on the schematic), with two
+more from the sign-off benches:
 
 | figure | tt | slow_cold | fast_hot | bench |
 |---|---|---|---|---|
 | gate-bias element error, nMOS and pMOS gate (mV) | 0.0001, 0.0006 | 0.00002, 0.0008 | 0.035, 0.040 | gatebias |
 | gate-bias element resistance, smallest (MOhm) | 102 | 56 | 127 | gatebias |
 | gate-to-bias error at the start of the measured period (mV) | 0.10 | 0.71 | 0.02 | function |
+| reference kick of 60 fC: vbn peak (mV), share left after 1 us (%) | 6.2, 2.2 | 5.6, 2.9 | 6.9, 1.4 | startup |
 | g1 with the input divider, go, g1/go | 406 uS, 2.49 uS, 163 | 416 uS, 2.60 uS, 160 | 376 uS, 2.35 uS, 160 | gm_op |
 | trim span below and above code 8, largest step (dB) | 2.74, 2.22, 0.36 | 2.75, 2.24, 0.36 | 2.76, 2.23, 0.36 | trim_law |
 | phase gap, high time, slowest edge (ns) | 0.53, 15.0, 0.13 | 0.78, 14.7, 0.18 | 0.43, 15.1, 0.12 | phases |
@@ -71,11 +73,12 @@ The plots are made by `make plots` (`ossicle/plots.py`) from the run folders of 
 
 ## Simulation cost
 
-The whole sign-off run took 64 minutes of wall time and 499 CPU minutes on 8 cores, over the 30-minute aim.
-Measured alone at tt, the CPU time per simulated microsecond is about 143 s for the whole channel (function,
-whose 533-transistor control logic costs more than the filter), 46 s for the filter with its clock (cmstep,
-passband), 36 s for startup and 35 s for one offset sample. Under the load of the whole run the function
-bench took 46 minutes of wall time and sets the length of the run. A run on 2 cores has not been made.
+The whole of `.ci/run` on the first cut, in a fresh clone with an empty HOME, took 4172 s (70 minutes) of
+wall time and 528 CPU minutes on 8 cores, over the 30-minute aim; CI prints the wall time of each run. In `signoff sim` runs of single benches at tt, the CPU
+time per simulated microsecond was about 143 s for the whole channel (function, whose 533-transistor
+control logic costs more than the filter), 46 s for the filter with its clock (cmstep, passband), 36 s for
+startup and 35 s for one offset sample. Under the load of the whole run the function bench took 46 minutes
+of wall time and sets the length of the run. A run on 2 cores has not been made.
 
 ## Using the repository
 
