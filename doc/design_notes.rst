@@ -132,6 +132,16 @@ Output conductance against the plan
    0.12 fs*CR rather than 0.1, which the trim absorbs at the cost of pole spread. Longer input devices are
    the candidate fix for the next cut.
 
+Third harmonic read over the wrong window
+   The first harmonic measurement took the third harmonic over as many of its own periods as the
+   fundamental had, so it read a third of the window and returned -11 dB for a -40 dB test tone. Its unit
+   test caught it, and the harmonic is now read over the same whole window as the fundamental.
+
+Record check that rejected its own figures
+   The first ``make records`` marked gatebias as failed because its check for error messages matched the
+   figure names ``gate_error_n_mv`` and ``gate_error_p_mv``. The check now looks for the messages that
+   signoff prints for a failed run.
+
 Common-mode step size
    A 25 fF injection capacitor gave a 32 mV step, not 50 mV, because the output CM node carries the sense
    capacitors and switch junctions as well as the 400 fF load. The injection capacitors are now 39 fF.
