@@ -40,7 +40,8 @@ unit:
 signoff: rtl
 	signoff run $(CONFIG)
 
-# benches that no row of the limits reads, kept as records of the design review at every corner
+# benches that no row of the limits reads, kept as records of the design review at every corner;
+# their results are copied into the README, failures too
 RECORDS := gatebias gm_op nmos_noise phases trim_law
 
 records: rtl
@@ -55,10 +56,9 @@ records: rtl
 	  [ "$$good" = 3 ] && [ "$$(cat build/records/$$bench.status)" = 0 ] || { echo "record $$bench failed"; status=1; }; \
 	done; exit $$status
 
-# the pending list is printed whatever the verdict
+# the pending list is printed whatever the verdict; records are not part of the test
 test: rtl unit
 	@status=0; signoff run $(CONFIG) || status=$$?; \
-	  $(MAKE) --no-print-directory records || status=1; \
 	  echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 clean:

@@ -1,6 +1,7 @@
 """Stimulus of the filter benches: supply, clock, enable, hold, code, range and tones."""
 
 from . import simulate
+from .measure import MeasureError
 
 CLOCK_PERIOD = 15.625e-9
 EDGE = 100e-12
@@ -28,15 +29,31 @@ def code_sources(segments):
 
 
 def tone_sources(tones):
-    """Differential tones (frequency, differential peak) through 500 Ohm a side."""
+    """Differential tones through 500 Ohm a side.
+
+    Each tone is (frequency, differential peak) or (frequency, differential peak, start, stop), with stop
+    None for a tone that runs to the end. A tone stops by a second source of opposite sign that starts at
+    stop, so it cancels exactly only after whole periods.
+    """
     lines = []
     for side, sign in (("p", 1), ("n", -1)):
         previous = "0"
-        for index, (frequency, peak) in enumerate(tones):
-            node = f"tone_{side}{index}"
-            offset = "{vdd/2}" if index == 0 else "0"
-            lines.append(f"vtone_{side}{index} {node} {previous} sin({offset} {sign * peak / 2:.6g} {frequency:.6g})\n")
-            previous = node
+        count = 0
+        for index, tone in enumerate(tones):
+            frequency, peak = tone[0], tone[1]
+            start, stop = (tone[2], tone[3]) if len(tone) == 4 else (0.0, None)
+            pieces = [(start, sign * peak / 2)]
+            if stop is not None:
+                periods = (stop - start) * frequency
+                if stop <= start or abs(periods - round(periods)) > 1e-6:
+                    raise MeasureError(f"a tone of {frequency:.6g} Hz must stop after whole periods")
+                pieces.append((stop, -sign * peak / 2))
+            for begin, amplitude in pieces:
+                node = f"tone_{side}{count}"
+                offset = "{vdd/2}" if count == 0 else "0"
+                lines.append(f"vtone_{side}{count} {node} {previous} sin({offset} {amplitude:.6g} {frequency:.6g} {begin:.6g})\n")
+                previous = node
+                count += 1
         lines.append(f"rsource_{side} {previous} in{side} 500\n")
     return "".join(lines)
 
@@ -55,7 +72,7 @@ def filter_deck(title, *, stop, enable_at, hold, codes, range_2m, tones, saves, 
         simulate.header(temp=temp, vdd=vdd),
         simulate.netlist(),
         simulate.levels(),
-        ".option num_threads=1",
+        ".option num_threads=1 klu",
         supply,
         f"vclock clock_source 0 pulse(0 {{vdd}} {0 if ramp is None else ramp:.6g} 100p 100p 7.7125n 15.625n)",
         "rclock clock_source clk 50",

@@ -14,6 +14,13 @@ RELEASE_AT = 4.1e-6
 READY_AT = 5.1e-6
 PERIODS = 1
 STOP = READY_AT + PERIODS / bench.TONE_HZ + 20e-9
+
+# the tones of the 1 MHz run stop at the end of their window, where every one of them completes whole
+# periods, and the HD3 tone follows once the pole's transient has died away (about ten time constants)
+TONE_START = READY_AT % (1 / bench.TONE_HZ)
+SWITCH_AT = READY_AT + PERIODS / bench.TONE_HZ
+HD3_AT = SWITCH_AT + 1.5e-6
+STOP_1M = HD3_AT + PERIODS / bench.TONE_HZ + 20e-9
 TRIM_PEAK = 10e-3
 TONE_PEAK = 1.5e-3
 OUTPUT_PEAK = 0.1
@@ -22,20 +29,28 @@ TONES_2M = [250e3, 1.5e6, 2.0e6, 2.5e6, 3.0e6]
 SAVES = ["v(inp)", "v(inn)", "v(outp)", "v(outn)", "v(vcm)"]
 
 
-def deck(name, code, range_2m, tones, at_trim=False):
+def deck(name, code, range_2m, tones, at_trim=False, stop=STOP):
     return decks.filter_deck(
         f"ossicle-channel passband {name}",
-        stop=STOP, enable_at=ENABLE_AT, hold=[(0, 1), (RELEASE_AT, 0)],
+        stop=stop, enable_at=ENABLE_AT, hold=[(0, 1), (RELEASE_AT, 0)],
         codes=[(0, code)], range_2m=range_2m, tones=tones, saves=SAVES, table=name,
         temp=27 if at_trim else None, vdd=1.8 if at_trim else None)
 
 
-def tone_gain(table, frequency):
+def tone_gain(table, frequency, start=READY_AT):
     time = table["time"]
     vin = bench.differential(table, "v(inp)", "v(inn)")
     vout = bench.differential(table, "v(outp)", "v(outn)")
     periods = PERIODS * round(frequency / bench.TONE_HZ)
-    return measure.gain_db(time, vin, vout, frequency, READY_AT, periods)
+    return measure.gain_db(time, vin, vout, frequency, start, periods)
+
+
+def hd3_figures(table):
+    output = bench.differential(table, "v(outp)", "v(outn)")
+    return {
+        "hd3_output_mvpp": 2e3 * measure.amplitude(table["time"], output, bench.TONE_HZ, HD3_AT, PERIODS),
+        "hd3_dbc": measure.harmonic_dbc(table["time"], output, bench.TONE_HZ, 3, HD3_AT, PERIODS),
+    }
 
 
 def trim_gain(folder, name, code):
@@ -65,13 +80,14 @@ def main():
 
         # tones at the corner
         hd3_peak = OUTPUT_PEAK / 10 ** (expected / 20)
+        tones_1m = [(frequency, TONE_PEAK, TONE_START, SWITCH_AT) for frequency in TONES_1M]
+        tones_1m.append((bench.TONE_HZ, hd3_peak, SWITCH_AT, None))
         runs = {
-            "tones_1m": (False, [(frequency, TONE_PEAK) for frequency in TONES_1M]),
-            "tones_2m": (True, [(frequency, TONE_PEAK) for frequency in TONES_2M]),
-            "hd3_1m": (False, [(bench.TONE_HZ, hd3_peak)]),
+            "tones_1m": (False, tones_1m, STOP_1M),
+            "tones_2m": (True, [(frequency, TONE_PEAK) for frequency in TONES_2M], STOP),
         }
-        jobs = {name: simulate.start(deck(name, code, range_2m, tones), folder, name)
-                for name, (range_2m, tones) in runs.items()}
+        jobs = {name: simulate.start(deck(name, code, range_2m, tones, stop=stop), folder, name)
+                for name, (range_2m, tones, stop) in runs.items()}
         tables = {name: simulate.finish(job, required=SAVES) for name, job in jobs.items()}
 
         for name, label, tones in (("tones_1m", "1m", TONES_1M), ("tones_2m", "2m", TONES_2M)):
@@ -79,12 +95,10 @@ def main():
             figures[f"gain_{label}_db"] = gains[0]
             figures[f"bw_{label}_mhz"] = measure.bandwidth_first_order(tones, gains) / 1e6
 
-        hd3 = tables["hd3_1m"]
-        output = bench.differential(hd3, "v(outp)", "v(outn)")
-        figures["hd3_output_mvpp"] = 2e3 * measure.amplitude(hd3["time"], output, bench.TONE_HZ, READY_AT, PERIODS)
-        figures["hd3_dbc"] = measure.harmonic_dbc(hd3["time"], output, bench.TONE_HZ, 3, READY_AT, PERIODS)
+        figures.update(hd3_figures(tables["tones_1m"]))
 
-        figures["cm_error_mv"] = 1e3 * max(bench.cm_error(table, READY_AT, STOP - 20e-9) for table in tables.values())
+        figures["cm_error_mv"] = 1e3 * max(bench.cm_error(table, READY_AT, table["time"][-1] - 20e-9)
+                                           for table in tables.values())
         figures["vcm_release_mv"] = 1e3 * max(vcm_at_release(table) for table in tables.values())
         bench.print_figures(figures)
     except (MeasureError, WaveformError, TrimError, OSError) as error:

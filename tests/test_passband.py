@@ -38,3 +38,37 @@ def test_tone_gain_without_input_fails():
     table["v(inn)"] = np.full_like(table["time"], 0.9)
     with pytest.raises(MeasureError):
         passband.tone_gain(table, 250e3)
+
+
+def switched_table(hd3_dbc):
+    time = np.linspace(0, passband.STOP_1M, int(passband.STOP_1M / 2e-9) + 1)
+    tones = np.where(time < passband.SWITCH_AT, 0.02 * np.sin(2 * math.pi * 750e3 * time), 0.0)
+    hd3 = np.where(time >= passband.SWITCH_AT, 1.0, 0.0) * (
+        0.1 * np.sin(2 * math.pi * 250e3 * time) + 0.1 * 10 ** (hd3_dbc / 20) * np.sin(2 * math.pi * 750e3 * time + 1.0))
+    vout = tones + hd3
+    return {"time": time, "v(outp)": 0.9 + vout / 2, "v(outn)": 0.9 - vout / 2}
+
+
+def test_hd3_read_after_the_switch():
+    figures = passband.hd3_figures(switched_table(-60.0))
+    assert figures["hd3_dbc"] == pytest.approx(-60.0, abs=0.05)
+    assert figures["hd3_output_mvpp"] == pytest.approx(200.0, rel=1e-3)
+
+
+def test_hd3_window_follows_the_tones():
+    assert passband.TONE_START >= 0
+    assert passband.SWITCH_AT - passband.TONE_START == pytest.approx(round((passband.SWITCH_AT - passband.TONE_START) * 250e3) / 250e3)
+    assert passband.HD3_AT > passband.SWITCH_AT + 1e-6
+
+
+def test_tone_stopped_off_a_whole_period_fails():
+    from ossicle import decks
+    with pytest.raises(MeasureError):
+        decks.tone_sources([(250e3, 1e-3, 0.0, 5e-6)])
+
+
+def test_stopped_tone_is_cancelled_by_an_opposite_source():
+    from ossicle import decks
+    text = decks.tone_sources([(1e6, 2e-3, 1e-6, 5e-6)])
+    assert "sin({vdd/2} 0.001 1e+06 1e-06)" in text
+    assert "sin(0 -0.001 1e+06 5e-06)" in text
