@@ -8,7 +8,7 @@ CORNER   ?= tt
 
 export TMPDIR := /tmp
 
-.PHONY: all rtl function bench unit records test signoff plots clean
+.PHONY: all rtl function bench unit records cm-mismatch test signoff plots clean
 
 all: function
 
@@ -54,6 +54,21 @@ records: rtl
 	  good=$$(grep -E "^$$bench (tt|slow_cold|fast_hot): [a-z0-9_]+=" build/records/$$bench.log | grep -vcE "ngspice: |exited with|gave no value|no line"); \
 	  [ "$$good" = 3 ] && [ "$$(cat build/records/$$bench.status)" = 0 ] || { echo "record $$bench failed"; status=1; }; \
 	done; exit $$status
+
+# output CM error of 30 whole-filter mismatch samples at tt, against the cm_error limit with the worst
+# corner figure added; CM_CORNER_MV is passband's cm_error_mv at slow_cold in the last sign-off run
+CM_CORNER_MV     ?= 9.1
+CM_CORNER_SOURCE ?= passband at slow_cold, last sign-off run
+JOBS             ?= 2
+
+cm-mismatch:
+	@mkdir -p build/records
+	@status=0; signoff sim $(CONFIG) cm_mismatch --corner tt --samples 30 -j $(JOBS) --out build/records/cm_mismatch \
+	    > build/records/cm_mismatch.log 2>&1 || status=1; \
+	  grep -E "^cm_mismatch tt" build/records/cm_mismatch.log; \
+	  $(PYTHON) -m ossicle.cm_mismatch build/records/cm_mismatch --samples 30 --corner-mv $(CM_CORNER_MV) \
+	    --corner-source "$(CM_CORNER_SOURCE)" > build/records/cm_mismatch.txt || status=1; \
+	  cat build/records/cm_mismatch.txt; exit $$status
 
 # the pending list is printed whatever the verdict
 test: rtl unit

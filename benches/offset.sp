@@ -1,52 +1,58 @@
-ossicle-channel offset: input-referred offset and output cm error of one mismatch sample
+ossicle-channel offset: input-referred offset of gm_cell alone at its operating point
 
 .include $ROOT/spice/wire_loads_gm_cell.spice
-.include $ROOT/spice/wire_loads_cmfb.spice
-.include $ROOT/spice/wire_loads_replica_bias.spice
-.include $ROOT/spice/wire_loads_charge_share.spice
-.include $ROOT/spice/wire_loads_phase_clock.spice
-.include $ROOT/spice/core.spice
-.include $ROOT/spice/filter.spice
 
 .option num_threads=1
+* the gate-bias elements are about 100 MOhm, so the default gmin would shift each gate by tens of uV
+.option gmin=1e-15
 
 vsupply vdd 0 {vdd}
 
-* clock, enable and hold with real edges
-vclock clock_source 0 pulse(0 {vdd} 0 100p 100p 7.7125n 15.625n)
-rclock clock_source clk 50
-venable enable_source 0 pwl(0 0 100n 0 100.1n {vdd})
-renable enable_source en 1k
-vhold hold_source 0 pwl(0 {vdd} 2.5u {vdd} 2.5001u 0)
-rhold hold_source hold 1k
+* bias lines from replicas of the cell devices at the cell currents
+ibias_n vdd vbn 18u
+xreplica_n1 vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xreplica_n2 vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xreplica_n3 vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xreplica_n4 vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+ibias_p vbp 0 9u
+xreplica_p1 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xreplica_p2 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xreplica_p3 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xreplica_p4 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+ibias_cm vcmc 0 9u
+xreplica_cm1 vcmc vcmc vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xreplica_cm2 vcmc vcmc vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xreplica_cm3 vcmc vcmc vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xreplica_cm4 vcmc vcmc vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* code 8, 1 MHz range
-rtrim0 trim0 0 1k
-rtrim1 trim1 0 1k
-rtrim2 trim2 0 1k
-rtrim3 trim3 vdd 1k
-rrange range_q 0 1k
-
-* 2 mV differential input step at 3.5 us, read against the output at 3 us and 4.5 us
-vsource_p source_p 0 pwl(0 {vdd/2} 3.5u {vdd/2} 3.501u {vdd/2+1m})
-vsource_n source_n 0 pwl(0 {vdd/2} 3.5u {vdd/2} 3.501u {vdd/2-1m})
+* inputs at mid-supply, 1 V differential in the ac run
+vsource_p source_p 0 dc {vdd/2} ac 0.5
+vsource_n source_n 0 dc {vdd/2} ac 0.5 180
 rsource_p source_p inp 500
 rsource_n source_n inn 500
 
-xfilter vdd 0 inp inn outp outn vcm clk en hold range_q trim0 trim1 trim2 trim3 filter
+* outputs held at mid-supply, hold released
+vheld_p outp 0 {vdd/2}
+vheld_n outn 0 {vdd/2}
+vhold hold_drive 0 0
+rhold hold_drive hold 1k
 
-* next stage
-cload_p outp 0 400f
-cload_n outn 0 400f
-
-.save v(outp) v(outn) v(vcm)
-.tran 2n 5.02u
+xgm vdd 0 inp inn outp outn vbn vbp vcmc hold gm_cell
+xgm_wires vdd 0 inp inn outp outn vbn vbp vcmc hold gm_cell_wires
 
 .control
-run
-set wr_singlescale
-set wr_vecnames
-wrdata offset.txt v(outp) v(outn) v(vcm)
+op
+let difference = i(vheld_p) - i(vheld_n)
+let common = (i(vheld_p) + i(vheld_n)) / 2
+set difference = $&difference
+set common = $&common
+
+* transconductance through the coupling capacitors, which pass no dc
+ac lin 1 250k 250k
+let g1 = real(i(vheld_p) - i(vheld_n))
+let difference = $difference
+let common = $common
+print difference common g1 > offset.txt
 .endc
 
 .end

@@ -139,12 +139,16 @@ resistors and capacitors) and fast_hot (ff, 1.98 V, 85 C, low resistors and capa
      -
    * - input-referred offset sigma, 30 samples (mV)
      - 4
-     - 0.69
+     - 0.78
      -
      -
 
 The bandwidth is the -3 dB point of the tones at 250 kHz and around the pole, against a low-frequency gain
 taken from the 250 kHz tone with a first-order correction.
+
+The offset is that of the transconductor alone at its operating point (bench ``offset``): the differential
+output current into outputs held at mid-supply, divided by :math:`g_1` from the input pins at 250 kHz,
+coupling divider included. The bias lines come from diode-connected cell units at the cell currents.
 
 Figures not yet produced
 ------------------------

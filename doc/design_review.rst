@@ -7,7 +7,8 @@ column names the bench or run that covers the fault, or the step that will bring
 yet. Benches named here are in ``signoff/channel.toml``. Those that a row of the limits reads run in
 ``signoff run`` at every corner. The others (gatebias, gm_op, nmos_noise, phases, trim_law) are records,
 which ``make records`` runs at every corner through ``signoff sim``, and ``make test`` runs them after
-``signoff run``.
+``signoff run``. The cm_mismatch bench is a record of its own, run by ``make cm-mismatch`` and not by
+``make test``.
 
 .. list-table::
    :header-rows: 1
@@ -50,7 +51,9 @@ which ``make records`` runs at every corner through ``signoff sim``, and ``make 
      - Replica mismatch puts the output CM error near 40 mV at 3 sigma.
      - Major
      - CM pMOS carries half of the pMOS current; replicas at the cell devices' size and density.
-     - ``offset`` prints ``cm_error_mv`` of each of its 30 samples.
+     - ``make cm-mismatch`` (record) runs 30 whole-filter samples at tt (bench ``cm_mismatch``) and
+       records the mean and sigma of ``cm_error_mv``, and the magnitude of the mean plus three sigma added
+       to the worst corner's ``cm_error_mv`` of ``passband``, against 40 mV.
    * - DR6
      - CMFB refresh capacitors load the signal.
      - Major
@@ -96,9 +99,10 @@ which ``make records`` runs at every corner through ``signoff sim``, and ``make 
      - One trim per corner at 27 C and 1.8 V, both cmstep codes in one run, the fault aimed at startup.
        The trim measures code 8 and the predicted code in two short runs, each 9 us from en, rather than
        in one run with the code changed under a short hold.
-     - CI prints its wall time; CPU per simulated microsecond is in the README. The offset samples start
-       the reference from en through its start-up branch, not from .nodeset, because the switched source
-       node has no DC path and .nodeset finds a false state.
+     - CI prints its wall time; CPU per simulated microsecond is in the README. The offset samples are
+       operating points of gm_cell alone with replica bias lines. The cm_mismatch samples start the
+       reference from en through its start-up branch, not from .nodeset, because the switched source node
+       has no DC path and .nodeset finds a false state.
    * - DR14
      - g1/go of 175 does not hold go to 0.1 fs*CR.
      - Minor

@@ -112,24 +112,50 @@ def cmstep_figures(table, steps):
     return figures
 
 
-def offset_figures(table, before, after, step, span=8 * 4 / CLOCK_HZ):
-    """Input-referred offset from the differential output before and after a differential input step.
+def offset_figures(values):
+    """Input-referred offset of gm_cell from its output currents at the operating point and at 250 kHz.
 
-    before and after are the starts of whole-period windows; step is the input step in volts.
+    values holds the differential and common-mode output currents at the operating point and the real part
+    of the differential output current for 1 V of differential input, each current flowing out of the cell.
     """
-    time = table["time"]
-    output = differential(table, "v(outp)", "v(outn)")
-    common = 0.5 * (table["v(outp)"] + table["v(outn)"]) - table["v(vcm)"]
-    resting = float(np.mean(period_means(time, output, before, before + span)))
-    stepped = float(np.mean(period_means(time, output, after, after + span)))
-    gain = (stepped - resting) / step
-    if abs(gain) < 1.0:
-        raise MeasureError(f"dc gain of {gain:.3g} from the input step is too small to refer the offset")
+    g1 = values["g1"]
+    if not g1 > 1e-6:
+        raise MeasureError(f"g1 of {g1:.3g} S is not a transconductance; an input or output may be swapped")
     return {
-        "offset_mv": resting / gain * 1e3,
-        "dc_gain_db": 20 * math.log10(abs(gain)),
-        "cm_error_mv": float(np.mean(period_means(time, common, before, before + span))) * 1e3,
+        "offset_mv": values["difference"] / g1 * 1e3,
+        "g1_us": g1 * 1e6,
+        "cm_current_na": values["common"] * 1e9,
     }
+
+
+def cm_mismatch_figures(table, start, span=8 * 4 / CLOCK_HZ):
+    """Output common mode against vcm, averaged over whole periods from start, signed."""
+    time = table["time"]
+    common = 0.5 * (table["v(outp)"] + table["v(outn)"]) - table["v(vcm)"]
+    return {"cm_error_mv": float(np.mean(period_means(time, common, start, start + span))) * 1e3}
+
+
+def read_values(path, required):
+    """Lines 'name = number' as ngspice prints scalars."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    values = {}
+    for line in path.read_text().splitlines():
+        if not line.strip():
+            continue
+        name, equals, number = line.partition("=")
+        try:
+            value = float(number)
+        except ValueError:
+            raise MeasureError(f"{path}: not a value in {line!r}") from None
+        if not equals or not math.isfinite(value):
+            raise MeasureError(f"{path}: not a value in {line!r}")
+        values[name.strip().lower()] = value
+    for name in required:
+        if name not in values:
+            raise MeasureError(f"{path}: no value {name}")
+    return values
 
 
 def print_figures(figures):
@@ -150,14 +176,17 @@ def cmstep_bench(folder, vdd):
 
 
 def offset_bench(folder, vdd):
-    table = read_table(folder / "offset.txt", required=["v(outp)", "v(outn)", "v(vcm)"])
-    return offset_figures(table, OFFSET_BEFORE, OFFSET_AFTER, OFFSET_STEP)
+    return offset_figures(read_values(folder / "offset.txt", ["difference", "common", "g1"]))
 
 
-OFFSET_BEFORE = 3.0e-6
-OFFSET_AFTER = 4.5e-6
-OFFSET_STEP = 2e-3
-BENCHES = {"function": function_bench, "cmstep": cmstep_bench, "offset": offset_bench}
+def cm_mismatch_bench(folder, vdd):
+    table = read_table(folder / "cm_mismatch.txt", required=["v(outp)", "v(outn)", "v(vcm)"])
+    return cm_mismatch_figures(table, CM_MISMATCH_START)
+
+
+# whole periods from 0.5 us after hold release
+CM_MISMATCH_START = 3.0e-6
+BENCHES = {"function": function_bench, "cmstep": cmstep_bench, "offset": offset_bench, "cm_mismatch": cm_mismatch_bench}
 
 
 def main(argv=None):

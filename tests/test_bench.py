@@ -130,24 +130,63 @@ def test_cm_without_step_fails():
         bench.cm_step(table, 4e-6, 7e-6)
 
 
-def offset_table(offset, gain, step_at, step, cm=0.004):
-    time = np.linspace(0, 6e-6, 60001)
-    vin = np.where(time >= step_at, step, 0.0)
-    settle = np.where(time >= step_at, 1 - np.exp(-(time - step_at) / 0.16e-6), 0.0)
-    out = gain * (offset + step * settle)
-    ripple = 3e-3 * np.sin(2 * math.pi * 16e6 * time)
-    return {"time": time, "v(outp)": 0.9 + cm + out / 2 + ripple, "v(outn)": 0.9 + cm - out / 2 + ripple,
-            "v(vcm)": np.full_like(time, 0.9)}
+def offset_values(difference, g1, common=-5e-7):
+    return {"difference": difference, "common": common, "g1": g1}
 
 
-@pytest.mark.parametrize("offset", [1.5e-3, -0.7e-3])
-def test_offset_keeps_its_sign(offset):
-    figures = bench.offset_figures(offset_table(offset, 17.0, 3e-6, 1e-3), 2.4e-6, 4.8e-6, 1e-3)
-    assert figures["offset_mv"] == pytest.approx(offset * 1e3, abs=0.01)
-    assert figures["dc_gain_db"] == pytest.approx(20 * math.log10(17.0), abs=0.05)
-    assert figures["cm_error_mv"] == pytest.approx(4.0, abs=0.05)
+@pytest.mark.parametrize("difference, expected", [(80e-9, 0.2), (-120e-9, -0.3)])
+def test_offset_keeps_its_sign(difference, expected):
+    figures = bench.offset_figures(offset_values(difference, 400e-6))
+    assert figures["offset_mv"] == pytest.approx(expected)
+    assert figures["g1_us"] == pytest.approx(400.0)
+    assert figures["cm_current_na"] == pytest.approx(-500.0)
 
 
-def test_offset_without_gain_fails():
+@pytest.mark.parametrize("g1", [-400e-6, 0.0, 2e-9])
+def test_offset_without_transconductance_fails(g1):
     with pytest.raises(MeasureError):
-        bench.offset_figures(offset_table(1e-3, 0.5, 3e-6, 1e-3), 2.4e-6, 4.8e-6, 1e-3)
+        bench.offset_figures(offset_values(80e-9, g1))
+
+
+def test_offset_bench_reads_printed_scalars(tmp_path):
+    (tmp_path / "offset.txt").write_text(
+        "difference = -5.708610000e-08\ncommon = -5.671330000e-07\ng1 = 4.0132826970e-04\n")
+    figures = bench.offset_bench(tmp_path, 1.8)
+    assert figures["offset_mv"] == pytest.approx(-0.142243, rel=1e-5)
+    assert figures["g1_us"] == pytest.approx(401.328, rel=1e-5)
+
+
+@pytest.mark.parametrize("text", [
+    "difference = -5.7e-08\ncommon = -5.6e-07\n",
+    "difference = -5.7e-08\ncommon = -5.6e-07\ng1 = nan\n",
+    "difference = -5.7e-08\ncommon = -5.6e-07\ng1 = 4.0e-04 4.1e-04\n",
+    "difference -5.7e-08\ncommon = -5.6e-07\ng1 = 4.0e-04\n",
+])
+def test_offset_bench_refuses_a_missing_or_garbled_value(tmp_path, text):
+    (tmp_path / "offset.txt").write_text(text)
+    with pytest.raises(MeasureError):
+        bench.offset_bench(tmp_path, 1.8)
+
+
+def test_offset_bench_without_file_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        bench.offset_bench(tmp_path, 1.8)
+
+
+def common_table(offset):
+    time = np.linspace(0, 4e-6, 40001)
+    ripple = 3e-3 * np.sin(2 * math.pi * 16e6 * time)
+    difference = 0.05 * np.sin(2 * math.pi * 250e3 * time)
+    return {"time": time, "v(outp)": 0.9 + offset + ripple + difference / 2,
+            "v(outn)": 0.9 + offset + ripple - difference / 2, "v(vcm)": np.full_like(time, 0.9)}
+
+
+@pytest.mark.parametrize("offset", [7.5e-3, -4e-3])
+def test_cm_mismatch_keeps_its_sign(offset):
+    figures = bench.cm_mismatch_figures(common_table(offset), 3e-6)
+    assert figures["cm_error_mv"] == pytest.approx(offset * 1e3, abs=0.01)
+
+
+def test_cm_mismatch_window_past_the_end_fails():
+    with pytest.raises(MeasureError):
+        bench.cm_mismatch_figures(common_table(1e-3), 5e-6)

@@ -40,7 +40,7 @@ built. The passband rows are after the production trim at each corner's process.
 | CM step overshoot (%) | 20 | 2.5 | 11.1 | 2.4 | cmstep |
 | CM step settling to 1 mV (us) | 5 | 0.35 | 1.10 | 1.97 | cmstep |
 | start-up settling, worst of ramps and en (us) | 20 | 16.0 | 15.8 | 16.8 | startup |
-| input-referred offset sigma, 30 samples (mV) | 4 | 0.69 | | | offset |
+| input-referred offset sigma, 30 samples (mV) | 4 | 0.78 | | | offset |
 | input-referred noise at 500 kHz (nV/rtHz) | 25 (stretch 15) | not built | | | model |
 | model against transistors (dB) | 0.5 | not built | | | model |
 
@@ -77,8 +77,12 @@ The whole of `.ci/run` on the first cut, in a fresh clone with an empty HOME, to
 wall time and 528 CPU minutes on 8 cores, over the 30-minute aim; CI prints the wall time of each run. In `signoff sim` runs of single benches at tt, the CPU
 time per simulated microsecond was about 143 s for the whole channel (function, whose 533-transistor
 control logic costs more than the filter), 46 s for the filter with its clock (cmstep, passband), 36 s for
-startup and 35 s for one offset sample. Under the load of the whole run the function bench took 46 minutes
+startup and 35 s for one whole-filter mismatch sample. Under the load of the whole run the function bench took 46 minutes
 of wall time and sets the length of the run. A run on 2 cores has not been made.
+
+The offset bench is now an operating point and one .ac point of gm_cell alone, and its 30 samples at tt
+took 34 CPU seconds in `signoff sim` (the whole-filter offset bench of the first cut took about 90 CPU
+minutes for the same samples).
 
 ## Using the repository
 
@@ -92,6 +96,8 @@ everything that failed is on the list in `signoff/pending`, which CI prints.
 | `make` | synthesises the control logic and runs the whole channel at the typical corner, printing its figures |
 | `make test` | the unit tests, then `signoff run signoff/channel.toml` over every bench and corner, then the pending list |
 | `make bench BENCH=passband CORNER=slow_cold` | one bench at one corner while designing |
+| `make cm-mismatch` | the output CM error over 30 whole-filter mismatch samples at tt (DR5), recorded in `build/records/cm_mismatch.txt` |
+| `signoff run signoff/core.toml` | sign-off of the core alone (gm_cell, cmfb, replica_bias): the offset row, and the drawn checks once the layouts exist |
 
 `.ci/run` installs the Python packages that the tests import and calls `make test`.
 
