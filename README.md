@@ -44,9 +44,21 @@ built. The passband rows are after the production trim at each corner's process.
 | input-referred noise at 500 kHz (nV/rtHz) | 25 (stretch 15) | not built | | | model |
 | model against transistors (dB) | 0.5 | not built | | | model |
 
-The output CM error of the 30 offset samples at tt has a mean of -7.5 mV and a sigma of 4.1 mV (worst
-sample 17.7 mV), so its three-sigma spread of 12.2 mV added to the worst corner figure of the function bench
-(9.7 mV at slow_cold) gives 21.9 mV against 40 mV.
+The offset row comes from gm_cell alone (bench `offset`, run by `signoff sim signoff/channel.toml offset
+--corner tt --samples 30`). The outputs are held at mid-supply, and vbn, vbp and vcmc come from four
+diode-connected cell units each, fed with 18, 9 and 9 uA. The differential output current at the operating
+point is divided by g1, which a 250 kHz .ac run takes from the input pins through the coupling capacitors.
+The 30 samples give a sigma of 0.78 mV with g1 of 399 to 407 uS, against 0.69 mV from the whole-filter
+bench of the first cut, which drew other samples. The bench was checked on a copy of gm_cell without
+mismatch in which one input unit on the inp side had its threshold raised, then lowered, by 2 mV. It read
+-0.385 and +0.394 mV, whose mean magnitude of 0.389 mV is the shift times that unit's gm over g1 (78.6 uS
+over 403 uS) within 0.1 %.
+
+The core alone is judged by `signoff run signoff/core.toml`, which runs the same offset bench. Until
+gm_cell, cmfb and replica_bias are drawn, its layout checks have nothing to judge and its offset row is met
+on the schematic only, so the run ends `SIGNOFF OPEN` with the row `core:spec:offset` in `signoff/pending`.
+
+DR5_RESULT
 
 Figures of the design-review records (`make records`, also run by `make test`, on the schematic), with two
 more from the sign-off benches:
