@@ -58,7 +58,13 @@ The core alone is judged by `signoff run signoff/core.toml`, which runs the same
 gm_cell, cmfb and replica_bias are drawn, its layout checks have nothing to judge and its offset row is met
 on the schematic only, so the run ends `SIGNOFF OPEN` with the row `core:spec:offset` in `signoff/pending`.
 
-DR5_RESULT
+The output CM error over mismatch (DR5) is recorded by `make cm-mismatch`, which runs 30 samples of the
+whole filter at tt (bench `cm_mismatch`, inputs at mid-supply, common mode averaged over 0.5 us from 0.5 us
+after hold release) and writes `build/records/cm_mismatch.txt`. The samples have a mean of -7.5 mV and a
+sigma of 4.06 mV (worst sample -17.7 mV). The magnitude of the mean plus three sigma (12.2 mV), added to the
+worst corner's cm_error of the passband bench (9.1 mV at slow_cold in the last sign-off run, given to the
+target as `CM_CORNER_MV`), gives 28.8 mV against 40 mV. The run took 104 CPU minutes, 54 minutes on two
+cores.
 
 Figures of the design-review records (`make records`, also run by `make test`, on the schematic), with two
 more from the sign-off benches:
