@@ -49,7 +49,7 @@ The offset row comes from gm_cell alone (bench `offset`, run by `signoff sim sig
 diode-connected cell units each, fed with 18, 9 and 9 uA. The differential output current at the operating
 point is divided by g1, which a 250 kHz .ac run takes from the input pins through the coupling capacitors.
 The 30 samples give a sigma of 0.78 mV with g1 of 399 to 407 uS, against 0.69 mV from the whole-filter
-bench of the first cut, which drew other samples. The bench was checked on a copy of gm_cell without
+bench of the first cut. A sigma from 30 samples is known to about 13 %. The bench was checked on a copy of gm_cell without
 mismatch in which one input unit on the inp side had its threshold raised, then lowered, by 2 mV. It read
 -0.385 and +0.394 mV, whose mean magnitude of 0.389 mV is the shift times that unit's gm over g1 (78.6 uS
 over 403 uS) within 0.1 %.
@@ -61,7 +61,7 @@ on the schematic only, so the run ends `SIGNOFF OPEN` with the row `core:spec:of
 The output CM error over mismatch (DR5) is recorded by `make cm-mismatch`, which runs 30 samples of the
 whole filter at tt (bench `cm_mismatch`, inputs at mid-supply, common mode averaged over 0.5 us from 0.5 us
 after hold release) and writes `build/records/cm_mismatch.txt`. The samples have a mean of -7.5 mV and a
-sigma of 4.06 mV (worst sample -17.7 mV). The magnitude of the mean plus three sigma (12.2 mV), added to the
+sigma of 4.06 mV (worst sample -17.7 mV). The magnitude of the mean plus three sigma (7.5 plus 12.2 mV), added to the
 worst corner's cm_error of the passband bench (9.1 mV at slow_cold in the last sign-off run, given to the
 target as `CM_CORNER_MV`), gives 28.8 mV against 40 mV. The run took 104 CPU minutes, 54 minutes on two
 cores.
