@@ -40,13 +40,31 @@ built. The passband rows are after the production trim at each corner's process.
 | CM step overshoot (%) | 20 | 2.5 | 11.1 | 2.4 | cmstep |
 | CM step settling to 1 mV (us) | 5 | 0.35 | 1.10 | 1.97 | cmstep |
 | start-up settling, worst of ramps and en (us) | 20 | 16.0 | 15.8 | 16.8 | startup |
-| input-referred offset sigma, 30 samples (mV) | 4 | 0.69 | | | offset |
+| input-referred offset sigma, 30 samples (mV) | 4 | 0.78 | | | offset |
 | input-referred noise at 500 kHz (nV/rtHz) | 25 (stretch 15) | not built | | | model |
 | model against transistors (dB) | 0.5 | not built | | | model |
 
-The output CM error of the 30 offset samples at tt has a mean of -7.5 mV and a sigma of 4.1 mV (worst
-sample 17.7 mV), so its three-sigma spread of 12.2 mV added to the worst corner figure of the function bench
-(9.7 mV at slow_cold) gives 21.9 mV against 40 mV.
+The offset row comes from gm_cell alone (bench `offset`, run by `signoff sim signoff/channel.toml offset
+--corner tt --samples 30`). The outputs are held at mid-supply, and vbn, vbp and vcmc come from four
+diode-connected cell units each, fed with 18, 9 and 9 uA. The differential output current at the operating
+point is divided by g1, which a 250 kHz .ac run takes from the input pins through the coupling capacitors.
+The 30 samples give a sigma of 0.78 mV with g1 of 399 to 407 uS, against 0.69 mV from the whole-filter
+bench of the first cut. A sigma from 30 samples is known to about 13 %. The bench was checked on a copy of gm_cell without
+mismatch in which one input unit on the inp side had its threshold raised, then lowered, by 2 mV. It read
+-0.385 and +0.394 mV, whose mean magnitude of 0.389 mV is the shift times that unit's gm over g1 (78.6 uS
+over 403 uS) within 0.1 %.
+
+The core alone is judged by `signoff run signoff/core.toml`, which runs the same offset bench. Until
+gm_cell, cmfb and replica_bias are drawn, its layout checks have nothing to judge and its offset row is met
+on the schematic only, so the run ends `SIGNOFF OPEN` with the row `core:spec:offset` in `signoff/pending`.
+
+The output CM error over mismatch (DR5) is recorded by `make cm-mismatch`, which runs 30 samples of the
+whole filter at tt (bench `cm_mismatch`, inputs at mid-supply, common mode averaged over 0.5 us from 0.5 us
+after hold release) and writes `build/records/cm_mismatch.txt`. The samples have a mean of -7.5 mV and a
+sigma of 4.06 mV (worst sample -17.7 mV). The magnitude of the mean plus three sigma (7.5 plus 12.2 mV), added to the
+worst corner's cm_error of the passband bench (9.1 mV at slow_cold in the last sign-off run, given to the
+target as `CM_CORNER_MV`), gives 28.8 mV against 40 mV. The run took 104 CPU minutes, 54 minutes on two
+cores.
 
 Figures of the design-review records (`make records`, also run by `make test`, on the schematic), with two
 more from the sign-off benches:
@@ -77,8 +95,12 @@ The whole of `.ci/run` on the first cut, in a fresh clone with an empty HOME, to
 wall time and 528 CPU minutes on 8 cores, over the 30-minute aim; CI prints the wall time of each run. In `signoff sim` runs of single benches at tt, the CPU
 time per simulated microsecond was about 143 s for the whole channel (function, whose 533-transistor
 control logic costs more than the filter), 46 s for the filter with its clock (cmstep, passband), 36 s for
-startup and 35 s for one offset sample. Under the load of the whole run the function bench took 46 minutes
+startup and 35 s for one whole-filter mismatch sample. Under the load of the whole run the function bench took 46 minutes
 of wall time and sets the length of the run. A run on 2 cores has not been made.
+
+The offset bench is now an operating point and one .ac point of gm_cell alone, and its 30 samples at tt
+took 34 CPU seconds in `signoff sim` (the whole-filter offset bench of the first cut took about 90 CPU
+minutes for the same samples).
 
 ## Using the repository
 
@@ -92,6 +114,8 @@ everything that failed is on the list in `signoff/pending`, which CI prints.
 | `make` | synthesises the control logic and runs the whole channel at the typical corner, printing its figures |
 | `make test` | the unit tests, then `signoff run signoff/channel.toml` over every bench and corner, then the pending list |
 | `make bench BENCH=passband CORNER=slow_cold` | one bench at one corner while designing |
+| `make cm-mismatch` | the output CM error over 30 whole-filter mismatch samples at tt (DR5), recorded in `build/records/cm_mismatch.txt` |
+| `signoff run signoff/core.toml` | sign-off of the core alone (gm_cell, cmfb, replica_bias): the offset row, and the drawn checks once the layouts exist |
 
 `.ci/run` installs the Python packages that the tests import and calls `make test`.
 
