@@ -11,8 +11,11 @@ xreplica2 gate_replica gate_replica 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 
 xreplica3 gate_replica gate_replica 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xreplica4 gate_replica gate_replica 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* noiseless copy of the replica gate voltage, with the ac input in series
-ecopy gate_dc 0 gate_replica 0 1
+* copy of the replica gate voltage through a noiseless low-pass of 0.16 Hz, because a plain copy
+* would bring the replica's own noise onto the gate
+rfilter gate_replica gate_filtered 1meg noisy=0
+cfilter gate_filtered 0 1u
+ecopy gate_dc 0 gate_filtered 0 1
 vinput gate gate_dc dc 0 ac 1
 
 * the four units of one input device, drain held at mid-supply

@@ -82,6 +82,16 @@ Fit errors in the development benches
    A first CR settling fit did not remove the ramp of the input current and read 6.4 ns, and a first pole fit
    from ratios of successive slots amplified 1 mV of jitter. Both were replaced by least-squares fits.
 
+Noise benches
+-------------
+
+Replica noise in the device noise record
+   The first ``nmos_noise`` copied the replica's gate voltage onto the device through an E source, which
+   copied the replica's noise as well and read 18.7 nV/rtHz at tt. The copy now passes a noiseless
+   low-pass of 0.16 Hz, and the four input units alone read 13.3 nV/rtHz at their gate. ``gm_noise``
+   carries an ideal transconductor behind noisy 500 Ohm sources beside the cell, which must read
+   4.07 nV/rtHz at 27 C, as a check of the bench itself.
+
 Control logic
 -------------
 
