@@ -12,7 +12,7 @@ export TMPDIR := /tmp
 
 all: function
 
-rtl: build/rtl/channel_ctrl.spice
+rtl: build/rtl/channel_ctrl.spice build/rtl/channel_ctrl.vvp
 
 build/rtl/channel_ctrl.json: rtl/channel_ctrl.sv
 	@mkdir -p $(@D)
@@ -25,6 +25,14 @@ build/rtl/channel_ctrl.json: rtl/channel_ctrl.sv
 
 build/rtl/channel_ctrl.spice: build/rtl/channel_ctrl.json ossicle/netlist.py
 	$(PYTHON) -m ossicle.netlist $< $(HD_SPICE) $@ --top channel_ctrl
+
+build/rtl/channel_ctrl_gates.v: build/rtl/channel_ctrl.json
+	yosys -q -p "read_json $<; write_verilog -noattr $@"
+
+# gate netlist on the kit's functional models, for d_cosim in the function bench
+build/rtl/channel_ctrl.vvp: build/rtl/channel_ctrl_gates.v benches/channel_ctrl_cosim.v
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -s channel_ctrl_cosim -o $@ \
+	  $(HD)/verilog/primitives.v $(HD)/verilog/sky130_fd_sc_hd.v $^
 
 # whole channel at one corner, with its figures
 function: rtl

@@ -91,6 +91,18 @@ Transistor-level cost of the control logic
    more than the whole analog filter. The settings are now latches that close when en_sync rises, and hold
    and ready are decoded from a counter that stops at the ready count (533 transistors).
 
+Co-simulated logic late by a nanosecond
+   In the first d_cosim trial hold and ready followed clk by about 1.3 ns, because d_cosim and the XSPICE
+   bridges each default to a 1 ns delay. The function bench now sets 100 ps on the input bridge and on
+   d_cosim and 150 ps edges on the output bridge, about 0.3 ns from clk to a buffer input. The first trial
+   also showed that d_cosim takes the first node of each list as the top bit of the vector, which the
+   wrapper ``benches/channel_ctrl_cosim.v`` follows.
+
+Logic power window that never closed
+   The first count of counter edges in the logic power run searched for each crossing from the time of the
+   one before, found the same crossing again and never returned. The edges are now counted over the window
+   at once.
+
 Whole-filter benches
 --------------------
 

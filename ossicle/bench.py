@@ -139,11 +139,6 @@ def print_figures(figures):
         print(f"{name} = {value:.6g}")
 
 
-def function_bench(folder, vdd):
-    required = ["v(ready)", "v(inp)", "v(inn)", "v(outp)", "v(outn)", "v(vcm)", "i(vsupply)"]
-    return function_figures(read_table(folder / "function.txt", required=required), vdd)
-
-
 def cmstep_bench(folder, vdd):
     table = read_table(folder / "cmstep.txt", required=["v(outp)", "v(outn)"])
     return cmstep_figures(table, [("code0", 4e-6, 7e-6), ("code15", 9e-6, 12e-6)])
@@ -157,7 +152,7 @@ def offset_bench(folder, vdd):
 OFFSET_BEFORE = 3.0e-6
 OFFSET_AFTER = 4.5e-6
 OFFSET_STEP = 2e-3
-BENCHES = {"function": function_bench, "cmstep": cmstep_bench, "offset": offset_bench}
+BENCHES = {"cmstep": cmstep_bench, "offset": offset_bench}
 
 
 def main(argv=None):

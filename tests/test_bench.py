@@ -84,13 +84,13 @@ def test_function_ready_too_late_fails():
 
 def test_main_without_run_folder_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
-    assert bench.main(["function"]) == 1
+    assert bench.main(["cmstep"]) == 1
 
 
 def test_main_with_missing_table_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    assert bench.main(["function"]) == 1
+    assert bench.main(["cmstep"]) == 1
 
 
 def cm_table(steps, settle_rates, overshoots):

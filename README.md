@@ -82,8 +82,9 @@ of wall time and sets the length of the run. A run on 2 cores has not been made.
 
 ## Using the repository
 
-The project needs the SKY130 PDK (`sky130A` under `$PDK_ROOT`, default `/opt/pdk`), ngspice, Yosys with
-`read_slang`, Python 3 with NumPy and pytest, and the sign-off command `signoff`. `signoff` is the project's
+The project needs the SKY130 PDK (`sky130A` under `$PDK_ROOT`, default `/opt/pdk`), ngspice with its Icarus
+library for d_cosim (`ivlng.so` and `ivlng.vpi`), Icarus Verilog (`iverilog`), Yosys with `read_slang`,
+Python 3 with NumPy and pytest, and the sign-off command `signoff`. `signoff` is the project's
 sign-off: a run is signed off only when its last line reads `SIGNOFF PASS`. `SIGNOFF OPEN` means that
 everything that failed is on the list in `signoff/pending`, which CI prints.
 
@@ -114,9 +115,9 @@ everything that failed is on the list in `signoff/pending`, which CI prints.
 | path | contents |
 |---|---|
 | `spice/` | one block a file (gm_cell, cmfb, replica_bias, charge_share, phase_clock), the levels core, filter and channel, and estimated wire loads per block |
-| `rtl/` | channel_ctrl in SystemVerilog; Yosys maps it onto sky130_fd_sc_hd and `ossicle/netlist.py` writes the gate netlist as SPICE |
-| `benches/` | ngspice decks of the benches |
-| `ossicle/` | measurement scripts of the benches, the production trim, and the passband and startup runs |
+| `rtl/` | channel_ctrl in SystemVerilog; Yosys maps it onto sky130_fd_sc_hd, `ossicle/netlist.py` writes the gate netlist as SPICE, and `make rtl` also compiles it in Icarus for the function bench |
+| `benches/` | ngspice decks of the benches, and the d_cosim wrapper of channel_ctrl |
+| `ossicle/` | measurement scripts of the benches, the production trim, and the function, passband and startup runs |
 | `tests/` | unit tests of the measurement scripts; `tests/faults/` holds the planted faults |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | datasheet, design review table and design notes |
