@@ -154,6 +154,15 @@ Record check that rejected its own figures
    figure names ``gate_error_n_mv`` and ``gate_error_p_mv``. The check now looks for the messages that
    signoff prints for a failed run.
 
+Gain reading against the truncation tolerance
+   With channel_ctrl in Icarus, the function bench reads 24.49 dB at tt with ngspice's default trtol of 7
+   and 24.67 dB with the trtol of 1 that ngspice sets by default once an XSPICE device is present, which
+   also doubles the time points. A maximum step of 1 ns in place of 2 ns leaves the reading unchanged. The
+   deck with the transistor-level logic read 24.55 dB, 23.83 dB and 25.25 dB at tt, slow_cold and
+   fast_hot, against 24.49 dB, 23.75 dB and 25.24 dB now. These moves are smaller than the bench's own
+   dependence on trtol, and no run has yet separated the part of the circuit change from that of the time
+   steps. The bench keeps trtol at 7, as in every other bench.
+
 Common-mode step size
    A 25 fF injection capacitor gave a 32 mV step, not 50 mV, because the output CM node carries the sense
    capacitors and switch junctions as well as the 400 fF load. The injection capacitors are now 39 fF.

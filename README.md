@@ -80,6 +80,26 @@ control logic costs more than the filter), 46 s for the filter with its clock (c
 startup and 35 s for one offset sample. Under the load of the whole run the function bench took 46 minutes
 of wall time and sets the length of the run. A run on 2 cores has not been made.
 
+The function bench now runs channel_ctrl as its gate netlist on the kit's Verilog models in Icarus, through
+ngspice's d_cosim, and drives hold, range_q, trim_q0 to trim_q3 and ready through kit buffers
+(sky130_fd_sc_hd__buf_1) at transistor level, with the wire loads of `spice/channel.spice` on the control
+lines. The logic's own supply power comes from a second, short run of its transistor-level gate netlist,
+clocked at 64 MHz for 16 periods while the counter runs. After ready the counter stands, so that figure
+(`logic_power_mw`) bounds the logic's part from above, and `power_mw` is the sum of both runs. Single
+`signoff sim` runs of the new bench, on a machine shared with other simulations, gave these figures:
+
+| figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| gain at code 8 (dB) | 24.49 | 23.75 | 25.24 |
+| power, whole circuit (mW) | 0.252 | 0.193 | 0.312 |
+| power of channel_ctrl, upper bound (mW) | 0.018 | 0.014 | 0.025 |
+| ready after en low (us) | 6.219 | 6.219 | 6.219 |
+| CPU time of the main transient per simulated us (s) | 54 | 40 | 62 |
+| CPU time of the whole bench (s) | 601 | 459 | 674 |
+
+The former deck with the transistor-level logic, rerun at tt under a heavier load of the same machine, read
+24.55 dB and 0.246 mW and took 233 s of CPU per simulated microsecond (2472 s in all).
+
 ## Using the repository
 
 The project needs the SKY130 PDK (`sky130A` under `$PDK_ROOT`, default `/opt/pdk`), ngspice with its Icarus
