@@ -101,6 +101,18 @@ Transistor-level cost of the control logic
    more than the whole analog filter. The settings are now latches that close when en_sync rises, and hold
    and ready are decoded from a counter that stops at the ready count (533 transistors).
 
+Co-simulated logic late by a nanosecond
+   In the first d_cosim trial hold and ready followed clk by about 1.3 ns, because d_cosim and the XSPICE
+   bridges each default to a 1 ns delay. The function bench now sets 100 ps on the input bridge and on
+   d_cosim and 150 ps edges on the output bridge, about 0.3 ns from clk to a buffer input. The first trial
+   also showed that d_cosim takes the first node of each list as the top bit of the vector, which the
+   wrapper ``benches/channel_ctrl_cosim.v`` follows.
+
+Logic power window that never closed
+   The first count of counter edges in the logic power run searched for each crossing from the time of the
+   one before, found the same crossing again and never returned. The edges are now counted over the window
+   at once.
+
 Whole-filter benches
 --------------------
 
@@ -151,6 +163,15 @@ Record check that rejected its own figures
    The first ``make records`` marked gatebias as failed because its check for error messages matched the
    figure names ``gate_error_n_mv`` and ``gate_error_p_mv``. The check now looks for the messages that
    signoff prints for a failed run.
+
+Gain reading against the truncation tolerance
+   With channel_ctrl in Icarus, the function bench reads 24.49 dB at tt with ngspice's default trtol of 7
+   and 24.67 dB with the trtol of 1 that ngspice sets by default once an XSPICE device is present, which
+   also doubles the time points. A maximum step of 1 ns in place of 2 ns leaves the reading unchanged. The
+   deck with the transistor-level logic read 24.55 dB, 23.83 dB and 25.25 dB at tt, slow_cold and
+   fast_hot, against 24.49 dB, 23.75 dB and 25.24 dB now. These moves are smaller than the bench's own
+   dependence on trtol, and no run has yet separated the part of the circuit change from that of the time
+   steps. The bench keeps trtol at 7, as in every other bench.
 
 Common-mode step size
    A 25 fF injection capacitor gave a 32 mV step, not 50 mV, because the output CM node carries the sense

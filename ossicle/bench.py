@@ -165,11 +165,6 @@ def print_figures(figures):
         print(f"{name} = {value:.6g}")
 
 
-def function_bench(folder, vdd):
-    required = ["v(ready)", "v(inp)", "v(inn)", "v(outp)", "v(outn)", "v(vcm)", "i(vsupply)"]
-    return function_figures(read_table(folder / "function.txt", required=required), vdd)
-
-
 def cmstep_bench(folder, vdd):
     table = read_table(folder / "cmstep.txt", required=["v(outp)", "v(outn)"])
     return cmstep_figures(table, [("code0", 4e-6, 7e-6), ("code15", 9e-6, 12e-6)])
@@ -186,7 +181,7 @@ def cm_mismatch_bench(folder, vdd):
 
 # whole periods from 0.5 us after hold release
 CM_MISMATCH_START = 3.0e-6
-BENCHES = {"function": function_bench, "cmstep": cmstep_bench, "offset": offset_bench, "cm_mismatch": cm_mismatch_bench}
+BENCHES = {"cmstep": cmstep_bench, "offset": offset_bench, "cm_mismatch": cm_mismatch_bench}
 
 
 def main(argv=None):

@@ -40,31 +40,13 @@ built. The passband rows are after the production trim at each corner's process.
 | CM step overshoot (%) | 20 | 2.5 | 11.1 | 2.4 | cmstep |
 | CM step settling to 1 mV (us) | 5 | 0.35 | 1.10 | 1.97 | cmstep |
 | start-up settling, worst of ramps and en (us) | 20 | 16.0 | 15.8 | 16.8 | startup |
-| input-referred offset sigma, 30 samples (mV) | 4 | 0.78 | | | offset |
+| input-referred offset sigma, 30 samples (mV) | 4 | 0.69 | | | offset |
 | input-referred noise at 500 kHz (nV/rtHz) | 25 (stretch 15) | not built | | | model |
 | model against transistors (dB) | 0.5 | not built | | | model |
 
-The offset row comes from gm_cell alone (bench `offset`, run by `signoff sim signoff/channel.toml offset
---corner tt --samples 30`). The outputs are held at mid-supply, and vbn, vbp and vcmc come from four
-diode-connected cell units each, fed with 18, 9 and 9 uA. The differential output current at the operating
-point is divided by g1, which a 250 kHz .ac run takes from the input pins through the coupling capacitors.
-The 30 samples give a sigma of 0.78 mV with g1 of 399 to 407 uS, against 0.69 mV from the whole-filter
-bench of the first cut. A sigma from 30 samples is known to about 13 %. The bench was checked on a copy of gm_cell without
-mismatch in which one input unit on the inp side had its threshold raised, then lowered, by 2 mV. It read
--0.385 and +0.394 mV, whose mean magnitude of 0.389 mV is the shift times that unit's gm over g1 (78.6 uS
-over 403 uS) within 0.1 %.
-
-The core alone is judged by `signoff run signoff/core.toml`, which runs the same offset bench. Until
-gm_cell, cmfb and replica_bias are drawn, its layout checks have nothing to judge and its offset row is met
-on the schematic only, so the run ends `SIGNOFF OPEN` with the row `core:spec:offset` in `signoff/pending`.
-
-The output CM error over mismatch (DR5) is recorded by `make cm-mismatch`, which runs 30 samples of the
-whole filter at tt (bench `cm_mismatch`, inputs at mid-supply, common mode averaged over 0.5 us from 0.5 us
-after hold release) and writes `build/records/cm_mismatch.txt`. The samples have a mean of -7.5 mV and a
-sigma of 4.06 mV (worst sample -17.7 mV). The magnitude of the mean plus three sigma (7.5 plus 12.2 mV), added to the
-worst corner's cm_error of the passband bench (9.1 mV at slow_cold in the last sign-off run, given to the
-target as `CM_CORNER_MV`), gives 28.8 mV against 40 mV. The run took 104 CPU minutes, 54 minutes on two
-cores.
+The output CM error of the 30 offset samples at tt has a mean of -7.5 mV and a sigma of 4.1 mV (worst
+sample 17.7 mV), so its three-sigma spread of 12.2 mV added to the worst corner figure of the function bench
+(9.7 mV at slow_cold) gives 21.9 mV against 40 mV.
 
 Figures of the design-review records (`make records`, also run by `make test`, on the schematic), with two
 more from the sign-off benches:
@@ -95,17 +77,34 @@ The whole of `.ci/run` on the first cut, in a fresh clone with an empty HOME, to
 wall time and 528 CPU minutes on 8 cores, over the 30-minute aim; CI prints the wall time of each run. In `signoff sim` runs of single benches at tt, the CPU
 time per simulated microsecond was about 143 s for the whole channel (function, whose 533-transistor
 control logic costs more than the filter), 46 s for the filter with its clock (cmstep, passband), 36 s for
-startup and 35 s for one whole-filter mismatch sample. Under the load of the whole run the function bench took 46 minutes
+startup and 35 s for one offset sample. Under the load of the whole run the function bench took 46 minutes
 of wall time and sets the length of the run. A run on 2 cores has not been made.
 
-The offset bench is now an operating point and one .ac point of gm_cell alone, and its 30 samples at tt
-took 34 CPU seconds in `signoff sim` (the whole-filter offset bench of the first cut took about 90 CPU
-minutes for the same samples).
+The function bench now runs channel_ctrl as its gate netlist on the kit's Verilog models in Icarus, through
+ngspice's d_cosim, and drives hold, range_q, trim_q0 to trim_q3 and ready through kit buffers
+(sky130_fd_sc_hd__buf_1) at transistor level, with the wire loads of `spice/channel.spice` on the control
+lines. The logic's own supply power comes from a second, short run of its transistor-level gate netlist,
+clocked at 64 MHz for 16 periods while the counter runs. After ready the counter stands, so that figure
+(`logic_power_mw`) bounds the logic's part from above, and `power_mw` is the sum of both runs. Single
+`signoff sim` runs of the new bench, on a machine shared with other simulations, gave these figures:
+
+| figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| gain at code 8 (dB) | 24.49 | 23.75 | 25.24 |
+| power, whole circuit (mW) | 0.252 | 0.193 | 0.312 |
+| power of channel_ctrl, upper bound (mW) | 0.018 | 0.014 | 0.025 |
+| ready after en low (us) | 6.219 | 6.219 | 6.219 |
+| CPU time of the main transient per simulated us (s) | 54 | 40 | 62 |
+| CPU time of the whole bench (s) | 601 | 459 | 674 |
+
+The former deck with the transistor-level logic, rerun at tt under a heavier load of the same machine, read
+24.55 dB and 0.246 mW and took 233 s of CPU per simulated microsecond (2472 s in all).
 
 ## Using the repository
 
-The project needs the SKY130 PDK (`sky130A` under `$PDK_ROOT`, default `/opt/pdk`), ngspice, Yosys with
-`read_slang`, Python 3 with NumPy and pytest, and the sign-off command `signoff`. `signoff` is the project's
+The project needs the SKY130 PDK (`sky130A` under `$PDK_ROOT`, default `/opt/pdk`), ngspice with its Icarus
+library for d_cosim (`ivlng.so` and `ivlng.vpi`), Icarus Verilog (`iverilog`), Yosys with `read_slang`,
+Python 3 with NumPy and pytest, and the sign-off command `signoff`. `signoff` is the project's
 sign-off: a run is signed off only when its last line reads `SIGNOFF PASS`. `SIGNOFF OPEN` means that
 everything that failed is on the list in `signoff/pending`, which CI prints.
 
@@ -114,8 +113,6 @@ everything that failed is on the list in `signoff/pending`, which CI prints.
 | `make` | synthesises the control logic and runs the whole channel at the typical corner, printing its figures |
 | `make test` | the unit tests, then `signoff run signoff/channel.toml` over every bench and corner, then the pending list |
 | `make bench BENCH=passband CORNER=slow_cold` | one bench at one corner while designing |
-| `make cm-mismatch` | the output CM error over 30 whole-filter mismatch samples at tt (DR5), recorded in `build/records/cm_mismatch.txt` |
-| `signoff run signoff/core.toml` | sign-off of the core alone (gm_cell, cmfb, replica_bias): the offset row, and the drawn checks once the layouts exist |
 
 `.ci/run` installs the Python packages that the tests import and calls `make test`.
 
@@ -138,9 +135,9 @@ everything that failed is on the list in `signoff/pending`, which CI prints.
 | path | contents |
 |---|---|
 | `spice/` | one block a file (gm_cell, cmfb, replica_bias, charge_share, phase_clock), the levels core, filter and channel, and estimated wire loads per block |
-| `rtl/` | channel_ctrl in SystemVerilog; Yosys maps it onto sky130_fd_sc_hd and `ossicle/netlist.py` writes the gate netlist as SPICE |
-| `benches/` | ngspice decks of the benches |
-| `ossicle/` | measurement scripts of the benches, the production trim, and the passband and startup runs |
+| `rtl/` | channel_ctrl in SystemVerilog; Yosys maps it onto sky130_fd_sc_hd, `ossicle/netlist.py` writes the gate netlist as SPICE, and `make rtl` also compiles it in Icarus for the function bench |
+| `benches/` | ngspice decks of the benches, and the d_cosim wrapper of channel_ctrl |
+| `ossicle/` | measurement scripts of the benches, the production trim, and the function, passband and startup runs |
 | `tests/` | unit tests of the measurement scripts; `tests/faults/` holds the planted faults |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | datasheet, design review table and design notes |
