@@ -109,3 +109,116 @@ which ``make records`` runs at every corner through ``signoff sim``, and ``make 
      - g1/go of 212 or more at the first cut.
      - ``gm_op`` (record) prints g1/go at the three corners. It reads 163 at tt, short of 212 (see the
        design notes).
+
+Common-mode and supply rejection of the transconductor
+------------------------------------------------------
+
+The first cut passes an input common-mode step to the output common mode at the full g1, and a supply step
+moves every pMOS gate-source voltage for the gate-bias time constant of about 0.6 ms. In runs at tt a 20 mV
+input common-mode step with a 1 ns edge put the output common mode 190 mV below vcm at once and 70 mV below
+for the gate-bias time constant, and a 50 mV supply step put it 72 mV above vcm with the gain 0.85 dB high.
+A revision of the transconductor was drawn up to fix both: a gate common-mode servo for each gate pair,
+whose two bias elements return to a servo-driven node vx that also reaches each gate through a 0.5 pF MIM
+capacitor Cx, with tolerated steps of 20 mV at the input and 50 mV of supply, each with an edge of 1 us or
+longer, and the input required to be quiet at hold release.
+
+The revision was read against the specification and the plan alone and broken by worked cases, with device
+figures (bias lines, gm, sense-device headroom, Vgs mismatch over 100 devices, gate capacitance, element
+current against voltage, hold-switch leakage, go) from ngspice runs of single devices at the three corners.
+Loop, charge, noise, budget and CPU figures were worked by hand from them, and no servo transient was run,
+because the revision gives no servo circuit. The revision is not built. It is to be reworked against the
+findings below and reviewed again before the transconductor is drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 27 26
+
+   * - Fault
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - CM1
+     - The pMOS-pair servo cannot sense its gates: at slow_cold vbp is 0.352 V, so an nMOS sense device
+       needs its tail at -262 mV (-177 mV with lvt), and a pMOS sense device at 3.5 uA needs its source at
+       1.645 V with vdd at 1.62 V.
+     - Blocker
+     - Tail-less pfet_01v8 sense devices with the source on vdd, at lower density than the cell,
+       compared with a double pfet on vbp through an nMOS mirror.
+     - A DC sweep of each servo alone at the three corners, printing headroom and open-loop gain.
+   * - CM2
+     - vx must move (Cc/Cx) times the input step and (1 + Cc_p/Cx) times the supply step: a 50 mV supply
+       step needs vx_p 460 mV from vbp, which is -0.11 V at slow_cold.
+     - Blocker
+     - Cx_p of about 1.2 pF (about -1 dB of the pMOS share), or a tolerated supply step of 20 to 25 mV,
+       with the swing stated per corner.
+     - Step benches at slow_cold printing peak vx and its headroom.
+   * - CM3
+     - nfet_01v8 sense devices on vbn leave their tail at +10 mV or below; lvt leaves 59 to 110 mV, in
+       triode at fast_hot.
+     - Major
+     - Low-density lvt sense devices with a weak-inversion or resistor tail, headroom stated per corner.
+     - The servo DC sweep.
+   * - CM4
+     - A 16 um2 sense device has a Vgs sigma of 1.65 mV, so the servo offset misses the 1 mV gate-bias
+       rule in about half of the parts, and 3 sigma would need about 400 um2 per device.
+     - Major
+     - Budget the servo offset against the figures it moves instead of the 1 mV rule.
+     - A 30-sample mismatch run of the servo alone.
+   * - CM5
+     - The servo offset adds 13.6 mV (3 sigma) of output CM error: 35 mV in steady state and 42 mV with a
+       tolerated input step, over the 40 mV row.
+     - Major
+     - Re-budget the CM row, or a tolerated input step of about 10 mV.
+     - The cm_mismatch record with the servos in.
+   * - CM6
+     - The subthreshold element conducts one way: with vx above the gate it passes 0.22 to 0.30 nA, so vx
+       relaxes at about 0.5 mV/us (450 to 850 us after a step), and three 50 mV supply steps 100 us apart
+       drive vx_p above vdd.
+     - Major
+     - A bias element that conducts both ways, or a stated step spacing and ramp rate.
+     - A recorded make target of about 2 ms with repeated steps.
+   * - CM7
+     - Each sense device adds 80 fF to its gate: kc falls 0.79 dB, not 0.6 dB, and the cell's input
+       noise rises 9.5 %.
+     - Minor
+     - Corrected trim centre and noise budget.
+     - ``gm_noise`` with the servo in, and the untrimmed gain at code 8.
+   * - CM8
+     - g1/go is already 160 against 212 and falls with the 11 % current needed to restore g1.
+     - Minor
+     - go restated at the new currents, longer output devices or the go spread in the budgets.
+     - ``gm_op`` at every corner.
+   * - CM9
+     - The servos need about 100 uW, not 50 uW.
+     - Minor
+     - Corrected figure; the power row keeps its margin.
+     - The power row.
+   * - CM10
+     - The quiet-release rule conflicts with the trim and passband benches, which release hold with the
+       tone present (about 0.01 dB of gain).
+     - Minor
+     - Apply the tone after ready in trim and benches, or bound the error.
+     - ``passband`` released once at a tone peak and once quiet.
+   * - CM11
+     - The new whole-filter step benches are unbudgeted in CPU and too short to see the relaxation of CM6.
+     - Minor
+     - Step benches on gm_cell, servo and cmfb without the clocked filter, one whole-filter step run at tt.
+     - The CPU figures in the README.
+   * - CM12
+     - Suspected conditional stability from the element-Cx doublet, interaction with the CMFB loop, start
+       at release.
+     - Not a fault
+     - The doublet (3.2 kHz zero, 2.7 kHz pole) sits 500 times below the 1.6 MHz crossover; the CMFB loop
+       is about 17 times faster; the gates start 0.2 mV off.
+     - The servo step bench.
+   * - CM13
+     - Suspected leakage against the 1 mV rule.
+     - Not a fault
+     - 52 fA of hold-switch leakage at fast_hot gives 5 uV.
+     - ``gatebias``.
+   * - CM14
+     - Suspected HD3, CM-to-differential conversion, servo noise and MIM area.
+     - Not a fault
+     - About -68 dBc, 0.3 mV of output step, 0.3 nV/rtHz and 1000 um2.
+     - ``passband``, ``gm_noise``.
