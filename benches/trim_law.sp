@@ -9,6 +9,10 @@ vsupply vdd 0 {vdd}
 venable en_drive 0 {vdd}
 renable en_drive en 1k
 
+* in operation, hold released
+vhold hold_drive 0 0
+rhold hold_drive hold 1k
+
 * trim code
 vtrim0 trim0_drive 0 {vdd*bit0}
 vtrim1 trim1_drive 0 {vdd*bit1}
@@ -29,8 +33,8 @@ rphib phib_drive phib 200
 rphia_b phia_b_drive phia_b 200
 rphib_b phib_b_drive phib_b 200
 
-xbias vdd 0 en trim0 trim1 trim2 trim3 vbn vbp vcmc_nom vcm phia phia_b phib phib_b replica_bias
-xwires vdd 0 en trim0 trim1 trim2 trim3 vbn vbp vcmc_nom vcm phia phia_b phib phib_b replica_bias_wires
+xbias vdd 0 en hold trim0 trim1 trim2 trim3 vbn vbp vcmc_nom vcm phia phia_b phib phib_b replica_bias
+xwires vdd 0 en hold trim0 trim1 trim2 trim3 vbn vbp vcmc_nom vcm phia phia_b phib phib_b replica_bias_wires
 
 * next-stage gates
 cvbn vbn 0 0.2p

@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import time
 from pathlib import Path
 
 from .measure import MeasureError
@@ -92,3 +93,30 @@ def finish(job, required=()):
     if match:
         raise MeasureError(f"{name}: {match.group(0).strip()}, see {log}")
     return read_table(folder / f"{name}.txt", required=required)
+
+
+def run_all(decks, folder, parallel, required=()):
+    """Run the decks ({name: text}) in the given order, at most parallel at a time, and return their tables."""
+    if parallel < 1:
+        raise MeasureError("at least one run at a time")
+    waiting = list(decks.items())
+    running = []
+    tables = {}
+    try:
+        while waiting or running:
+            while waiting and len(running) < parallel:
+                name, text = waiting.pop(0)
+                running.append(start(text, folder, name))
+            done = None
+            while done is None:
+                done = next((job for job in running if job[0].poll() is not None), None)
+                if done is None:
+                    time.sleep(0.5)
+            running.remove(done)
+            tables[done[3]] = finish(done, required=required)
+    finally:
+        for process, stream, *_ in running:
+            process.kill()
+            process.wait()
+            stream.close()
+    return tables

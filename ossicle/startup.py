@@ -10,7 +10,7 @@ from . import bench, decks, measure, simulate
 from .measure import MeasureError
 from .waveform import WaveformError
 
-HOLD_AFTER = 5.0e-6
+HOLD_AFTER = 4.5e-6
 
 # Settling is judged on 250 ns means, beside which the steady-state wander of 62.5 ns means
 # (2 mV of output CM and 3 % of supply current at fast_hot) is simulator noise at reltol 1e-3.
@@ -18,16 +18,38 @@ AVERAGE = 16 / bench.CLOCK_HZ
 CURRENT_TOLERANCE = 0.02
 BIAS_TOLERANCE = 1e-3
 OUTPUT_CM_TOLERANCE = 2e-3
-KICK_AT = 9.0e-6
+
+# each run ends one final window after the recovery from hold release, and the enable run then
+# takes the kick, whose figures need 17 clock periods of four phases
+RECOVERY = 2.0e-6
+FINAL = 1.0e-6
+KICK_RECORD = 1.25e-6
 KICK = "ikick xfilter.xcore.xbias.mirror 0 pulse(0 6u {at:.6g} 100p 100p 10n 1)"
 SAVES = ["v(outp)", "v(outn)", "v(vcm)", "v(xfilter.xcore.vbn)", "v(xfilter.xcore.vbp)", "i(vsupply)"]
+PARALLEL = 2
 
-# name, supply ramp, enable time, stop
+# name, supply ramp, enable time, kicked
 STARTS = [
-    ("ramp_fast", 1e-6, None, 12e-6),
-    ("ramp_slow", 10e-6, None, 21e-6),
-    ("enable", None, 1e-6, 12e-6),
+    ("ramp_slow", 10e-6, None, False),
+    ("ramp_fast", 1e-6, None, False),
+    ("enable", None, 1e-6, True),
 ]
+
+
+def schedule(ramp, enable_at, kicked, hold=HOLD_AFTER):
+    """Start, hold release, end of the final window, kick time (or None) and stop of one run.
+
+    hold is released as channel_ctrl would release it after en rising with the supply up; en
+    tied to a slowly ramping supply would start the count before the bias can settle.
+    """
+    if (ramp is None) == (enable_at is None):
+        raise MeasureError("a run starts from either a supply ramp or en")
+    start = 0.0 if enable_at is None else enable_at
+    release = (enable_at if ramp is None else ramp) + hold
+    final_to = release + RECOVERY + FINAL
+    if not kicked:
+        return start, release, final_to, None, final_to
+    return start, release, final_to, final_to, final_to + KICK_RECORD
 
 
 def start_settling(table, start, final_from, final_to, span=AVERAGE):
@@ -70,11 +92,9 @@ def kick_figures(table, at, stop):
     return {"kick_vbn_peak_mv": peak * 1e3, "kick_left_after_1us_pct": 100 * later / peak}
 
 
-def deck(name, ramp, enable_at, stop):
-    extra = KICK.format(at=KICK_AT) if name == "enable" else ""
-    # hold is released as channel_ctrl would release it after en rising with the supply up; en
-    # tied to a slowly ramping supply would start the count before the bias can settle
-    release = (enable_at if ramp is None else ramp) + HOLD_AFTER
+def deck(name, ramp, enable_at, kicked):
+    _, release, _, kick_at, stop = schedule(ramp, enable_at, kicked)
+    extra = KICK.format(at=kick_at) if kicked else ""
     return decks.filter_deck(
         f"ossicle-channel startup {name}",
         stop=stop, enable_at=enable_at or 0.0, hold=[(0, 1), (release, 0)],
@@ -85,19 +105,16 @@ def deck(name, ramp, enable_at, stop):
 def main():
     try:
         folder = Path(simulate.environment("SIGNOFF_DIR"))
-        jobs = []
-        for name, ramp, enable_at, stop in STARTS:
-            text = deck(name, ramp, enable_at, stop)
-            jobs.append((name, ramp, enable_at, stop, simulate.start(text, folder, name)))
+        runs = {name: deck(name, ramp, enable_at, kicked) for name, ramp, enable_at, kicked in STARTS}
+        tables = simulate.run_all(runs, folder, PARALLEL, required=SAVES)
         figures = {}
         worst = 0.0
         unsettled = 0
-        for name, ramp, enable_at, stop, job in jobs:
-            table = simulate.finish(job, required=SAVES)
-            start = enable_at if ramp is None else 0.0
-            final_to = KICK_AT if name == "enable" else stop
+        for name, ramp, enable_at, kicked in STARTS:
+            table = tables[name]
+            start, _, final_to, kick_at, stop = schedule(ramp, enable_at, kicked)
             try:
-                times = start_settling(table, start, final_to - 1e-6, final_to)
+                times = start_settling(table, start, final_to - FINAL, final_to)
                 settle = max(times.values())
             except MeasureError:
                 # still moving at the end of the record: the record length is a lower bound
@@ -108,8 +125,8 @@ def main():
             for part, value in times.items():
                 figures[f"settle_{name}_{part}_us"] = value * 1e6
             worst = max(worst, settle)
-            if name == "enable":
-                figures.update(kick_figures(table, KICK_AT, stop))
+            if kicked:
+                figures.update(kick_figures(table, kick_at, stop))
         figures["settle_us"] = worst * 1e6
         figures["unsettled_runs"] = unsettled
         bench.print_figures(figures)

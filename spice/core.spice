@@ -9,7 +9,7 @@ xcmfb vdd vss outp outn vcm vcmc_nom vcmc hold phi1 phi1_b phi3 phi3_b cmfb
 xcmfb_wires vdd vss outp outn vcm vcmc_nom vcmc hold phi1 phi1_b phi3 phi3_b cmfb_wires
 
 * reference switched on phi2 and phi4, away from the cm refresh
-xbias vdd vss en trim0 trim1 trim2 trim3 vbn vbp vcmc_nom vcm phi2 phi2_b phi4 phi4_b replica_bias
-xbias_wires vdd vss en trim0 trim1 trim2 trim3 vbn vbp vcmc_nom vcm phi2 phi2_b phi4 phi4_b replica_bias_wires
+xbias vdd vss en hold trim0 trim1 trim2 trim3 vbn vbp vcmc_nom vcm phi2 phi2_b phi4 phi4_b replica_bias
+xbias_wires vdd vss en hold trim0 trim1 trim2 trim3 vbn vbp vcmc_nom vcm phi2 phi2_b phi4 phi4_b replica_bias_wires
 
 .ends core

@@ -1,4 +1,4 @@
-.subckt replica_bias vdd vss en trim0 trim1 trim2 trim3 vbn vbp vcmc_nom vcm phia phia_b phib phib_b
+.subckt replica_bias vdd vss en hold trim0 trim1 trim2 trim3 vbn vbp vcmc_nom vcm phia phia_b phib phib_b
 
 * enable and trim complements
 * minimum size, gate loads only
@@ -198,6 +198,27 @@ xreplica_cmc0 vcmc_nom vcmc_nom vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 
 xreplica_cmc1 vcmc_nom vcmc_nom vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xreplica_cmc2 vcmc_nom vcmc_nom vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xreplica_cmc3 vcmc_nom vcmc_nom vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* vcm fast start, on while both en and hold are asserted
+* minimum size, gate loads only
+xfast_nand_p0 vcm_fast_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xfast_nand_p1 vcm_fast_b hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* two in series, twice minimum width
+xfast_nand_n0 vcm_fast_b en fast_nand_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xfast_nand_n1 fast_nand_mid hold vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xfast_inv_n vcm_fast vcm_fast_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfast_inv_p vcm_fast vcm_fast_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* a tenth-scale copy of the divider below, switches included, so its midpoint is vcm's own value;
+* about 10 kohm a leg, 0.06 us with the decoupling
+xfast_on_p fast_top vcm_fast_b vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xfast_on_n fast_bottom vcm_fast vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* wide for matching, because the two legs alone set vcm at hold release
+xfast_upper fast_top fast_mid vss sky130_fd_pr__res_high_po w=1.41 l=44
+xfast_lower fast_mid fast_bottom vss sky130_fd_pr__res_high_po w=1.41 l=44
+* carries no current once vcm has reached the copy, so its resistance sets only the speed; lvt
+* and 6 um because at slow_cold a standard nmos is nearly off at mid-rail and the pmos is
+xfast_share_n fast_mid vcm_fast vcm vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xfast_share_p fast_mid vcm_fast_b vcm vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * vcm divider
 * about 300 ohm, matched by the bottom switch

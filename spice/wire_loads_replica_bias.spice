@@ -1,7 +1,8 @@
-.subckt replica_bias_wires vdd vss en trim0 trim1 trim2 trim3 vbn vbp vcmc_nom vcm phia phia_b phib phib_b
+.subckt replica_bias_wires vdd vss en hold trim0 trim1 trim2 trim3 vbn vbp vcmc_nom vcm phia phia_b phib phib_b
 
 * estimated routing, plain c
 cen en vss 3f
+chold hold vss 3f
 ctrim0 trim0 vss 3f
 ctrim1 trim1 vss 3f
 ctrim2 trim2 vss 3f
