@@ -13,10 +13,33 @@ Operation
 ``en`` low switches off the bias generator and the four-phase clock. When ``en`` rises, ``channel_ctrl``
 synchronises it, latches ``range_2m`` and ``trim0`` to ``trim3``, and keeps ``hold`` asserted for 320 clock
 periods (5 us), during which every transconductor gate is tied to its bias line and the outputs are shorted
-to each other. ``ready`` is asserted 64 periods (1 us) after ``hold`` is released. The bias generator settles
-in about 1.8 us and vcm in about 4 us from ``en`` at every corner. ``en`` must rise after ``vdd`` is inside
+to each other. ``ready`` is asserted 64 periods (1 us) after ``hold`` is released. While ``en`` and ``hold``
+are both asserted, a tenth-scale copy of the vcm divider drives vcm through a transmission gate, and after
+release the 100 kOhm divider alone holds it. The times from ``en`` below were read on 250 ns means, with
+``hold`` kept asserted, in the whole filter (vcm from the ``reference`` bench, read unaveraged). The CMFB
+precharge of the sense capacitors at slow_cold sets the shortest hold. ``en`` must rise after ``vdd`` is inside
 its range: with ``en`` tied to a supply that ramps slower than about 5 us, the hold count starts before the
 bias can settle, and the output common mode then recovers only at the input high-pass corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - settled from ``en`` (us)
+     - tt
+     - slow_cold
+     - fast_hot
+   * - vcm to 1 mV
+     - 0.36
+     - 0.48
+     - 0.28
+   * - vbn, vbp and vcmc_nom to 1 mV
+     - 2.0
+     - 3.25
+     - 1.5
+   * - sense-capacitor precharge to 1 mV, output CM to 2 mV
+     - 2.5
+     - 4.5
+     - 2.25
 
 The gain at 250 kHz is
 

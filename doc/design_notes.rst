@@ -47,7 +47,7 @@ Start-up stuck at slow_cold
 Oscillation without compensation
    Without the mirror-gate capacitor the reference does not settle at tt (period-averaged current between
    3.4 and 8.4 uA), as the design review predicted. 6.3 pF puts the mirror pole 6.6 times below the loop
-   limit at every corner. A planted fault removes it and the startup bench must fail.
+   limit at every corner. A planted fault removes it and the reference bench must fail.
 
 Trim step
    A DAC law of (27 + k) / (43 - k) gave a 0.41 dB step at tt. It is now (31 + k) / (47 - k), 0.36 dB.
@@ -56,6 +56,24 @@ False operating point
    The switched source capacitor leaves the source node without a DC path, so .nodeset alone finds a false
    state at 13 uA instead of 18 uA, and holding only the source node latches the loop at over 1 mA. Every
    bench therefore starts the reference from en low through its start-up branch.
+
+Fast start of vcm through switches at mid-rail
+   The first fast path of vcm put a transmission gate at mid-rail in each leg of an 8 kOhm divider. The two
+   gates sit at common modes about 0.14 V apart, so their resistances differed by 0.75 kOhm and vcm sat
+   31 mV low while hold was asserted. The fast path is now a tenth-scale copy of the divider, rail switches
+   included, whose midpoint reaches vcm through one transmission gate. That gate carries no current once vcm
+   has settled, so vcm moves by 0.1 mV between hold and run at tt.
+
+Fast-path gate at slow_cold
+   With a 2 um transmission gate, vcm took 0.76 us from en to settle to 1 mV at slow_cold, with a tail time
+   constant of 150 ns, because the lvt nMOS barely conducts at 0.81 V and the pMOS does not. The gate is now
+   6 um wide.
+
+Leakage of the fast path into vcm
+   After start the copy of the divider floats between its open rail switches and rises to vdd, so the pMOS
+   half of the transmission gate sat at zero gate voltage between the copy and vcm. At fast_hot its leakage
+   moved vcm by 0.45 mV with 6 um and by 0.24 mV with 1 um. The gate is now an nMOS alone, which is held off
+   by about -1 V there, and vcm is the same as without the fast path.
 
 ngspice control language
    An inline comment after an element fails, alterparam takes no expression, and ``>`` in ``let`` is not a

@@ -93,7 +93,8 @@ which ``make records`` runs at every corner through ``signoff sim``, and ``make 
    * - DR13
      - Bench list needed about three CPU hours.
      - Major
-     - One trim per corner at 27 C and 1.8 V, both cmstep codes in one run, the fault aimed at startup.
+     - One trim per corner at 27 C and 1.8 V, both cmstep codes in one run, the fault aimed at the
+       ``reference`` bench at tt.
        The trim measures code 8 and the predicted code in two short runs, each 9 us from en, rather than
        in one run with the code changed under a short hold.
      - CI prints its wall time; CPU per simulated microsecond is in the README. The offset samples start

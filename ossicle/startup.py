@@ -21,8 +21,8 @@ OUTPUT_CM_TOLERANCE = 2e-3
 
 # each run ends one final window after the recovery from hold release, and the enable run then
 # takes the kick, whose figures need 17 clock periods of four phases
-RECOVERY = 2.0e-6
-FINAL = 1.0e-6
+RECOVERY = 1.5e-6
+FINAL = 0.5e-6
 KICK_RECORD = 1.25e-6
 KICK = "ikick xfilter.xcore.xbias.mirror 0 pulse(0 6u {at:.6g} 100p 100p 10n 1)"
 SAVES = ["v(outp)", "v(outn)", "v(vcm)", "v(xfilter.xcore.vbn)", "v(xfilter.xcore.vbp)", "i(vsupply)"]
@@ -32,7 +32,7 @@ PARALLEL = 2
 STARTS = [
     ("ramp_slow", 10e-6, None, False),
     ("ramp_fast", 1e-6, None, False),
-    ("enable", None, 1e-6, True),
+    ("enable", None, 0.25e-6, True),
 ]
 
 

@@ -200,7 +200,7 @@ xreplica_cmc2 vcmc_nom vcmc_nom vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 
 xreplica_cmc3 vcmc_nom vcmc_nom vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * vcm fast start, on while both en and hold are asserted
-* minimum size, gate loads only
+* small, the switches change state only at en and hold
 xfast_nand_p0 vcm_fast_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xfast_nand_p1 vcm_fast_b hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * two in series, twice minimum width
@@ -216,9 +216,10 @@ xfast_on_n fast_bottom vcm_fast vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5
 xfast_upper fast_top fast_mid vss sky130_fd_pr__res_high_po w=1.41 l=44
 xfast_lower fast_mid fast_bottom vss sky130_fd_pr__res_high_po w=1.41 l=44
 * carries no current once vcm has reached the copy, so its resistance sets only the speed; lvt
-* and 6 um because at slow_cold a standard nmos is nearly off at mid-rail and the pmos is
-xfast_share_n fast_mid vcm_fast vcm vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xfast_share_p fast_mid vcm_fast_b vcm vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* and 6 um because at slow_cold a standard nmos is nearly off at mid-rail. No pmos: after start the
+* floating copy rises to vdd, and a pmos there leaks into vcm at zero gate voltage (0.24 mV of
+* vcm at fast_hot with 1 um)
+xfast_share fast_mid vcm_fast vcm vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * vcm divider
 * about 300 ohm, matched by the bottom switch

@@ -61,11 +61,12 @@ def test_settling_of_a_flat_signal_is_zero():
 def test_schedule_of_each_start():
     start, release, final_to, kick_at, stop = startup.schedule(10e-6, None, False, hold=3e-6)
     assert (start, kick_at) == (0.0, None)
-    assert (release, final_to) == (pytest.approx(13e-6), pytest.approx(16e-6))
+    assert release == pytest.approx(13e-6)
+    assert final_to == pytest.approx(13e-6 + startup.RECOVERY + startup.FINAL)
     assert stop == final_to
     start, release, final_to, kick_at, stop = startup.schedule(None, 1e-6, True, hold=3e-6)
     assert (start, release) == (1e-6, pytest.approx(4e-6))
-    assert kick_at == final_to == pytest.approx(7e-6)
+    assert kick_at == final_to == pytest.approx(4e-6 + startup.RECOVERY + startup.FINAL)
     assert stop - kick_at >= 17 * 4 / 64e6
 
 
