@@ -90,7 +90,9 @@ Results
 
 Figures of the sign-off run ``signoff run signoff/channel.toml`` of the first cut, on the schematic, after the
 production trim at each corner's process. Corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, high
-resistors and capacitors) and fast_hot (ff, 1.98 V, 85 C, low resistors and capacitors).
+resistors and capacitors) and fast_hot (ff, 1.98 V, 85 C, low resistors and capacitors). The start-up
+settling comes from later runs of the startup bench with the fast start of vcm, which release ``hold`` 4.5 us
+after ``en`` or after the end of the supply ramp.
 
 .. list-table::
    :header-rows: 1
@@ -152,9 +154,9 @@ resistors and capacitors) and fast_hot (ff, 1.98 V, 85 C, low resistors and capa
      - 1.97
    * - start-up settling (us)
      - 20
+     - 15.0
+     - 15.25
      - 16.0
-     - 15.8
-     - 16.8
    * - power at 64 MHz (mW)
      - 1.1
      - 0.246

@@ -78,7 +78,8 @@ which ``make records`` runs at every corner through ``signoff sim``, and ``make 
      - Blocker
      - 6.3 pF on the mirror gate puts the mirror pole 6.6 times below the loop limit at every corner.
      - ``startup`` from both ramps and from en at every corner, with a kick of the mirror node after
-       settling whose decay is printed.
+       settling whose decay is printed. The planted fault removes the capacitor, and the ``reference``
+       bench then fails at tt.
    * - DR11
      - Gate-bias element does not hold the gate at its bias line.
      - Major

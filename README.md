@@ -24,7 +24,10 @@ en, range_2m, trim --> channel_ctrl --> hold, ready, registered range and trim
 All figures come from the transistor-level schematic, with junction areas on every MOSFET and estimated wire
 loads, in the sign-off run `signoff run signoff/channel.toml` of the first cut (`make test`; table and values
 in `build/signoff/channel/spec/`). Nothing is drawn or extracted yet, and the error-and-noise model is not
-built. The passband rows are after the production trim at each corner's process.
+built. The passband rows are after the production trim at each corner's process. The start-up row and the
+reference kick come from later `signoff sim` runs of the startup bench with the fast start of vcm, whose runs
+release hold 4.5 us after en or after the end of the ramp. The other rows were not run again after that
+change to replica_bias.
 
 | figure | limit | tt | slow_cold | fast_hot | bench |
 |---|---|---|---|---|---|
@@ -39,7 +42,7 @@ built. The passband rows are after the production trim at each corner's process.
 | HD3 at 200 mVpp differential output (dBc) | -40 (stretch -50) | -73.7 | -77.0 | -77.5 | passband |
 | CM step overshoot (%) | 20 | 2.5 | 11.1 | 2.4 | cmstep |
 | CM step settling to 1 mV (us) | 5 | 0.35 | 1.10 | 1.97 | cmstep |
-| start-up settling, worst of ramps and en (us) | 20 | 16.0 | 15.8 | 16.8 | startup |
+| start-up settling, worst of ramps and en (us) | 20 | 15.0 | 15.25 | 16.0 | startup |
 | input-referred offset sigma, 30 samples (mV) | 4 | 0.69 | | | offset |
 | input-referred noise at 500 kHz (nV/rtHz) | 25 (stretch 15) | not built | | | model |
 | model against transistors (dB) | 0.5 | not built | | | model |
@@ -56,7 +59,7 @@ more from the sign-off benches:
 | gate-bias element error, nMOS and pMOS gate (mV) | 0.0001, 0.0006 | 0.00002, 0.0008 | 0.035, 0.040 | gatebias |
 | gate-bias element resistance, smallest (MOhm) | 102 | 56 | 127 | gatebias |
 | gate-to-bias error at the start of the measured period (mV) | 0.10 | 0.71 | 0.02 | function |
-| reference kick of 60 fC: vbn peak (mV), share left after 1 us (%) | 6.2, 2.2 | 5.6, 2.9 | 6.9, 1.4 | startup |
+| reference kick of 60 fC: vbn peak (mV), share left after 1 us (%) | 6.2, 2.1 | 5.6, 2.9 | 6.9, 1.4 | startup |
 | g1 with the input divider, go, g1/go | 406 uS, 2.49 uS, 163 | 416 uS, 2.60 uS, 160 | 376 uS, 2.35 uS, 160 | gm_op |
 | trim span below and above code 8, largest step (dB) | 2.74, 2.22, 0.36 | 2.75, 2.24, 0.36 | 2.76, 2.23, 0.36 | trim_law |
 | phase gap, high time, slowest edge (ns) | 0.53, 15.0, 0.13 | 0.78, 14.7, 0.18 | 0.43, 15.1, 0.12 | phases |
@@ -79,6 +82,13 @@ time per simulated microsecond was about 143 s for the whole channel (function, 
 control logic costs more than the filter), 46 s for the filter with its clock (cmstep, passband), 36 s for
 startup and 35 s for one offset sample. Under the load of the whole run the function bench took 46 minutes
 of wall time and sets the length of the run. A run on 2 cores has not been made.
+
+The startup bench simulates 32 us of the filter per corner, against 45 us in the first cut: 16.5 us from the
+slow ramp, 7.5 us from the fast ramp and 8 us from en with the kick. Each run ends 2 us after hold release,
+and at most two of its runs go at once. One startup run took 962 CPU s at tt, 1574 CPU s at slow_cold and
+1200 CPU s at fast_hot. The planted fault that leaves out the reference's compensation capacitor is caught
+by the `reference` bench at tt (replica_bias from en, its phases from phase_clock, a transconductor on its
+bias lines, 4 us), which runs once on a clean copy and once with the fault, about 340 CPU s in all.
 
 ## Using the repository
 
