@@ -59,7 +59,7 @@ more from the sign-off benches:
 | gate-bias element error, nMOS and pMOS gate (mV) | 0.0001, 0.0006 | 0.00002, 0.0008 | 0.035, 0.040 | gatebias |
 | gate-bias element resistance, smallest (MOhm) | 102 | 56 | 127 | gatebias |
 | gate-to-bias error at the start of the measured period (mV) | 0.10 | 0.71 | 0.02 | function |
-| reference kick of 60 fC: vbn peak (mV), share left after 1 us (%) | 6.2, 2.1 | 5.6, 2.9 | 6.9, 1.4 | startup |
+| reference kick of 60 fC: vbn peak (mV), share left after 1 us (%) | 6.2, 2.1 | 5.6, 2.8 | 6.9, 1.4 | startup |
 | g1 with the input divider, go, g1/go | 406 uS, 2.49 uS, 163 | 416 uS, 2.60 uS, 160 | 376 uS, 2.35 uS, 160 | gm_op |
 | trim span below and above code 8, largest step (dB) | 2.74, 2.22, 0.36 | 2.75, 2.24, 0.36 | 2.76, 2.23, 0.36 | trim_law |
 | phase gap, high time, slowest edge (ns) | 0.53, 15.0, 0.13 | 0.78, 14.7, 0.18 | 0.43, 15.1, 0.12 | phases |
@@ -85,7 +85,7 @@ of wall time and sets the length of the run. A run on 2 cores has not been made.
 
 The startup bench simulates 32 us of the filter per corner, against 45 us in the first cut: 16.5 us from the
 slow ramp, 7.5 us from the fast ramp and 8 us from en with the kick. Each run ends 2 us after hold release,
-and at most two of its runs go at once. One startup run took 962 CPU s at tt, 1574 CPU s at slow_cold and
+and at most two of its runs go at once. One startup run took 962 CPU s at tt, 943 CPU s at slow_cold and
 1200 CPU s at fast_hot. The planted fault that leaves out the reference's compensation capacitor is caught
 by the `reference` bench at tt (replica_bias from en, its phases from phase_clock, a transconductor on its
 bias lines, 4 us), which runs once on a clean copy and once with the fault, about 340 CPU s in all.
