@@ -24,7 +24,10 @@ en, range_2m, trim --> channel_ctrl --> hold, ready, registered range and trim
 All figures come from the transistor-level schematic, with junction areas on every MOSFET and estimated wire
 loads, in the sign-off run `signoff run signoff/channel.toml` of the first cut (`make test`; table and values
 in `build/signoff/channel/spec/`). Nothing is drawn or extracted yet, and the error-and-noise model is not
-built. The passband rows are after the production trim at each corner's process.
+built. The passband rows are after the production trim at each corner's process. The start-up row and the
+reference kick come from later `signoff sim` runs of the startup bench with the fast start of vcm, whose runs
+release hold 4.5 us after en or after the end of the ramp. The other rows were not run again after that
+change to replica_bias.
 
 | figure | limit | tt | slow_cold | fast_hot | bench |
 |---|---|---|---|---|---|
@@ -39,7 +42,7 @@ built. The passband rows are after the production trim at each corner's process.
 | HD3 at 200 mVpp differential output (dBc) | -40 (stretch -50) | -73.7 | -77.0 | -77.5 | passband |
 | CM step overshoot (%) | 20 | 2.5 | 11.1 | 2.4 | cmstep |
 | CM step settling to 1 mV (us) | 5 | 0.35 | 1.10 | 1.97 | cmstep |
-| start-up settling, worst of ramps and en (us) | 20 | 16.0 | 15.8 | 16.8 | startup |
+| start-up settling, worst of ramps and en (us) | 20 | 15.0 | 15.25 | 16.0 | startup |
 | input-referred offset sigma, 30 samples (mV) | 4 | 0.69 | | | offset |
 | input-referred noise at 500 kHz (nV/rtHz) | 25 (stretch 15) | not built | | | model |
 | model against transistors (dB) | 0.5 | not built | | | model |
@@ -56,7 +59,7 @@ more from the sign-off benches:
 | gate-bias element error, nMOS and pMOS gate (mV) | 0.0001, 0.0006 | 0.00002, 0.0008 | 0.035, 0.040 | gatebias |
 | gate-bias element resistance, smallest (MOhm) | 102 | 56 | 127 | gatebias |
 | gate-to-bias error at the start of the measured period (mV) | 0.10 | 0.71 | 0.02 | function |
-| reference kick of 60 fC: vbn peak (mV), share left after 1 us (%) | 6.2, 2.2 | 5.6, 2.9 | 6.9, 1.4 | startup |
+| reference kick of 60 fC: vbn peak (mV), share left after 1 us (%) | 6.2, 2.1 | 5.6, 2.8 | 6.9, 1.4 | startup |
 | g1 with the input divider, go, g1/go | 406 uS, 2.49 uS, 163 | 416 uS, 2.60 uS, 160 | 376 uS, 2.35 uS, 160 | gm_op |
 | trim span below and above code 8, largest step (dB) | 2.74, 2.22, 0.36 | 2.75, 2.24, 0.36 | 2.76, 2.23, 0.36 | trim_law |
 | phase gap, high time, slowest edge (ns) | 0.53, 15.0, 0.13 | 0.78, 14.7, 0.18 | 0.43, 15.1, 0.12 | phases |
@@ -80,31 +83,17 @@ control logic costs more than the filter), 46 s for the filter with its clock (c
 startup and 35 s for one offset sample. Under the load of the whole run the function bench took 46 minutes
 of wall time and sets the length of the run. A run on 2 cores has not been made.
 
-The function bench now runs channel_ctrl as its gate netlist on the kit's Verilog models in Icarus, through
-ngspice's d_cosim, and drives hold, range_q, trim_q0 to trim_q3 and ready through kit buffers
-(sky130_fd_sc_hd__buf_1) at transistor level, with the wire loads of `spice/channel.spice` on the control
-lines. The logic's own supply power comes from a second, short run of its transistor-level gate netlist,
-clocked at 64 MHz for 16 periods while the counter runs. After ready the counter stands, so that figure
-(`logic_power_mw`) bounds the logic's part from above, and `power_mw` is the sum of both runs. Single
-`signoff sim` runs of the new bench, on a machine shared with other simulations, gave these figures:
-
-| figure | tt | slow_cold | fast_hot |
-|---|---|---|---|
-| gain at code 8 (dB) | 24.49 | 23.75 | 25.24 |
-| power, whole circuit (mW) | 0.252 | 0.193 | 0.312 |
-| power of channel_ctrl, upper bound (mW) | 0.018 | 0.014 | 0.025 |
-| ready after en low (us) | 6.219 | 6.219 | 6.219 |
-| CPU time of the main transient per simulated us (s) | 54 | 40 | 62 |
-| CPU time of the whole bench (s) | 601 | 459 | 674 |
-
-The former deck with the transistor-level logic, rerun at tt under a heavier load of the same machine, read
-24.55 dB and 0.246 mW and took 233 s of CPU per simulated microsecond (2472 s in all).
+The startup bench simulates 32 us of the filter per corner, against 45 us in the first cut: 16.5 us from the
+slow ramp, 7.5 us from the fast ramp and 8 us from en with the kick. Each run ends 2 us after hold release,
+and at most two of its runs go at once. One startup run took 962 CPU s at tt, 943 CPU s at slow_cold and
+1200 CPU s at fast_hot. The planted fault that leaves out the reference's compensation capacitor is caught
+by the `reference` bench at tt (replica_bias from en, its phases from phase_clock, a transconductor on its
+bias lines, 4 us), which runs once on a clean copy and once with the fault, about 340 CPU s in all.
 
 ## Using the repository
 
-The project needs the SKY130 PDK (`sky130A` under `$PDK_ROOT`, default `/opt/pdk`), ngspice with its Icarus
-library for d_cosim (`ivlng.so` and `ivlng.vpi`), Icarus Verilog (`iverilog`), Yosys with `read_slang`,
-Python 3 with NumPy and pytest, and the sign-off command `signoff`. `signoff` is the project's
+The project needs the SKY130 PDK (`sky130A` under `$PDK_ROOT`, default `/opt/pdk`), ngspice, Yosys with
+`read_slang`, Python 3 with NumPy and pytest, and the sign-off command `signoff`. `signoff` is the project's
 sign-off: a run is signed off only when its last line reads `SIGNOFF PASS`. `SIGNOFF OPEN` means that
 everything that failed is on the list in `signoff/pending`, which CI prints.
 
@@ -135,9 +124,9 @@ everything that failed is on the list in `signoff/pending`, which CI prints.
 | path | contents |
 |---|---|
 | `spice/` | one block a file (gm_cell, cmfb, replica_bias, charge_share, phase_clock), the levels core, filter and channel, and estimated wire loads per block |
-| `rtl/` | channel_ctrl in SystemVerilog; Yosys maps it onto sky130_fd_sc_hd, `ossicle/netlist.py` writes the gate netlist as SPICE, and `make rtl` also compiles it in Icarus for the function bench |
-| `benches/` | ngspice decks of the benches, and the d_cosim wrapper of channel_ctrl |
-| `ossicle/` | measurement scripts of the benches, the production trim, and the function, passband and startup runs |
+| `rtl/` | channel_ctrl in SystemVerilog; Yosys maps it onto sky130_fd_sc_hd and `ossicle/netlist.py` writes the gate netlist as SPICE |
+| `benches/` | ngspice decks of the benches |
+| `ossicle/` | measurement scripts of the benches, the production trim, and the passband and startup runs |
 | `tests/` | unit tests of the measurement scripts; `tests/faults/` holds the planted faults |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | datasheet, design review table and design notes |
