@@ -8,8 +8,9 @@ ossicle-channel cmstep: 50 mV common-mode step on both outputs by equal charge, 
 .include $ROOT/spice/core.spice
 .include $ROOT/spice/filter.spice
 
-* klu cut the transient cpu by a fifth with the figures unchanged to five digits
-.option num_threads=1 klu
+* klu cut the transient cpu by a fifth with the figures unchanged to five digits, and pays for trtol 3,
+* which the gain of the filter needs (the default of 7 reads it 0.19 dB low)
+.option num_threads=1 klu trtol=3
 
 vsupply vdd 0 {vdd}
 

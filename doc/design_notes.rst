@@ -183,13 +183,16 @@ Record check that rejected its own figures
    signoff prints for a failed run.
 
 Gain reading against the truncation tolerance
-   With channel_ctrl in Icarus, the function bench reads 24.49 dB at tt with ngspice's default trtol of 7
-   and 24.67 dB with the trtol of 1 that ngspice sets by default once an XSPICE device is present, which
-   also doubles the time points. A maximum step of 1 ns in place of 2 ns leaves the reading unchanged. The
-   deck with the transistor-level logic read 24.55 dB, 23.83 dB and 25.25 dB at tt, slow_cold and
-   fast_hot, against 24.49 dB, 23.75 dB and 25.24 dB now. These moves are smaller than the bench's own
-   dependence on trtol, and no run has yet separated the part of the circuit change from that of the time
-   steps. The bench keeps trtol at 7, as in every other bench.
+   With channel_ctrl in Icarus, the function bench read 24.49 dB at tt with ngspice's default trtol of 7
+   and 24.67 dB with the trtol of 1 that ngspice sets by default once an XSPICE device is present. The
+   code-8 trim deck of passband at tt then read 24.381 dB at trtol 7, 24.579 dB at 3, 24.573 dB at 1 and
+   24.574 dB at 0.5, so the default tolerance reads the gain of the filter 0.19 dB low and 3 is converged
+   to 0.01 dB. A maximum step of 5 ns or 1 ns in place of 2 ns changed nothing. The CPU time of that deck
+   was 373 s at trtol 7, 445 s at 3, 598 s at 1 and 796 s at 0.5, with KLU throughout. Every transient of
+   the filter now runs at trtol 3 with KLU (xtrtol 3 in the function bench), so the gain figures before
+   this change read about 0.2 dB low. The deck with the transistor-level logic read 24.55 dB, 23.83 dB and
+   25.25 dB at tt, slow_cold and fast_hot at trtol 7, against 24.49 dB, 23.75 dB and 25.24 dB with the
+   logic in Icarus at trtol 7.
 
 Common-mode step size
    A 25 fF injection capacitor gave a 32 mV step, not 50 mV, because the output CM node carries the sense

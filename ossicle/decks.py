@@ -72,7 +72,9 @@ def filter_deck(title, *, stop, enable_at, hold, codes, range_2m, tones, saves, 
         simulate.header(temp=temp, vdd=vdd),
         simulate.netlist(),
         simulate.levels(),
-        ".option num_threads=1 klu",
+        # trtol 3 reads the gain within 0.01 dB of trtol 0.5, where the default of 7 reads it 0.19 dB low;
+        # klu pays for the extra time points
+        ".option num_threads=1 klu trtol=3",
         supply,
         f"vclock clock_source 0 pulse(0 {{vdd}} {0 if ramp is None else ramp:.6g} 100p 100p 7.7125n 15.625n)",
         "rclock clock_source clk 50",

@@ -100,7 +100,7 @@ def main_deck():
         simulate.header(),
         netlist,
         simulate.levels(),
-        ".option num_threads=1 klu",
+        ".option num_threads=1 klu trtol=3",
         SOURCES.format(enable=200e-9, enable_edge=200.1e-9),
         "vsource_p source_p 0 sin({vdd/2} 2.5m 250k)",
         "vsource_n source_n 0 sin({vdd/2} -2.5m 250k)",
@@ -117,7 +117,7 @@ def main_deck():
         # any XSPICE device makes ngspice cut trtol from 7 to 1 for the whole circuit, which multiplies the
         # filter's time points; the bridges put breakpoints at every logic edge, so the filter keeps the
         # truncation tolerance of the other benches
-        "set xtrtol=7",
+        "set xtrtol=3",
         "run",
         "rusage trantime",
         *gate_errors,
