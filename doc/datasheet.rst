@@ -175,6 +175,21 @@ The offset is that of the transconductor alone at its operating point (bench ``o
 output current into outputs held at mid-supply, divided by :math:`g_1` from the input pins at 250 kHz,
 coupling divider included. The bias lines come from diode-connected cell units at the cell currents.
 
+Input common mode and supply
+----------------------------
+
+This revision has no common-mode rejection of its own at the transconductor. An input common-mode step
+reaches both inverters of the pair at their full transconductance, and the coupling capacitors keep the
+gates' old bias after a supply step until the gate-bias time constant of about 0.6 ms has passed. In runs at
+tt recorded in the design review, a 20 mV input common-mode step with a 1 ns edge put the output common mode
+190 mV below vcm at once and 70 mV below it for that time constant, and a 50 mV supply step put it 72 mV
+above vcm with the gain 0.85 dB high. The input common mode and the supply must therefore be held steady
+while the filter is in use. A gate common-mode servo that removes the restriction has been reviewed and is
+not built.
+
+The coupling capacitors also keep the input of the instant of hold release as a differential offset at the
+gates, which decays at the input high-pass corner. The input should be quiet when ``hold`` is released.
+
 Figures not yet produced
 ------------------------
 

@@ -59,7 +59,7 @@ def tone_sources(tones):
 
 
 def filter_deck(title, *, stop, enable_at, hold, codes, range_2m, tones, saves, table, extra="", nodeset="",
-                temp=None, vdd=None, ramp=None):
+                temp=None, vdd=None, ramp=None, trtol=3):
     if ramp is None:
         supply = "vsupply vdd 0 {vdd}"
         enable = pwl("enable", "en", [(0, 0), (enable_at, 1)])
@@ -74,7 +74,7 @@ def filter_deck(title, *, stop, enable_at, hold, codes, range_2m, tones, saves, 
         simulate.levels(),
         # trtol 3 reads the gain within 0.01 dB of trtol 0.5, where the default of 7 reads it 0.19 dB low;
         # klu pays for the extra time points
-        ".option num_threads=1 klu trtol=3",
+        f".option num_threads=1 klu trtol={trtol:g}",
         supply,
         f"vclock clock_source 0 pulse(0 {{vdd}} {0 if ramp is None else ramp:.6g} 100p 100p 7.7125n 15.625n)",
         "rclock clock_source clk 50",

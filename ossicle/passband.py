@@ -21,6 +21,11 @@ TONE_START = READY_AT % (1 / bench.TONE_HZ)
 SWITCH_AT = READY_AT + PERIODS / bench.TONE_HZ
 HD3_AT = SWITCH_AT + 1.5e-6
 STOP_1M = HD3_AT + PERIODS / bench.TONE_HZ + 20e-9
+# the trim runs at 27 C, where the bias and the sense-capacitor precharge settle within 2.5 us of en at
+# tt (4.5 us only at -40 C), so their hold is a microsecond shorter
+TRIM_RELEASE_AT = 3.1e-6
+TRIM_READY_AT = 4.1e-6
+TRIM_STOP = TRIM_READY_AT + PERIODS / bench.TONE_HZ + 20e-9
 TRIM_PEAK = 10e-3
 TONE_PEAK = 1.5e-3
 OUTPUT_PEAK = 0.1
@@ -30,9 +35,10 @@ SAVES = ["v(inp)", "v(inn)", "v(outp)", "v(outn)", "v(vcm)"]
 
 
 def deck(name, code, range_2m, tones, at_trim=False, stop=STOP):
+    release = TRIM_RELEASE_AT if at_trim else RELEASE_AT
     return decks.filter_deck(
         f"ossicle-channel passband {name}",
-        stop=stop, enable_at=ENABLE_AT, hold=[(0, 1), (RELEASE_AT, 0)],
+        stop=TRIM_STOP if at_trim else stop, enable_at=ENABLE_AT, hold=[(0, 1), (release, 0)],
         codes=[(0, code)], range_2m=range_2m, tones=tones, saves=SAVES, table=name,
         temp=27 if at_trim else None, vdd=1.8 if at_trim else None)
 
@@ -55,7 +61,7 @@ def hd3_figures(table):
 
 def trim_gain(folder, name, code):
     table = simulate.run(deck(name, code, False, [(bench.TONE_HZ, TRIM_PEAK)], at_trim=True), folder, name, SAVES)
-    return tone_gain(table, bench.TONE_HZ)
+    return tone_gain(table, bench.TONE_HZ, start=TRIM_READY_AT)
 
 
 def vcm_at_release(table):
@@ -86,9 +92,9 @@ def main():
             "tones_1m": (False, tones_1m, STOP_1M),
             "tones_2m": (True, [(frequency, TONE_PEAK) for frequency in TONES_2M], STOP),
         }
-        jobs = {name: simulate.start(deck(name, code, range_2m, tones, stop=stop), folder, name)
-                for name, (range_2m, tones, stop) in runs.items()}
-        tables = {name: simulate.finish(job, required=SAVES) for name, job in jobs.items()}
+        # one run at a time, because signoff already runs the corners side by side
+        texts = {name: deck(name, code, range_2m, tones, stop=stop) for name, (range_2m, tones, stop) in runs.items()}
+        tables = simulate.run_all(texts, folder, 1, required=SAVES)
 
         for name, label, tones in (("tones_1m", "1m", TONES_1M), ("tones_2m", "2m", TONES_2M)):
             gains = [tone_gain(tables[name], frequency) for frequency in tones]

@@ -26,7 +26,13 @@ FINAL = 0.5e-6
 KICK_RECORD = 1.25e-6
 KICK = "ikick xfilter.xcore.xbias.mirror 0 pulse(0 6u {at:.6g} 100p 100p 10n 1)"
 SAVES = ["v(outp)", "v(outn)", "v(vcm)", "v(xfilter.xcore.vbn)", "v(xfilter.xcore.vbp)", "i(vsupply)"]
-PARALLEL = 2
+# one run at a time, because signoff already runs the corners side by side and a loaded machine
+# costs more CPU per run
+PARALLEL = 1
+
+# settling of bias lines and supply current, not the filter's gain, so the default truncation
+# tolerance serves
+TRTOL = 7
 
 # name, supply ramp, enable time, kicked
 STARTS = [
@@ -99,7 +105,7 @@ def deck(name, ramp, enable_at, kicked):
         f"ossicle-channel startup {name}",
         stop=stop, enable_at=enable_at or 0.0, hold=[(0, 1), (release, 0)],
         codes=[(0, 8)], range_2m=False, tones=[(250e3, 0.0)], saves=SAVES, table=name,
-        extra=extra, ramp=ramp)
+        extra=extra, ramp=ramp, trtol=TRTOL)
 
 
 def main():
