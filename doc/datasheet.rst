@@ -88,11 +88,13 @@ law is the replica transconductance against code at tt (bench ``trim_law``):
 Results
 -------
 
-Figures of the sign-off run ``signoff run signoff/channel.toml`` of the first cut, on the schematic, after the
-production trim at each corner's process. Corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, high
-resistors and capacitors) and fast_hot (ff, 1.98 V, 85 C, low resistors and capacitors). The start-up
-settling comes from later runs of the startup bench with the fast start of vcm, which release ``hold`` 4.5 us
-after ``en`` or after the end of the supply ramp.
+Figures of the sign-off run ``signoff run signoff/channel.toml`` in ``.ci/run`` on revision 8f94ce8, on the
+schematic, after the production trim at each corner's process. Corners are tt (1.8 V, 27 C), slow_cold (ss,
+1.62 V, -40 C, high resistors and capacitors) and fast_hot (ff, 1.98 V, 85 C, low resistors and capacitors).
+Every transient of the filter ran at trtol 3 with KLU. The power includes an upper bound of 0.018 mW for
+channel_ctrl from a transistor-level run of its gate netlist. The noise line is the record ``gm_noise``
+(differential .noise of gm_cell alone), not the specification's noise figure, which the error-and-noise model
+will give with kT/C added.
 
 .. list-table::
    :header-rows: 1
@@ -104,54 +106,54 @@ after ``en`` or after the end of the supply ramp.
      - fast_hot
    * - gain at 250 kHz, 1 MHz range (dB)
      - 23 to 25
-     - 24.09
-     - 23.50
-     - 24.57
+     - 24.31
+     - 23.28
+     - 24.58
    * - gain at 250 kHz, 2 MHz range (dB)
      - 23 to 25
-     - 24.05
-     - 23.43
-     - 24.56
+     - 24.27
+     - 23.19
+     - 24.57
    * - -3 dB bandwidth, 1 MHz range (MHz)
      - 0.85 to 1.15
-     - 0.983
-     - 1.011
-     - 0.916
+     - 0.955
+     - 0.998
+     - 0.911
    * - -3 dB bandwidth, 2 MHz range (MHz)
      - 1.7 to 2.3
-     - 1.982
-     - 2.106
-     - 1.810
+     - 1.916
+     - 2.084
+     - 1.800
    * - trim code
      -
      - 7
-     - 8
+     - 7
      - 6
    * - untrimmed gain at code 8, whole channel (dB)
      - 21 to 27
-     - 24.55
-     - 23.83
-     - 25.25
+     - 24.68
+     - 23.78
+     - 25.24
    * - output CM distance from vcm (mV)
      - 40
-     - 7.2
-     - 9.1
-     - 6.8
+     - 5.6
+     - 4.1
+     - 5.0
    * - HD3 at 200 mVpp differential output (dBc)
      - -40
-     - -73.7
-     - -77.0
-     - -77.5
+     - -72.3
+     - -71.9
+     - -67.6
    * - CM step overshoot (%)
      - 20
-     - 2.5
-     - 11.1
-     - 2.4
+     - 0.61
+     - 9.9
+     - 1.3
    * - CM step settling to 1 mV (us)
      - 5
-     - 0.35
-     - 1.10
+     - 0.85
      - 1.97
+     - 1.91
    * - start-up settling (us)
      - 20
      - 15.0
@@ -159,7 +161,7 @@ after ``en`` or after the end of the supply ramp.
      - 16.0
    * - power at 64 MHz (mW)
      - 1.1
-     - 0.246
+     - 0.252
      -
      -
    * - input-referred offset sigma, 30 samples (mV)
@@ -167,6 +169,11 @@ after ``en`` or after the end of the supply ramp.
      - 0.78
      -
      -
+   * - gm_cell input noise at 500 kHz, source excluded, without kT/C (nV/rtHz)
+     -
+     - 16.06
+     - 13.55
+     - 18.30
 
 The bandwidth is the -3 dB point of the tones at 250 kHz and around the pole, against a low-frequency gain
 taken from the 250 kHz tone with a first-order correction.
@@ -193,7 +200,8 @@ gates, which decays at the input high-pass corner. The input should be quiet whe
 Figures not yet produced
 ------------------------
 
-Input-referred noise comes from the error-and-noise model, which is not built yet. The ``nmos_noise`` bench
-records the .noise of one input nMOS at its size and current. The model's agreement with the transistors,
+Input-referred noise comes from the error-and-noise model, which is not built yet. The ``gm_noise`` record
+gives the transconductor's part, and ``nmos_noise`` that of the input nMOS of one side. The model's
+agreement with the transistors,
 the control logic's Icarus bench and its OpenROAD flow, and the drawn and extracted core are not built yet.
 Each of these stands in ``signoff/pending``.

@@ -194,6 +194,32 @@ Gain reading against the truncation tolerance
    25.25 dB at tt, slow_cold and fast_hot at trtol 7, against 24.49 dB, 23.75 dB and 25.24 dB with the
    logic in Icarus at trtol 7.
 
+Simulations sharing the cores
+   The first clean-clone run after the CPU changes took 239.5 CPU minutes. The passband and startup
+   command benches each ran two simulations at once beside signoff's own parallel corners, so 13
+   simulations shared 8 cores, and the same trim deck took 465 CPU s on the loaded machine against 373 s on
+   a quiet one. The command benches now run one simulation at a time, the startup runs keep trtol 7
+   because they judge bias settling only, and the trim runs release hold 1 us earlier. The next run took
+   223.7 CPU minutes, still over the budget of 200.
+
+Trim reading after a shorter hold
+   With hold released 3 us after en instead of 4 us, the trim run at code 8 read 24.537 dB at tt instead
+   of 24.579 dB, and the bench then kept code 7 where it had taken code 6. The bench's trim is therefore
+   about 0.04 dB from that of a part released after the 5 us of channel_ctrl, which matters only next to
+   a decision boundary of the trim. It is to be removed with the next cut of the passband bench.
+
+Third harmonic against the truncation tolerance
+   HD3 in the 1 MHz tone run at tt read -82.6 dBc at trtol 7, -72.6 dBc at 3 and -70.6 dBc at 1, while the
+   gain in the same runs moved by 0.001 dB between 3 and 1. The HD3 figure is therefore known to about
+   2 dB, and its margin to the -40 dBc row and the -50 dBc stretch row is over 17 dB. Between the first cut
+   and this run, the HD3 tone also moved from a run of its own, read 1 us after hold release, into the
+   1 MHz tone run, read 6.5 us after release. The two moves were not separated.
+
+Gate bias at slow_cold
+   In the sign-off run at trtol 3 with the vcm fast start, the common part of the gate-to-bias error in the
+   function bench read 0.93 mV at slow_cold over the measured period, against 0.71 mV in the first cut
+   and the 1 mV of the plan. The cause is not isolated.
+
 Common-mode step size
    A 25 fF injection capacitor gave a 32 mV step, not 50 mV, because the output CM node carries the sense
    capacitors and switch junctions as well as the 400 fF load. The injection capacitors are now 39 fF.

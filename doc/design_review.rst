@@ -5,10 +5,9 @@ The plan was reviewed before design work by reviewers who had only the specifica
 worked concrete cases through it. Each fault below is fixed in the plan that the circuits follow. The last
 column names the bench or run that covers the fault, or the step that will bring it where it does not exist
 yet. Benches named here are in ``signoff/channel.toml``. Those that a row of the limits reads run in
-``signoff run`` at every corner. The others (gatebias, gm_op, nmos_noise, phases, trim_law) are records,
-which ``make records`` runs at every corner through ``signoff sim``, and ``make test`` runs them after
-``signoff run``. The cm_mismatch bench is a record of its own, run by ``make cm-mismatch`` and not by
-``make test``.
+``signoff run`` at every corner. The others (gatebias, gm_op, gm_noise, nmos_noise, phases, trim_law) are
+records, which ``make records`` runs at every corner through ``signoff sim``, outside ``make test``. The
+cm_mismatch bench is a record of its own, run by ``make cm-mismatch``.
 
 .. list-table::
    :header-rows: 1
@@ -38,7 +37,8 @@ which ``make records`` runs at every corner through ``signoff sim``, and ``make 
      - Noise budget left out nMOS flicker and the gate-bias network.
      - Blocker
      - Input nMOS 64 um2 at L = 2 um, gate-bias elements of about 100 MOhm on gate nodes over 4 pF.
-     - ``nmos_noise`` (record: .noise of one input nMOS at its size and current, flicker term at 500 kHz).
+     - ``nmos_noise`` (record: .noise of the input nMOS of one side at its size and current, flicker term
+       at 500 kHz) and ``gm_noise`` (record: differential .noise of gm_cell with its real bias elements).
        The noise row of the model comes with the model.
    * - DR4
      - First-cut gain 1.5 dB low, model would not match the benches.
@@ -69,8 +69,10 @@ which ``make records`` runs at every corner through ``signoff sim``, and ``make 
      - Major
      - Hold sequence keeps every whole-filter run short; faults aim at short benches; long sweeps are make
        targets.
-     - CI prints its wall time; CPU seconds per simulated microsecond are in the README. The whole of
-       ``.ci/run`` took 70 minutes on 8 cores, over the 30-minute aim; a 2-core run has not been made.
+     - CI prints its wall time and CPU minutes; CPU seconds per simulated microsecond are in the README.
+       The whole of ``.ci/run`` took 528 CPU minutes in the first cut and 223.7 CPU minutes (40 minutes
+       on 8 cores) after the changes of DR15, still over the 200-minute budget; a 2-core run has not been
+       made.
    * - DR9
      - Three corners leave skew and crossed temperature untested.
      - Minor
@@ -111,6 +113,42 @@ which ``make records`` runs at every corner through ``signoff sim``, and ``make 
      - g1/go of 212 or more at the first cut.
      - ``gm_op`` (record) prints g1/go at the three corners. It reads 163 at tt, short of 212 (see the
        design notes).
+   * - DR15
+     - The named CPU levers left CI near 275 CPU minutes before the extracted core, the model, the logic
+       bench, the flow and the faults.
+     - Blocker
+     - channel_ctrl in Icarus through d_cosim in ``function``; ``offset`` on gm_cell alone at an operating
+       point; the fault on the ``reference`` bench at tt; records out of ``make test``; the HD3 tone in the
+       1 MHz tone run; shorter startup runs, each ending 2 us after hold release; KLU in every transient of
+       the filter; one simulation at a time inside the command benches. The vcm fast start brings vcm to
+       1 mV within 0.5 us of en, but the sense-capacitor precharge at slow_cold still needs about 4.5 us,
+       so the holds were not shortened.
+     - ``.ci/run`` prints its CPU minutes: 223.7 on revision 8f94ce8, against 200. The remaining levers
+       are in the README.
+   * - DR16
+     - The transconductor noise was read as a per-side figure.
+     - Not a fault
+     - The ``nmos_noise`` record copied the replica's noise with the gate bias; it now takes the bias
+       through a noiseless low-pass and reads 13.3 nV/rtHz at tt.
+     - ``gm_noise`` (record) with its known-case check, 16.06 nV/rtHz differential at tt; the model's
+       noise row.
+   * - DR17
+     - A circuit fault that moves model and transistors alike leaves the model rows unmoved.
+     - Major
+     - The fault that must move a model figure is aimed at a figure only the model gives.
+     - Comes with the model.
+   * - DR18
+     - An input common-mode step cannot be held by any loop at its edge.
+     - Major
+     - The tolerated step is defined by size and edge time, and the rejection acts through common-mode
+       currents only; a revision was reviewed (CM1 to CM14 below) and is not built.
+     - The input common-mode step bench comes with the revision.
+   * - DR19
+     - With the logic in Icarus the power row misses the logic.
+     - Minor
+     - ``function`` adds the supply power of a short transistor-level run of channel_ctrl's gate netlist
+       clocked at 64 MHz, an upper bound because the counter runs there.
+     - The power row: 0.252 mW at tt, of which 0.018 mW is the logic.
 
 Common-mode and supply rejection of the transconductor
 ------------------------------------------------------

@@ -14,96 +14,133 @@ clock frequency times a MIM capacitor, and the gain is then set by a capacitor r
 inp,inn --[Cc]--> gm_cell ==outp,outn==> charge_share (CR x4, CH, CH_ext) ==> next stage (200 fF)
                    ^   ^   ^        \==> cmfb --vcmc--^
              vbn,vbp   |   hold             ^ vcm, vcmc_nom
-trim[3:0] --> replica_bias (SC constant-gm) +
+trim[3:0], hold --> replica_bias (SC constant-gm) +
 clk --> phase_clock --phi1..phi4--> charge_share, cmfb (phi1, phi3), replica_bias (phi2, phi4)
 en, range_2m, trim --> channel_ctrl --> hold, ready, registered range and trim
 ```
 
 ## Results
 
-All figures come from the transistor-level schematic, with junction areas on every MOSFET and estimated wire
-loads, in the sign-off run `signoff run signoff/channel.toml` of the first cut (`make test`; table and values
-in `build/signoff/channel/spec/`). Nothing is drawn or extracted yet, and the error-and-noise model is not
-built. The passband rows are after the production trim at each corner's process. The start-up row and the
-reference kick come from later `signoff sim` runs of the startup bench with the fast start of vcm, whose runs
-release hold 4.5 us after en or after the end of the ramp. The other rows were not run again after that
-change to replica_bias.
+The figures below come from the transistor-level schematic, with junction areas on every MOSFET and
+estimated wire loads, in the sign-off run of `.ci/run` on revision 8f94ce8 in a fresh clone (`signoff run
+signoff/channel.toml`; table and values in `build/signoff/channel/spec/`). Nothing is drawn or extracted
+yet, and the error-and-noise model is not built. The passband rows are after the production trim at each
+corner's process. Every transient of the filter runs with KLU at a truncation tolerance (trtol) of 3, where
+ngspice's default of 7 read the gain about 0.2 dB low (design notes). The start-up runs keep the default,
+because they judge bias settling only.
 
 | figure | limit | tt | slow_cold | fast_hot | bench |
 |---|---|---|---|---|---|
-| gain at code 8, whole channel from en (dB) | 23 to 25 at tt, 21 to 27 | 24.55 | 23.83 | 25.25 | function |
-| power at 64 MHz (mW) | 1.1 | 0.246 | | | function |
-| trim code chosen | | 7 | 8 | 6 | passband |
-| gain at 250 kHz after trim, 1 MHz range (dB) | 23 to 25 | 24.09 | 23.50 | 24.57 | passband |
-| gain at 250 kHz after trim, 2 MHz range (dB) | 23 to 25 | 24.05 | 23.43 | 24.56 | passband |
-| -3 dB bandwidth, 1 MHz range (MHz) | 0.85 to 1.15 | 0.983 | 1.011 | 0.916 | passband |
-| -3 dB bandwidth, 2 MHz range (MHz) | 1.7 to 2.3 | 1.982 | 2.106 | 1.810 | passband |
-| output CM distance from vcm (mV) | 40 | 7.2 | 9.1 | 6.8 | passband |
-| HD3 at 200 mVpp differential output (dBc) | -40 (stretch -50) | -73.7 | -77.0 | -77.5 | passband |
-| CM step overshoot (%) | 20 | 2.5 | 11.1 | 2.4 | cmstep |
-| CM step settling to 1 mV (us) | 5 | 0.35 | 1.10 | 1.97 | cmstep |
+| gain at code 8, whole channel from en (dB) | 23 to 25 at tt, 21 to 27 | 24.68 | 23.78 | 25.24 | function |
+| power at 64 MHz, whole circuit (mW) | 1.1 | 0.252 | | | function |
+| of which channel_ctrl, upper bound (mW) | | 0.018 | | | function |
+| trim code chosen | | 7 | 7 | 6 | passband |
+| gain at 250 kHz after trim, 1 MHz range (dB) | 23 to 25 | 24.31 | 23.28 | 24.58 | passband |
+| gain at 250 kHz after trim, 2 MHz range (dB) | 23 to 25 | 24.27 | 23.19 | 24.57 | passband |
+| -3 dB bandwidth, 1 MHz range (MHz) | 0.85 to 1.15 | 0.955 | 0.998 | 0.911 | passband |
+| -3 dB bandwidth, 2 MHz range (MHz) | 1.7 to 2.3 | 1.916 | 2.084 | 1.800 | passband |
+| output CM distance from vcm (mV) | 40 | 5.6 | 4.1 | 5.0 | passband |
+| HD3 at 200 mVpp differential output (dBc) | -40 (stretch -50) | -72.3 | -71.9 | -67.6 | passband |
+| CM step overshoot (%) | 20 | 0.61 | 9.9 | 1.3 | cmstep |
+| CM step settling to 1 mV (us) | 5 | 0.85 | 1.97 | 1.91 | cmstep |
 | start-up settling, worst of ramps and en (us) | 20 | 15.0 | 15.25 | 16.0 | startup |
-| input-referred offset sigma, 30 samples (mV) | 4 | 0.69 | | | offset |
+| input-referred offset sigma, 30 samples (mV) | 4 | 0.78 | | | offset |
 | input-referred noise at 500 kHz (nV/rtHz) | 25 (stretch 15) | not built | | | model |
 | model against transistors (dB) | 0.5 | not built | | | model |
 
-The output CM error of the 30 offset samples at tt has a mean of -7.5 mV and a sigma of 4.1 mV (worst
-sample 17.7 mV), so its three-sigma spread of 12.2 mV added to the worst corner figure of the function bench
-(9.7 mV at slow_cold) gives 21.9 mV against 40 mV.
+The power of channel_ctrl comes from a short transistor-level run of its gate netlist clocked at 64 MHz
+with its counter running, which bounds its part after ready from above; the main run has the logic in
+Icarus. The same offset row, on gm_cell alone, is the one row of `signoff/core.toml`, which stays open until
+gm_cell is drawn and extracted. The HD3 figure moves by about 2 dB between trtol 3 and 1 (design notes), and
+the trimmed gain falls by 0.7 to 0.8 dB from the trim conditions to slow_cold, which leaves 0.19 dB of margin
+in the 2 MHz range there.
 
-Figures of the design-review records (`make records`, also run by `make test`, on the schematic), with two
-more from the sign-off benches:
+The offset is that of gm_cell alone at its operating point, 30 mismatch samples. The output CM error over
+mismatch (`make cm-mismatch`: 30 whole-filter samples at tt, at trtol 7, before the fast start of vcm)
+had a mean of -7.55 mV, a sigma of 4.06 mV and a worst sample of -17.7 mV, so the mean plus 3 sigma added to
+the worst corner's passband figure of the first cut (9.1 mV at slow_cold) gives 28.8 mV against 40 mV.
+
+The input common mode and the supply must be held steady in use, because the transconductor has no
+common-mode rejection of its own yet (datasheet). The gate common-mode servo that is to remove that
+restriction was reviewed and is not built (design review, CM1 to CM14).
+
+## Records
+
+Benches that no row reads are records, run by `make records` at every corner through `signoff sim` and kept
+out of `make test`. The figures below are from `make records` on revision 6e1d6eb, on the schematic, with
+two more from the sign-off run above. No record failed.
 
 | figure | tt | slow_cold | fast_hot | bench |
 |---|---|---|---|---|
 | gate-bias element error, nMOS and pMOS gate (mV) | 0.0001, 0.0006 | 0.00002, 0.0008 | 0.035, 0.040 | gatebias |
-| gate-bias element resistance, smallest (MOhm) | 102 | 56 | 127 | gatebias |
-| gate-to-bias error at the start of the measured period (mV) | 0.10 | 0.71 | 0.02 | function |
+| gate-bias element resistance (MOhm) | 102 | 56 | 127 | gatebias |
+| gate-to-bias error over the measured period (mV) | 0.09 | 0.93 | 0.01 | function |
 | reference kick of 60 fC: vbn peak (mV), share left after 1 us (%) | 6.2, 2.1 | 5.6, 2.8 | 6.9, 1.4 | startup |
 | g1 with the input divider, go, g1/go | 406 uS, 2.49 uS, 163 | 416 uS, 2.60 uS, 160 | 376 uS, 2.35 uS, 160 | gm_op |
-| trim span below and above code 8, largest step (dB) | 2.74, 2.22, 0.36 | 2.75, 2.24, 0.36 | 2.76, 2.23, 0.36 | trim_law |
+| trim span below and above code 8, largest step (dB), monotonic | 2.74, 2.22, 0.36, yes | 2.75, 2.24, 0.36, yes | 2.76, 2.23, 0.36, yes | trim_law |
 | phase gap, high time, slowest edge (ns) | 0.53, 15.0, 0.13 | 0.78, 14.7, 0.18 | 0.43, 15.1, 0.12 | phases |
+| gm_cell input noise at 500 kHz, 200 MHz floor, flicker part (nV/rtHz) | 16.06, 12.51, 10.07 | 13.55, 10.21, 8.90 | 18.30, 14.25, 11.48 | gm_noise |
+| input nMOS of one side at 500 kHz, thermal, flicker part (nV/rtHz) | 13.26, 9.53, 9.22 | 11.35, 7.66, 8.39 | 15.01, 11.05, 10.17 | nmos_noise |
 
-The input nMOS alone (four units of W = 8 um, L = 2 um at 18 uA) gives 18.7 nV/rtHz at 500 kHz referred to its
-gate, of which 14.3 nV/rtHz is flicker noise (`nmos_noise`, tt, .noise; flicker taken as the part above the
-200 MHz floor).
+`gm_noise` is the differential .noise of gm_cell alone (both sides, coupling divider, gate-bias elements and
+CM pMOS, outputs held at mid-supply, bias lines from replicas), referred to the differential input with the
+source excluded. Beside the cell it reads an ideal transconductor behind noisy 500 Ohm sources, which must
+give sqrt(4kT x 1 kOhm), and reads it within 0.0002 %. With the 2.5 nV/rtHz of kT/C that the plan budgets,
+the cell's 16.06 nV/rtHz at tt comes to about 16.3 nV/rtHz, which meets the noise row of 25 nV/rtHz and
+misses the stretch row of 15 nV/rtHz. This is an estimate by hand, not the model's figure, which is not
+built. Meeting the stretch row needs a larger transconductor with a re-centred charge-sharing network, which
+is to be settled before gm_cell is drawn. `nmos_noise` is the four input units of one side alone, with their
+gate bias taken through a noiseless low-pass.
 
 ![whole channel from en at tt](doc/function_tt.png)
 
 ![passband after trim at tt](doc/passband_tt.png)
 
-The plots are made by `make plots` (`ossicle/plots.py`) from the run folders of the last sign-off run.
+The plots are made by `make plots` (`ossicle/plots.py`) from the run folders of a sign-off run. Those
+committed were made from the sign-off run of the first cut and were not made again.
 
 ## Simulation cost
 
-The whole of `.ci/run` on the first cut, in a fresh clone with an empty HOME, took 4172 s (70 minutes) of
-wall time and 528 CPU minutes on 8 cores, over the 30-minute aim; CI prints the wall time of each run. In `signoff sim` runs of single benches at tt, the CPU
-time per simulated microsecond was about 143 s for the whole channel (function, whose 533-transistor
-control logic costs more than the filter), 46 s for the filter with its clock (cmstep, passband), 36 s for
-startup and 35 s for one offset sample. Under the load of the whole run the function bench took 46 minutes
-of wall time and sets the length of the run. A run on 2 cores has not been made.
+The whole of `.ci/run` on revision 8f94ce8, in a fresh clone with an empty HOME and `shared/` beside it,
+took 2401 s (40 minutes) of wall time and 223.7 CPU minutes on 8 cores, against 4172 s and 528 CPU minutes
+for the first cut. That is still over the budget of 200 CPU minutes, which must also hold the extracted
+core, the model, the logic bench, the flow and every fault. A run on 2 cores has not been made; at this
+CPU time it would take close to the 120 minutes that one CI run may last. The CPU time of every simulation
+of that run, sampled from the process table every 10 s:
 
-The startup bench simulates 32 us of the filter per corner, against 45 us in the first cut: 16.5 us from the
-slow ramp, 7.5 us from the fast ramp and 8 us from en with the kick. Each run ends 2 us after hold release,
-and at most two of its runs go at once. One startup run took 962 CPU s at tt, 943 CPU s at slow_cold and
-1200 CPU s at fast_hot. The planted fault that leaves out the reference's compensation capacitor is caught
-by the `reference` bench at tt (replica_bias from en, its phases from phase_clock, a transconductor on its
-bias lines, 4 us), which runs once on a clean copy and once with the fault, about 340 CPU s in all.
+| bench | simulated per corner | CPU s at tt, slow_cold, fast_hot | CPU s per simulated us at tt | CPU minutes, all corners |
+|---|---|---|---|---|
+| passband | 8.1 us and 8.1 us of trim, 14.6 us of 1 MHz tones with the HD3 tone, 9.1 us of 2 MHz tones | 2106, 2153, 2045 | 53 | 105.1 |
+| startup | 16.5 us slow ramp, 7.5 us fast ramp, 8 us from en with the kick | 820, 861, 815 | 26 | 41.6 |
+| function | 10.6 us of the channel with the logic in Icarus, 0.41 us of the logic at transistor level | 710, 746, 689 | 65 | 35.8 |
+| cmstep | 12 us | 702, 715, 586 | 59 | 33.4 |
+| reference (the planted fault, clean and patched) | 4 us at tt, twice | 182 | | 3.0 |
+| offset, in both configurations | 30 operating points of gm_cell | under 30 | | under 1 |
+
+Synthesis, the unit tests and signoff itself took the remaining 5 minutes. Every transient of the filter
+runs with KLU, which cut the CPU of a cmstep run by a fifth with its figures unchanged, and at trtol 3,
+which costs about a fifth more than the default. The levers left are the 2 MHz tones in the 1 MHz tone
+run after a short hold (about 12 CPU minutes), cmstep at the default tolerance (about 5), shorter holds at
+the corners whose bias settles sooner (about 4), and fewer simulations at once on a loaded machine.
 
 ## Using the repository
 
-The project needs the SKY130 PDK (`sky130A` under `$PDK_ROOT`, default `/opt/pdk`), ngspice, Yosys with
-`read_slang`, Python 3 with NumPy and pytest, and the sign-off command `signoff`. `signoff` is the project's
-sign-off: a run is signed off only when its last line reads `SIGNOFF PASS`. `SIGNOFF OPEN` means that
-everything that failed is on the list in `signoff/pending`, which CI prints.
+The project needs the SKY130 PDK (`sky130A` under `$PDK_ROOT`, default `/opt/pdk`), ngspice with its Icarus
+library for d_cosim (`ivlng.so` and `ivlng.vpi`), Icarus Verilog (`iverilog`), Yosys with `read_slang`,
+Python 3 with NumPy and pytest, and the sign-off command `signoff`. `signoff` is the project's sign-off: a
+run is signed off only when its last line reads `SIGNOFF PASS`. `SIGNOFF OPEN` means that everything that
+failed is on the list in `signoff/pending`, which CI prints.
 
 | command | what it does |
 |---|---|
 | `make` | synthesises the control logic and runs the whole channel at the typical corner, printing its figures |
-| `make test` | the unit tests, then `signoff run signoff/channel.toml` over every bench and corner, then the pending list |
+| `make test` | the unit tests, then `signoff run` on `signoff/channel.toml` and on `signoff/core.toml`, then the pending list |
 | `make bench BENCH=passband CORNER=slow_cold` | one bench at one corner while designing |
+| `make records` | the record benches at every corner, with a line per bench and corner |
+| `make cm-mismatch` | the output CM error over 30 whole-filter mismatch samples at tt, against 40 mV |
 
-`.ci/run` installs the Python packages that the tests import and calls `make test`.
+`.ci/run` checks the tools above, installs the Python packages that the tests import, calls `make test`
+and prints its wall time and the CPU time of all its children.
 
 ## Ports of channel
 
@@ -124,9 +161,9 @@ everything that failed is on the list in `signoff/pending`, which CI prints.
 | path | contents |
 |---|---|
 | `spice/` | one block a file (gm_cell, cmfb, replica_bias, charge_share, phase_clock), the levels core, filter and channel, and estimated wire loads per block |
-| `rtl/` | channel_ctrl in SystemVerilog; Yosys maps it onto sky130_fd_sc_hd and `ossicle/netlist.py` writes the gate netlist as SPICE |
-| `benches/` | ngspice decks of the benches |
-| `ossicle/` | measurement scripts of the benches, the production trim, and the passband and startup runs |
+| `rtl/` | channel_ctrl in SystemVerilog; Yosys maps it onto sky130_fd_sc_hd, `ossicle/netlist.py` writes the gate netlist as SPICE, and `make rtl` compiles it in Icarus for the function bench |
+| `benches/` | ngspice decks of the benches, and the d_cosim wrapper of channel_ctrl |
+| `ossicle/` | measurement scripts of the benches, the production trim, and the function, passband, startup and reference runs |
 | `tests/` | unit tests of the measurement scripts; `tests/faults/` holds the planted faults |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations of the channel and of the drawn core, their locked limits and the pending list |
 | `doc/` | datasheet, design review table and design notes |
