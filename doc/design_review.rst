@@ -53,7 +53,8 @@ cm_mismatch bench is a record of its own, run by ``make cm-mismatch``.
      - CM pMOS carries half of the pMOS current; replicas at the cell devices' size and density.
      - ``make cm-mismatch`` (record) runs 30 whole-filter samples at tt (bench ``cm_mismatch``) and
        records the mean and sigma of ``cm_error_mv``, and the magnitude of the mean plus three sigma added
-       to the worst corner's ``cm_error_mv`` of ``passband``, against 40 mV.
+       to the worst corner's ``cm_error_mv`` of ``passband``, against 40 mV: 22.2 mV on revision 9a8503c
+       (mean -3.79 mV, sigma 4.27 mV, corner figure 5.6 mV).
    * - DR6
      - CMFB refresh capacitors load the signal.
      - Major

@@ -56,9 +56,11 @@ the trimmed gain falls by 0.7 to 0.8 dB from the trim conditions to slow_cold, w
 in the 2 MHz range there.
 
 The offset is that of gm_cell alone at its operating point, 30 mismatch samples. The output CM error over
-mismatch (`make cm-mismatch`: 30 whole-filter samples at tt, at trtol 7, before the fast start of vcm)
-had a mean of -7.55 mV, a sigma of 4.06 mV and a worst sample of -17.7 mV, so the mean plus 3 sigma added to
-the worst corner's passband figure of the first cut (9.1 mV at slow_cold) gives 28.8 mV against 40 mV.
+mismatch (`make cm-mismatch` on revision 9a8503c: 30 whole-filter samples at tt, read 0.5 us after hold
+release, at the default trtol of 7) has a mean of -3.79 mV, a sigma of 4.27 mV and a worst sample of
+-11.0 mV, so the magnitude of the mean plus 3 sigma, added to the worst corner's passband figure of the
+sign-off run above (5.6 mV at tt), gives 22.2 mV against 40 mV. Before the fast start of vcm the same
+record read a mean of -7.55 mV and a sigma of 4.06 mV.
 
 The input common mode and the supply must be held steady in use, because the transconductor has no
 common-mode rejection of its own yet (datasheet). The gate common-mode servo that is to remove that
