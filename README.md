@@ -105,10 +105,13 @@ committed were made from the sign-off run of the first cut and were not made aga
 
 The whole of `.ci/run` on revision 8f94ce8, in a fresh clone with an empty HOME and `shared/` beside it,
 took 2401 s (40 minutes) of wall time and 223.7 CPU minutes on 8 cores, against 4172 s and 528 CPU minutes
-for the first cut. That is still over the budget of 200 CPU minutes, which must also hold the extracted
+for the first cut. A second run on revision 58d668e, which differs only in documents and in a default of
+the cm-mismatch target, with nothing else running on the machine, gave the same figures in 2025 s and
+189.3 CPU minutes, so the CPU time of the same simulations moves by about a sixth with the machine's load.
+Either figure leaves too little room in the budget of 200 CPU minutes, which must also hold the extracted
 core, the model, the logic bench, the flow and every fault. A run on 2 cores has not been made; at this
-CPU time it would take close to the 120 minutes that one CI run may last. The CPU time of every simulation
-of that run, sampled from the process table every 10 s:
+CPU time it would take 95 to 112 minutes of the 120 that one CI run may last. The CPU time of every
+simulation of the first of those runs, sampled from the process table every 10 s:
 
 | bench | simulated per corner | CPU s at tt, slow_cold, fast_hot | CPU s per simulated us at tt | CPU minutes, all corners |
 |---|---|---|---|---|
