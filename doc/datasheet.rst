@@ -14,9 +14,11 @@ Operation
 synchronises it, latches ``range_2m`` and ``trim0`` to ``trim3``, and keeps ``hold`` asserted for 320 clock
 periods (5 us), during which every transconductor gate is tied to its bias line and the outputs are shorted
 to each other. ``ready`` is asserted 64 periods (1 us) after ``hold`` is released. While ``en`` and ``hold``
-are both asserted, a tenth-scale copy of the vcm divider drives vcm through a transmission gate, and after
-release the 100 kOhm divider alone holds it. The times from ``en`` below were read on 250 ns means, with
-``hold`` kept asserted, in the whole filter (vcm from the ``reference`` bench, read unaveraged). The CMFB
+are both asserted, a tenth-scale copy of the vcm divider drives vcm through an nMOS switch, and after
+release the 100 kOhm divider alone holds it. The times from ``en`` below were read on 250 ns means in
+development runs of the whole filter on the schematic with ``hold`` kept asserted (vcm from the
+``reference`` bench, read unaveraged), made before the last change to the fast-path switch and not
+committed as a bench. The CMFB
 precharge of the sense capacitors at slow_cold sets the shortest hold. ``en`` must rise after ``vdd`` is inside
 its range: with ``en`` tied to a supply that ramps slower than about 5 us, the hold count starts before the
 bias can settle, and the output common mode then recovers only at the input high-pass corner.
@@ -59,7 +61,8 @@ At 27 C and 1.8 V, in the 1 MHz range, a 250 kHz tone of 10 mVpp differential is
 gain is measured as the fundamental of the differential output over a whole period after the ready time.
 The trim law then predicts the code that gives 24.1 dB. That code is measured too, and its neighbour toward
 24.1 dB is taken if the law puts it closer. The code is held over supply, temperature and both ranges. The
-law is the replica transconductance against code at tt (bench ``trim_law``):
+law is the replica transconductance against code at tt (bench ``trim_law`` on the schematic, ``make records``
+on revision 6e1d6eb):
 
 .. list-table::
    :header-rows: 1
@@ -188,7 +191,7 @@ Input common mode and supply
 This revision has no common-mode rejection of its own at the transconductor. An input common-mode step
 reaches both inverters of the pair at their full transconductance, and the coupling capacitors keep the
 gates' old bias after a supply step until the gate-bias time constant of about 0.6 ms has passed. In runs at
-tt recorded in the design review, a 20 mV input common-mode step with a 1 ns edge put the output common mode
+tt on the schematic recorded in the design review, and not made again here, a 20 mV input common-mode step with a 1 ns edge put the output common mode
 190 mV below vcm at once and 70 mV below it for that time constant, and a 50 mV supply step put it 72 mV
 above vcm with the gain 0.85 dB high. The input common mode and the supply must therefore be held steady
 while the filter is in use. A gate common-mode servo that removes the restriction has been reviewed and is

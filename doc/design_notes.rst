@@ -200,7 +200,19 @@ Simulations sharing the cores
    simulations shared 8 cores, and the same trim deck took 465 CPU s on the loaded machine against 373 s on
    a quiet one. The command benches now run one simulation at a time, the startup runs keep trtol 7
    because they judge bias settling only, and the trim runs release hold 1 us earlier. The next run took
-   223.7 CPU minutes, still over the budget of 200.
+   223.7 CPU minutes with other simulations on the machine and 189.3 CPU minutes with none, still too
+   close to the budget of 200.
+
+Hold not shortened by the fast start of vcm
+   The fast start brings vcm within 1 mV in 0.3 to 0.5 us of en, but runs from en with hold kept asserted
+   showed the sense-capacitor precharge of the CMFB and the output CM settling to 2 mV only 4.5 us after en
+   at slow_cold (2.5 us at tt), so the 4 us holds of the benches and the 320 clocks of channel_ctrl were
+   kept. A larger precharge capacitor during hold is the candidate fix.
+
+Logic input loads in the function bench
+   The XSPICE bridges draw no current, so in the main run of the function bench the input pins of
+   channel_ctrl (about 25 fF on clk, behind the 50 Ohm of the clock source) are not loaded. The short
+   transistor-level run of the logic has them. They are to be added to the main run as kit capacitors.
 
 Trim reading after a shorter hold
    With hold released 3 us after en instead of 4 us, the trim run at code 8 read 24.537 dB at tt instead
