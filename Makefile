@@ -9,7 +9,7 @@ CORNER   ?= tt
 
 export TMPDIR := /tmp
 
-.PHONY: all rtl function bench unit records cm-mismatch test signoff plots clean
+.PHONY: all rtl function bench unit records cm-mismatch trim-law crossings test signoff plots clean
 
 all: function
 
@@ -51,7 +51,7 @@ signoff: rtl
 
 # benches that no row of the limits reads, kept as records of the design review at every corner;
 # their results are copied into the README, failures too
-RECORDS := gatebias gm_op gm_noise nmos_noise phases trim_law
+RECORDS := gatebias gm_op gm_noise nmos_noise phases trim_law twotone
 
 records: rtl
 	@mkdir -p build/records
@@ -79,6 +79,29 @@ cm-mismatch:
 	  $(PYTHON) -m ossicle.cm_mismatch build/records/cm_mismatch --samples 30 --corner-mv $(CM_CORNER_MV) \
 	    --corner-source "$(CM_CORNER_SOURCE)" > build/records/cm_mismatch.txt || status=1; \
 	  cat build/records/cm_mismatch.txt; exit $$status
+
+# trim law over all codes at 27 C and 1.8 V of tt, ss, ff, sf and fs
+trim-law:
+	@mkdir -p build/records
+	@status=0; signoff sim corners/trim_law.toml trim_law -j $(JOBS) --out build/records/trim_law_process \
+	    > build/records/trim_law_process.log 2>&1 || status=1; \
+	  for corner in tt ss ff sf fs; do \
+	    log=build/records/trim_law_process/spec/trim_law/$$corner/run.log; \
+	    echo "trim_law $$corner: $$(grep -hE '^trim_(span_low_db|span_high_db|step_max_db|monotonic) = ' $$log 2>/dev/null | tr '\n' ' ')"; \
+	    [ $$(grep -cE '^trim_(span_low_db|span_high_db|step_max_db|monotonic) = ' $$log 2>/dev/null) = 4 ] || status=1; \
+	    grep -qE '^trim_monotonic = 1$$' $$log 2>/dev/null || status=1; \
+	  done; exit $$status
+
+# each block's shortest bench and the passband at the crossed corners, a record kept in the README
+CROSSINGS := offset reference phases cmstep passband
+
+crossings: rtl
+	@mkdir -p build/crossings
+	@status=0; for bench in $(CROSSINGS); do \
+	  signoff sim corners/crossings.toml $$bench -j $(JOBS) --out build/crossings/$$bench \
+	    > build/crossings/$$bench.log 2>&1 || status=1; \
+	  grep -E "^($$bench [a-z_]+:|row )" build/crossings/$$bench.log; \
+	done; exit $$status
 
 # the pending list is printed whatever the verdict; records are not part of the test
 test: rtl unit

@@ -214,11 +214,22 @@ Logic input loads in the function bench
    channel_ctrl (about 25 fF on clk, behind the 50 Ohm of the clock source) are not loaded. The short
    transistor-level run of the logic has them. They are to be added to the main run as kit capacitors.
 
-Trim reading after a shorter hold
+Trim reading and the tone's phase at hold release
    With hold released 3 us after en instead of 4 us, the trim run at code 8 read 24.537 dB at tt instead
-   of 24.579 dB, and the bench then kept code 7 where it had taken code 6. The bench's trim is therefore
-   about 0.04 dB from that of a part released after the 5 us of channel_ctrl, which matters only next to
-   a decision boundary of the trim. It is to be removed with the next cut of the passband bench.
+   of 24.579 dB. The cause was not the shorter hold but the tone, which ran from the start of the run and
+   stood at -0.99 of its peak at the earlier release against +0.16 at the later one. The coupling
+   capacitors keep the input's value at release as a gate offset that decays only at the gate-bias time
+   constant, and that offset moves the gain. Every passband and trim tone now starts at its hold release,
+   so the gates are released with the input at zero, and the trim run at code 8 reads 24.574 dB with the
+   3 us hold. At tt the trim then takes code 6 where it took code 7 (trimmed gain 24.00 dB against
+   24.31 dB in the 1 MHz range), because 24.28 dB at code 7 is now further from the 24.1 dB target than the
+   23.95 dB that the law gives for code 6. The HD3 read in the same run moved from -72.3 dBc to -77.1 dBc,
+   as its tone is no longer released onto an offset.
+
+Common-mode step at the default truncation tolerance
+   cmstep at trtol 7 cost 410 CPU s at tt against about 700 s at trtol 3, but read a settling time of
+   1.78 us against 0.85 us, because the common mode wanders by about 1 mV at that tolerance. cmstep stays at
+   trtol 3.
 
 Third harmonic against the truncation tolerance
    HD3 in the 1 MHz tone run at tt read -82.6 dBc at trtol 7, -72.6 dBc at 3 and -70.6 dBc at 1, while the

@@ -1,5 +1,7 @@
 """Stimulus of the filter benches: supply, clock, enable, hold, code, range and tones."""
 
+import math
+
 from . import simulate
 from .measure import MeasureError
 
@@ -33,27 +35,39 @@ def tone_sources(tones):
 
     Each tone is (frequency, differential peak) or (frequency, differential peak, start, stop), with stop
     None for a tone that runs to the end. A tone stops by a second source of opposite sign that starts at
-    stop, so it cancels exactly only after whole periods.
+    stop with the tone's own phase there, so the two cancel exactly from stop on. Before its delay
+    ngspice holds a sine at its starting value, so a stop off a whole period also takes a pwl source
+    that removes that value until stop.
     """
     lines = []
     for side, sign in (("p", 1), ("n", -1)):
         previous = "0"
         count = 0
-        for index, tone in enumerate(tones):
+
+        def add(shape):
+            nonlocal previous, count
+            node = f"tone_{side}{count}"
+            lines.append(f"vtone_{side}{count} {node} {previous} {shape}\n")
+            previous = node
+            count += 1
+
+        for tone in tones:
             frequency, peak = tone[0], tone[1]
             start, stop = (tone[2], tone[3]) if len(tone) == 4 else (0.0, None)
-            pieces = [(start, sign * peak / 2)]
-            if stop is not None:
-                periods = (stop - start) * frequency
-                if stop <= start or abs(periods - round(periods)) > 1e-6:
-                    raise MeasureError(f"a tone of {frequency:.6g} Hz must stop after whole periods")
-                pieces.append((stop, -sign * peak / 2))
-            for begin, amplitude in pieces:
-                node = f"tone_{side}{count}"
-                offset = "{vdd/2}" if count == 0 else "0"
-                lines.append(f"vtone_{side}{count} {node} {previous} sin({offset} {amplitude:.6g} {frequency:.6g} {begin:.6g})\n")
-                previous = node
-                count += 1
+            offset = "{vdd/2}" if count == 0 else "0"
+            add(f"sin({offset} {sign * peak / 2:.6g} {frequency:.6g} {start:.6g})")
+            if stop is None:
+                continue
+            if stop <= start:
+                raise MeasureError(f"a tone of {frequency:.6g} Hz must stop after it starts")
+            periods = (stop - start) * frequency
+            if abs(periods - round(periods)) < 1e-6:
+                add(f"sin(0 {-sign * peak / 2:.6g} {frequency:.6g} {stop:.6g})")
+                continue
+            phase = 360.0 * (periods % 1.0)
+            held = -sign * peak / 2 * math.sin(math.radians(phase))
+            add(f"sin(0 {-sign * peak / 2:.6g} {frequency:.6g} {stop:.6g} 0 {phase:.6g})")
+            add(f"pwl(0 {-held:.6g} {stop:.6g} {-held:.6g} {stop + EDGE:.6g} 0)")
         lines.append(f"rsource_{side} {previous} in{side} 500\n")
     return "".join(lines)
 
@@ -80,7 +94,7 @@ def filter_deck(title, *, stop, enable_at, hold, codes, range_2m, tones, saves, 
         "rclock clock_source clk 50",
         enable,
         pwl("hold", "hold", hold),
-        pwl("range", "range_q", [(0, int(range_2m))]),
+        pwl("range", "range_q", [(0, int(range_2m))] if isinstance(range_2m, bool) else range_2m),
         code_sources(codes),
         tone_sources(tones),
         "xfilter vdd 0 inp inn outp outn vcm clk en hold range_q trim0 trim1 trim2 trim3 filter",

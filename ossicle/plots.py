@@ -26,9 +26,10 @@ def function_plot(axes, folder):
 
 
 def passband_plot(axes, folder):
-    for name, tones, label in (("tones_1m", passband.TONES_1M, "1 MHz range"), ("tones_2m", passband.TONES_2M, "2 MHz range")):
-        table = read_table(folder / f"{name}.txt")
-        gains = [passband.tone_gain(table, frequency) for frequency in tones]
+    table = read_table(folder / "tones.txt")
+    for tones, start, label in ((passband.TONES_1M, passband.READY_AT, "1 MHz range"),
+                                (passband.TONES_2M, passband.TONES_2M_AT, "2 MHz range")):
+        gains = [passband.tone_gain(table, frequency, start) for frequency in tones]
         pole = measure.bandwidth_first_order(tones, gains)
         reference = gains[0] + 10 * np.log10(1 + (tones[0] / pole) ** 2)
         sweep = np.logspace(5, 6.7, 100)
