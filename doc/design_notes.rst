@@ -87,10 +87,27 @@ Effective rotating capacitance
    side at tt against 295 fF of MIM (371 fF at slow_cold, 268 fF at fast_hot). CH and the trim centre use the
    measured value.
 
-Pole low at fast_hot
-   With an ideal current drive the pole comes out about 10 % below tt at fast_hot in both ranges. It follows
-   the ff process, not temperature, and is likely signal-dependent channel charge of the wide lvt switches.
-   Narrower nMOS switches or half-size dummies are the candidate fixes.
+Pole against the MIM corner
+   The sign-off run of revision 8f94ce8 read the bandwidth 4.6 % (1 MHz range) and 6.1 % (2 MHz range)
+   below tt at fast_hot, and 4.5 % and 8.8 % above tt at slow_cold. A development bench of charge_share
+   alone, clocked by phase_clock, with the fixed 400 fF load of the benches and an ideal differential current
+   into the outputs, gave the pole and the effective CR and CH from a fit to the step response. In the 2 MHz
+   range the pole read 1.941 MHz at tt and 1.836 MHz at fast_hot. With the tt process at the low MIM corner
+   it read 1.855 MHz, and with the ff process, 85 C and 1.98 V at the nominal MIM corner 1.927 MHz, so the
+   pole follows the MIM corner and not the MOS process. CR is 93 % MIM, while CH also holds the fixed
+   next-stage load, the switch junctions and the drains of the core, so the low MIM corner takes 16 % off
+   the effective CR (317.5 fF to 267.9 fF a side) but only 10 % off CH. The switch parasitics on the CR
+   plates (about 23 fF a plate at tt, 14 fF at fast_hot) explain less than 1 % of the shift, so narrower
+   switches or dummies would not remove it.
+
+   A third of each CR plate was then made an inverted lvt gate (13 um by 1 um, source, drain and body at
+   vss), whose capacitance moves by less than 2 % over the corners. The passband bench read bandwidths of
+   0.962, 0.939 and 0.979 MHz and 1.931, 1.978 and 1.914 MHz at tt, slow_cold and fast_hot, but the gates
+   load each CR plate to vss, so CR now pulls the output common mode toward vcm at every connection. cmstep
+   at slow_cold then read an overshoot of 32 % at code 15, against the row's 20 % and 9.9 % before. The
+   change was not kept. A fix must leave CR floating in common mode (for example a part of CH that does not
+   follow the MIM corner, or a CMFB retuned for the extra common-mode path), and is still open. The fast_hot
+   margin stays at 7 % of the 1 MHz limit.
 
 Floating CR plates in common mode
    The plates of a floating CR drop about 0.33 V in common mode at each switch turn-off. That charge is common
