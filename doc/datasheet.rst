@@ -57,8 +57,9 @@ from the same unit as :math:`C_R`, so the untrimmed gain depends on the MOS spre
 Production trim
 ---------------
 
-At 27 C and 1.8 V, in the 1 MHz range, a 250 kHz tone of 10 mVpp differential is applied at code 8 and the
-gain is measured as the fundamental of the differential output over a whole period after the ready time.
+At 27 C and 1.8 V, in the 1 MHz range, a 250 kHz tone of 10 mVpp differential is applied at code 8 from the
+release of ``hold``, and the gain is measured as the fundamental of the differential output over a whole
+period after the ready time.
 The trim law then predicts the code that gives 24.1 dB. That code is measured too, and its neighbour toward
 24.1 dB is taken if the law puts it closer. The code is held over supply, temperature and both ranges. The
 law is the replica transconductance against code at tt (bench ``trim_law`` on the schematic, ``make records``
@@ -194,8 +195,8 @@ gates' old bias after a supply step until the gate-bias time constant of about 0
 tt on the schematic recorded in the design review, and not made again here, a 20 mV input common-mode step with a 1 ns edge put the output common mode
 190 mV below vcm at once and 70 mV below it for that time constant, and a 50 mV supply step put it 72 mV
 above vcm with the gain 0.85 dB high. The input common mode and the supply must therefore be held steady
-while the filter is in use. A gate common-mode servo that removes the restriction has been reviewed and is
-not built.
+while the filter is in use. A revision with tails under each pair of the transconductor, which removes the
+restriction, has been reviewed and is not built.
 
 The coupling capacitors also keep the input of the instant of hold release as a differential offset at the
 gates, which decays at the input high-pass corner. The input should be quiet when ``hold`` is released.

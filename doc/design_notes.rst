@@ -52,6 +52,15 @@ Oscillation without compensation
 Trim step
    A DAC law of (27 + k) / (43 - k) gave a 0.41 dB step at tt. It is now (31 + k) / (47 - k), 0.36 dB.
 
+Reference current against the supply
+   Prototype runs of the common-mode revision found that the trimmed reference current rises by 1.04 % for a
+   50 mV supply step at tt and stays there, in the present replica_bias as well. The filter's gain follows
+   by about 0.1 dB per 50 mV, which is about 0.38 dB at 1.62 V and 1.98 V away from the 1.8 V of the trim,
+   against the 0.1 dB that the plan's gain budget gives the supply. If the same holds at ss and -40 C, which
+   was not run, it is about half of the 0.7 to 0.8 dB that the trimmed gain loses from the trim conditions
+   to slow_cold. The finite output resistance of the mirror and DAC outputs is the suspected cause, and
+   cascoding them, or a regulated supply for the reference, is the candidate fix.
+
 False operating point
    The switched source capacitor leaves the source node without a DC path, so .nodeset alone finds a false
    state at 13 uA instead of 18 uA, and holding only the source node latches the loop at over 1 mA. Every

@@ -32,7 +32,9 @@ cm_mismatch bench is a record of its own, run by ``make cm-mismatch``.
      - Reference gm follows 16 MHz times a MIM capacitor; DAC law (31 + k) / (47 - k); trim measures code 8,
        then the predicted code, and takes the neighbour if closer.
      - ``trim_law`` (record) prints span, largest step and monotonicity at each corner, and ``passband``
-       trims at slow_cold and fast_hot. The sweep of the sf and fs corners comes with the corner work.
+       trims at slow_cold and fast_hot. ``make trim-law`` runs it at 27 C and 1.8 V of tt, ss, ff, sf and
+       fs (``corners/trim_law.toml``). On revision a56baad: span 2.739 to 2.741 dB below code 8 and 2.217 to
+       2.220 dB above it, largest step 0.3616 to 0.3618 dB, monotonic at all five.
    * - DR3
      - Noise budget left out nMOS flicker and the gate-bias network.
      - Blocker
@@ -78,7 +80,8 @@ cm_mismatch bench is a record of its own, run by ``make cm-mismatch``.
      - Three corners leave skew and crossed temperature untested.
      - Minor
      - Make targets for sf, fs, ff at -40 C and ss at 85 C.
-     - Comes with the corner work.
+     - ``make crossings`` runs the shortest bench of each block (offset, reference, phases, cmstep) and
+       ``passband`` at the 15 crossed corners of ``corners/crossings.toml``. It has not been run yet.
    * - DR10
      - Switched-capacitor reference oscillates with its smoothing capacitor.
      - Blocker
@@ -142,8 +145,9 @@ cm_mismatch bench is a record of its own, run by ``make cm-mismatch``.
      - An input common-mode step cannot be held by any loop at its edge.
      - Major
      - The tolerated step is defined by size and edge time, and the rejection acts through common-mode
-       currents only; a revision was reviewed (CM1 to CM14 below) and is not built.
-     - The input common-mode step bench comes with the revision.
+       currents only. A first revision was broken (CM1 to CM14 below) and replaced by a second, tails under
+       each pair (TR1 to TR12 below), which is reviewed and not built.
+     - The input common-mode and supply step benches come with the revision.
    * - DR19
      - With the logic in Icarus the power row misses the logic.
      - Minor
@@ -168,7 +172,8 @@ figures (bias lines, gm, sense-device headroom, Vgs mismatch over 100 devices, g
 current against voltage, hold-switch leakage, go) from ngspice runs of single devices at the three corners.
 Loop, charge, noise, budget and CPU figures were worked by hand from them, and no servo transient was run,
 because the revision gives no servo circuit. The revision is not built. It is to be reworked against the
-findings below and reviewed again before the transconductor is drawn.
+findings below and reviewed again before the transconductor is drawn, and was replaced by the second
+revision that follows.
 
 .. list-table::
    :header-rows: 1
@@ -263,3 +268,99 @@ findings below and reviewed again before the transconductor is drawn.
      - Not a fault
      - About -68 dBc, 0.3 mV of output step, 0.3 nV/rtHz and 1000 um2.
      - ``passband``, ``gm_noise``.
+
+
+Second revision: tails under each pair
+--------------------------------------
+
+The second revision gives each pair of the transconductor a common-source tail: the input nMOS of both
+sides share a source node tied to vss by a tail of 2N input units on vbn, and the signal pMOS share one tied
+to vdd by 2P signal units on vbp, with the pMOS pair in its own n-well. A common-mode move of the gates then
+moves only the tail nodes, and a supply step appears across the pMOS tail instead of the signal pMOS. Two
+new lines, vgn and vgp, bias the gates from long diodes at a fixed ratio of the unit (four nMOS of w = 4 um,
+l = 12 um and four pMOS of w = 8 um, l = 8 um for the present units, each line at four unit currents so that
+it settles inside the hold), and the replicas of vbn and vbp and the sinks that mirror vbn carry a copy of
+the input unit on top, gate on vgn, so that their drains sit at the tail voltage. Without those copies the
+output common mode sat 9 to 16 mV off vcm in the block runs. The input
+must be quiet at hold release (under 0.3 mV differential), which the benches meet by starting their tones at
+each release. In block runs of prototype decks, a 20 mV input common-mode step with a 1 ns edge moved the
+output common mode by 1.0 to 1.1 mV and the gain by 0.012 to 0.018 dB at the three corners, against 63 to
+73 mV and 0.84 to 0.98 dB for the present cell, and a 50 mV supply step moved them by 0.3 mV and 0.01 dB at
+tt. More CMFB loop gain was rejected because the gain moved 0.9 dB even with the outputs clamped, and a
+fast-settling gate-bias mode after release because it keeps a new sample of about the amplitude times the
+ratio of its corner to the signal frequency.
+
+The revision was read against the specification and the plan alone, and broken by worked cases with small
+decks of kit devices at the revision's sizes and currents, at tt, slow_cold and fast_hot and codes 0, 8 and
+15. No deck of the project, no whole-filter run and no mismatch run was made in that reading. The revision
+is not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 27 26
+
+   * - Fault
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - TR1
+     - The fast supply drop of 100 mV is bounded at fast_hot, but slow_cold at code 0 has the least pMOS tail margin (90 mV by the revision's own table). A drop from 1.72 V to 1.62 V with the gates held takes the margin from 106 mV to 13 mV, the pMOS tail current down 5.1 % and the gain down 0.09 dB.
+     - Major
+     - Bound the drop at slow_cold and code 0 (about 60 mV), or widen the pMOS tail margin with a longer vgp level device or a lower signal-pMOS density.
+     - The supply step bench with a drop at slow_cold and code 0, printing the tail margin.
+   * - TR2
+     - The nMOS gate line rises to 0.90 V (code 8) and 0.96 V (code 15) at slow_cold, where an nMOS gate-bias element would need 1.60 V and 1.67 V of gate drive on a 1.62 V supply. A minimum hold gate at that level is 7.7 times weaker and leaves the gates 160 to 200 mV short at release, and 10 mV of device shift between the sides turns that into 8 to 20 mV of differential sample.
+     - Major (blocker with nMOS elements)
+     - Lower the nMOS gate line, for example with nfet_01v8_lvt input and tail units, then size the hold gates and the element drive at slow_cold and code 15.
+     - ``gatebias`` at slow_cold, codes 8 and 15; ``startup`` with the differential gate offset at release.
+   * - TR3
+     - The vgp sink leaves saturation at slow_cold and code 15 (77 mV against 92 mV) and runs 14 % short of its current.
+     - Minor
+     - A sink at lower density or of nfet_01v8_lvt.
+     - A headroom bench with the sink's margin at codes 0 and 15.
+   * - TR4
+     - The proposed step benches were costed with ideal 16 MHz phases. With phase_clock at 64 MHz a run costs about 4.5 CPU minutes, so six runs would put CI at about 216 to 251 CPU minutes.
+     - Major
+     - Both steps in one deck per corner, at slow_cold and fast_hot, the tt run a make target, and the CPU measured with phase_clock before landing.
+     - The CPU record of a whole ``.ci/run``.
+   * - TR5
+     - The reference current rises about 1 % per 50 mV of supply, so the trimmed gain moves about 0.38 dB at 1.62 V and 1.98 V, and the gain budget sums to 0.93 dB against the 1 dB of the limit.
+     - Major
+     - A supply-independent reference current (cascoded mirror and DAC outputs, or a regulated reference supply).
+     - ``passband`` at slow_cold and fast_hot; a supply sweep of the trimmed reference current.
+   * - TR6
+     - The revision's slow_cold headroom table fits outputs at 0.9 V, not at the corner's vcm of 0.81 V. The tail margins are unaffected.
+     - Minor
+     - Regenerate the table with the outputs at vdd/2.
+     - The headroom bench.
+   * - TR7
+     - g1/go is 162 to 169 against 212, and the go term is 11 % of the 1 MHz pole.
+     - Minor
+     - The longer input devices of the resize.
+     - ``gm_op``; ``passband``.
+   * - TR8
+     - The CM budget sums (31.4, 36.7 and 42.1 mV) are right, but the 1 us supply-edge case is under 40 mV only with the systematic term of code 8.
+     - Minor
+     - State the 1 us tolerance at code 8, or measure replica_bias at codes 0 and 15.
+     - ``cmstep`` at codes 0 and 15; ``passband``.
+   * - TR9
+     - The trim releases hold two or three times, and the quiet-release rule needs the tone muted before each release. No bench checks the 0.3 mV limit.
+     - Minor
+     - Mute the tone in the trim procedure and the passband deck, and read the output offset at release with the tone muted at slow_cold.
+     - ``passband`` (tones start at each release); ``twotone``.
+   * - TR10
+     - Suspected HD3 of the tailed pairs.
+     - Not a fault
+     - -72 dBc at 200 mVpp at slow_cold and code 0, -74 to -80 dBc elsewhere.
+     - ``passband``.
+   * - TR11
+     - Suspected start-up of the new bias-line chain.
+     - Not a fault
+     - Settles to 1 mV by 1.46 us at slow_cold and code 0 with ideal feeds, with no second operating point.
+     - ``startup`` with the tailed blocks.
+   * - TR12
+     - Suspected noise and power of the tails and lines.
+     - Not a fault
+     - The tails and lines add common-mode noise only, under 0.05 nV/rtHz with 2 % gm imbalance; power 0.317 mW at tt.
+     - The noise row; ``function``.

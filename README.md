@@ -22,7 +22,7 @@ en, range_2m, trim --> channel_ctrl --> hold, ready, registered range and trim
 ## Results
 
 The figures below come from the transistor-level schematic, with junction areas on every MOSFET and
-estimated wire loads, in the sign-off run of `.ci/run` on revision 8f94ce8 in a fresh clone (`signoff run
+estimated wire loads, in the sign-off run of `.ci/run` on revision 4af7688 in a fresh clone (`signoff run
 signoff/channel.toml`; table and values in `build/signoff/channel/spec/`). Nothing is drawn or extracted
 yet, and the error-and-noise model is not built. The passband rows are after the production trim at each
 corner's process. Every transient of the filter runs with KLU at a truncation tolerance (trtol) of 3, where
@@ -34,13 +34,13 @@ because they judge bias settling only.
 | gain at code 8, whole channel from en (dB) | 23 to 25 at tt, 21 to 27 | 24.68 | 23.78 | 25.24 | function |
 | power at 64 MHz, whole circuit (mW) | 1.1 | 0.252 | | | function |
 | of which channel_ctrl, upper bound (mW) | | 0.018 | | | function |
-| trim code chosen | | 7 | 7 | 6 | passband |
-| gain at 250 kHz after trim, 1 MHz range (dB) | 23 to 25 | 24.31 | 23.28 | 24.58 | passband |
-| gain at 250 kHz after trim, 2 MHz range (dB) | 23 to 25 | 24.27 | 23.19 | 24.57 | passband |
-| -3 dB bandwidth, 1 MHz range (MHz) | 0.85 to 1.15 | 0.955 | 0.998 | 0.911 | passband |
-| -3 dB bandwidth, 2 MHz range (MHz) | 1.7 to 2.3 | 1.916 | 2.084 | 1.800 | passband |
-| output CM distance from vcm (mV) | 40 | 5.6 | 4.1 | 5.0 | passband |
-| HD3 at 200 mVpp differential output (dBc) | -40 (stretch -50) | -72.3 | -71.9 | -67.6 | passband |
+| trim code chosen | | 6 | 7 | 6 | passband |
+| gain at 250 kHz after trim, 1 MHz range (dB) | 23 to 25 | 24.00 | 23.26 | 24.57 | passband |
+| gain at 250 kHz after trim, 2 MHz range (dB) | 23 to 25 | 23.96 | 23.29 | 24.55 | passband |
+| -3 dB bandwidth, 1 MHz range (MHz) | 0.85 to 1.15 | 0.955 | 1.001 | 0.913 | passband |
+| -3 dB bandwidth, 2 MHz range (MHz) | 1.7 to 2.3 | 1.913 | 2.082 | 1.804 | passband |
+| output CM distance from vcm (mV) | 40 | 4.7 | 5.9 | 4.0 | passband |
+| HD3 at 200 mVpp differential output (dBc) | -40 (stretch -50) | -77.1 | -70.8 | -83.1 | passband |
 | CM step overshoot (%) | 20 | 0.61 | 9.9 | 1.3 | cmstep |
 | CM step settling to 1 mV (us) | 5 | 0.85 | 1.97 | 1.91 | cmstep |
 | start-up settling, worst of ramps and en (us) | 20 | 15.0 | 15.25 | 16.0 | startup |
@@ -51,20 +51,26 @@ because they judge bias settling only.
 The power of channel_ctrl comes from a short transistor-level run of its gate netlist clocked at 64 MHz
 with its counter running, which bounds its part after ready from above; the main run has the logic in
 Icarus. The same offset row, on gm_cell alone, is the one row of `signoff/core.toml`, which stays open until
-gm_cell is drawn and extracted. The HD3 figure moves by about 2 dB between trtol 3 and 1 (design notes), and
-the trimmed gain falls by 0.7 to 0.8 dB from the trim conditions to slow_cold, which leaves 0.19 dB of margin
-in the 2 MHz range there.
+gm_cell is drawn and extracted. The HD3 figure moves by about 2 dB between trtol 3 and 1 (design notes).
+
+Every passband tone now starts at the release of hold, so the gates are released with the input at zero.
+The trim run at code 8 then reads 0.04 dB higher at tt, and the trim takes code 6 there where it took
+code 7. The trimmed gain falls by about 0.7 dB from the trim conditions to slow_cold, which leaves 0.26 dB
+of margin there. The reference current's dependence on the supply, measured at tt only, would account for
+about half of that fall (design notes).
 
 The offset is that of gm_cell alone at its operating point, 30 mismatch samples. The output CM error over
 mismatch (`make cm-mismatch` on revision 9a8503c: 30 whole-filter samples at tt, read 0.5 us after hold
 release, at the default trtol of 7) has a mean of -3.79 mV, a sigma of 4.27 mV and a worst sample of
 -11.0 mV, so the magnitude of the mean plus 3 sigma, added to the worst corner's passband figure of the
-sign-off run above (5.6 mV at tt), gives 22.2 mV against 40 mV. Before the fast start of vcm the same
-record read a mean of -7.55 mV and a sigma of 4.06 mV.
+sign-off run of revision 8f94ce8 (5.6 mV at tt), gives 22.2 mV against 40 mV. With the worst corner's figure
+of the run above (5.9 mV at slow_cold) it gives 22.5 mV. Before the fast start of vcm the same record read a
+mean of -7.55 mV and a sigma of 4.06 mV.
 
-The input common mode and the supply must be held steady in use, because the transconductor has no
-common-mode rejection of its own yet (datasheet). The gate common-mode servo that is to remove that
-restriction was reviewed and is not built (design review, CM1 to CM14).
+The input common mode and the supply must be held steady in use, and the input must be quiet when hold is
+released, because the transconductor has no common-mode rejection of its own yet (datasheet). A revision
+with tails under each pair, which removes that restriction, was reviewed and is not built (design review,
+TR1 to TR12, after the first revision's CM1 to CM14).
 
 ## Records
 
@@ -143,6 +149,8 @@ failed is on the list in `signoff/pending`, which CI prints.
 | `make bench BENCH=passband CORNER=slow_cold` | one bench at one corner while designing |
 | `make records` | the record benches at every corner, with a line per bench and corner |
 | `make cm-mismatch` | the output CM error over 30 whole-filter mismatch samples at tt, against 40 mV |
+| `make trim-law` | the trim law over all codes at 27 C and 1.8 V of tt, ss, ff, sf and fs |
+| `make crossings` | the shortest bench of each block and the passband at the crossed corners of `corners/crossings.toml` |
 
 `.ci/run` checks the tools above, installs the Python packages that the tests import, calls `make test`
 and prints its wall time and the CPU time of all its children.
@@ -171,4 +179,5 @@ and prints its wall time and the CPU time of all its children.
 | `ossicle/` | measurement scripts of the benches, the production trim, and the function, passband, startup and reference runs |
 | `tests/` | unit tests of the measurement scripts; `tests/faults/` holds the planted faults |
 | `signoff/` | the sign-off configurations of the channel and of the drawn core, their locked limits and the pending list |
+| `corners/` | configurations of the process and crossed-corner records, which CI does not run |
 | `doc/` | datasheet, design review table and design notes |
