@@ -7,7 +7,7 @@ NOMINAL_CODE = 8
 
 # gain change against code 8 in dB, from the g1 of the replica at each code at tt, 27 C, 1.8 V
 # (benches/trim_law.sp); the law is a current ratio (31 + k) / (47 - k), so it moves little with corner
-G1_US = [310.7, 323.9, 337.4, 351.3, 365.5, 380.0, 394.9, 410.2, 425.9, 442.1, 458.7, 475.8, 493.5, 511.7, 530.4, 549.9]
+G1_US = [319.1, 332.3, 345.7, 359.5, 373.5, 387.9, 402.6, 417.6, 433.1, 448.9, 465.2, 481.9, 499.0, 516.7, 534.9, 553.6]
 LAW_DB = [20 * math.log10(value / G1_US[NOMINAL_CODE]) for value in G1_US]
 
 
