@@ -32,7 +32,7 @@ xmirror_dac0 dac_in mirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.
 xmirror_dac1 dac_in mirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * switched source capacitor
-* 36 units of cr's 147.5 ff set gm
+* 35 units of cr's 147.5 ff set gm, one fewer than before go fell to 1.6 uS
 xcs_ref0 sample vss sky130_fd_pr__cap_mim_m3_1 w=8.44 l=8.44
 xcs_ref1 sample vss sky130_fd_pr__cap_mim_m3_1 w=8.44 l=8.44
 xcs_ref2 sample vss sky130_fd_pr__cap_mim_m3_1 w=8.44 l=8.44
@@ -68,7 +68,6 @@ xcs_ref31 sample vss sky130_fd_pr__cap_mim_m3_1 w=8.44 l=8.44
 xcs_ref32 sample vss sky130_fd_pr__cap_mim_m3_1 w=8.44 l=8.44
 xcs_ref33 sample vss sky130_fd_pr__cap_mim_m3_1 w=8.44 l=8.44
 xcs_ref34 sample vss sky130_fd_pr__cap_mim_m3_1 w=8.44 l=8.44
-xcs_ref35 sample vss sky130_fd_pr__cap_mim_m3_1 w=8.44 l=8.44
 * about 1.3 ns with cs_ref, well inside the 15 ns phase
 xshare source phia sample vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * as the share switch
