@@ -4,8 +4,8 @@ ossicle-channel nmos_noise: input noise of one input nMOS of the transconductor 
 
 vsupply vdd 0 {vdd}
 
-* replica sets the gate voltage for 19.3 uA
-ibias vdd gate_replica 19.3u
+* replica sets the gate voltage for 18.7 uA
+ibias vdd gate_replica 18.7u
 xreplica1 gate_replica gate_replica 0 0 sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xreplica2 gate_replica gate_replica 0 0 sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xreplica3 gate_replica gate_replica 0 0 sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
