@@ -60,11 +60,13 @@ xcm_p4 outn vcmc vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.5
 * gate bias, about 100 MOhm at tt
 xbias_n_p nmos_gate_p replica_n vbn vss sky130_fd_pr__nfet_01v8 w=0.42 l=14 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xbias_p_p pmos_gate_p replica_p vbp vss sky130_fd_pr__nfet_01v8 w=0.42 l=14 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* hold switches, minimum size for low leakage
+* hold switches
+* 2 um halves settle the large gate nodes within the hold at slow_cold; the pmos half on the
+* nmos gate stays minimum, because it is off over the whole nmos gate range there
 xhold_n_p1 nmos_gate_p hold vbn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xhold_n_p2 nmos_gate_p hold_b vbn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xhold_p_p1 pmos_gate_p hold vbp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xhold_p_p2 pmos_gate_p hold_b vbp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xhold_p_p1 pmos_gate_p hold vbp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xhold_p_p2 pmos_gate_p hold_b vbp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * inn side, drives outp
 * coupling units of 1.52 pF, bottom plate (c1) on the input
@@ -100,7 +102,7 @@ xbias_n_n nmos_gate_n replica_n vbn vss sky130_fd_pr__nfet_01v8 w=0.42 l=14 ad=0
 xbias_p_n pmos_gate_n replica_p vbp vss sky130_fd_pr__nfet_01v8 w=0.42 l=14 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xhold_n_n1 nmos_gate_n hold vbn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xhold_n_n2 nmos_gate_n hold_b vbn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xhold_p_n1 pmos_gate_n hold vbp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xhold_p_n2 pmos_gate_n hold_b vbp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xhold_p_n1 pmos_gate_n hold vbp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xhold_p_n2 pmos_gate_n hold_b vbp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends gm_cell
