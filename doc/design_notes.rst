@@ -292,7 +292,9 @@ Output conductance against the plan
    361 uS, 1.50 uS and 240 at fast_hot. The trim at tt chose code 6 instead of 7, because the code-8 gain sits
    on the boundary where codes 6 and 7 miss 24.1 dB by the same amount. The lower go also lowers the pole by
    about 4 % in both ranges, because CH was sized with the old go. At fast_hot the 2 MHz range reads 1.714 MHz
-   against 1.7 MHz, so CH and CH_ext must shrink by about 4 % of the total history capacitance in each range.
+   against 1.7 MHz. CH then shrank from 0.5 pF to 0.45 pF and CH_ext from 0.9 pF to 0.85 pF, about 6 % of
+   the history capacitance in each range with the fixed load and the drains counted, to centre both ranges
+   between their limits over the three corners.
 
 Third harmonic read over the wrong window
    The first harmonic measurement took the third harmonic over as many of its own periods as the
