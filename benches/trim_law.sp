@@ -44,7 +44,7 @@ cvcm vcm 0 1p
 
 * the reference has no dc operating point, so its loop nodes are held near it for the op
 .ic v(xbias.source)=0.055 v(xbias.mirror)={vdd-1.14} v(xbias.sample)=0
-.nodeset v(xbias.gate_ref)=0.64 v(vbn)=0.64 v(vbp)=0.69 v(vcmc_nom)=0.58 v(xbias.balance)=0.9 v(vcm)=0.9
+.nodeset v(xbias.gate_ref)=0.64 v(vbn)=0.64 v(vbp)=0.66 v(vcmc_nom)=0.66 v(vcm)=0.9
 
 .save @m.xbias.xreplica_n0.msky130_fd_pr__nfet_01v8[id]
 .save @m.xbias.xreplica_n1.msky130_fd_pr__nfet_01v8[id]

@@ -15,12 +15,12 @@ xinv_trim3_p trim3_b trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24
 
 * beta multiplier
 * one cell unit at the cell's current density
-xref_diode gate_ref gate_ref vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xref_diode gate_ref gate_ref vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * four units for k = 4
-xref_wide0 mirror gate_ref source vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xref_wide1 mirror gate_ref source vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xref_wide2 mirror gate_ref source vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xref_wide3 mirror gate_ref source vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xref_wide0 mirror gate_ref source vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xref_wide1 mirror gate_ref source vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xref_wide2 mirror gate_ref source vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xref_wide3 mirror gate_ref source vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * two units keep vsg low at slow_cold
 xmirror_out0 gate_ref mirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmirror_out1 gate_ref mirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -32,7 +32,7 @@ xmirror_dac0 dac_in mirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.
 xmirror_dac1 dac_in mirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * switched source capacitor
-* 35 units of cr's 147.5 ff set gm, one fewer than before go fell to 1.6 uS
+* 36 units of cr's 147.5 ff set gm
 xcs_ref0 sample vss sky130_fd_pr__cap_mim_m3_1 w=8.44 l=8.44
 xcs_ref1 sample vss sky130_fd_pr__cap_mim_m3_1 w=8.44 l=8.44
 xcs_ref2 sample vss sky130_fd_pr__cap_mim_m3_1 w=8.44 l=8.44
@@ -68,6 +68,7 @@ xcs_ref31 sample vss sky130_fd_pr__cap_mim_m3_1 w=8.44 l=8.44
 xcs_ref32 sample vss sky130_fd_pr__cap_mim_m3_1 w=8.44 l=8.44
 xcs_ref33 sample vss sky130_fd_pr__cap_mim_m3_1 w=8.44 l=8.44
 xcs_ref34 sample vss sky130_fd_pr__cap_mim_m3_1 w=8.44 l=8.44
+xcs_ref35 sample vss sky130_fd_pr__cap_mim_m3_1 w=8.44 l=8.44
 * about 1.3 ns with cs_ref, well inside the 15 ns phase
 xshare source phia sample vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * as the share switch
@@ -177,56 +178,26 @@ xfeed7 vbn dac_out vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16
 
 * replicas of the transconductor
 * cell input nmos units
-xreplica_n0 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xreplica_n1 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xreplica_n2 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xreplica_n3 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
-* as many units as the vbn replica
-xsink_p0 vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xsink_p1 vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xsink_p2 vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xsink_p3 vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
-* cell signal pmos units, twice the cell's count, so the doubled current slews the held pmos gates
-* within the hold at slow_cold
-xreplica_p0 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xreplica_p1 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xreplica_p2 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xreplica_p3 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xreplica_p4 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xreplica_p5 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xreplica_p6 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xreplica_p7 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
-* cm replica at the cell's drain voltage
-* a half cell whose output is held at vcm, so vcmc_nom balances the cell as it runs
-xbalance_n0 balance vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xbalance_n1 balance vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xbalance_n2 balance vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xbalance_n3 balance vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xbalance_signal0 balance vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xbalance_signal1 balance vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xbalance_signal2 balance vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xbalance_signal3 balance vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xbalance_cm0 balance vcmc_nom vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xbalance_cm1 balance vcmc_nom vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xbalance_cm2 balance vcmc_nom vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xbalance_cm3 balance vcmc_nom vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* half the input current
-xsense_tail0 sense_tail vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xsense_tail1 sense_tail vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
-* lvt, because at slow_cold the pair sits between vcm and vcmc_nom
-xsense_balance sense_load balance sense_tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsense_vcm vcmc_nom vcm sense_tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* two cm units, so the half cell mirrors the vcm side at twice its current
-xsense_load0 sense_load sense_load vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsense_load1 sense_load sense_load vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsense_diode0 vcmc_nom vcmc_nom vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsense_diode1 vcmc_nom vcmc_nom vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* dominant pole of the balance loop
-* 4 pF, about 60 degrees of phase margin against the vcmc_nom pole
-xbalance_hold0 balance vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xbalance_hold1 balance vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xbalance_hold2 balance vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xbalance_hold3 balance vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xreplica_n0 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xreplica_n1 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xreplica_n2 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xreplica_n3 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* half the vbn replica
+xsink_p0 vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsink_p1 vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* half the vbn replica
+xsink_cmc0 vcmc_nom vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsink_cmc1 vcmc_nom vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* cell signal pmos units
+xreplica_p0 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xreplica_p1 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xreplica_p2 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xreplica_p3 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* cell cm pmos units
+xreplica_cmc0 vcmc_nom vcmc_nom vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xreplica_cmc1 vcmc_nom vcmc_nom vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xreplica_cmc2 vcmc_nom vcmc_nom vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xreplica_cmc3 vcmc_nom vcmc_nom vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * vcm fast start, on while both en and hold are asserted
 * small, the switches change state only at en and hold
