@@ -92,7 +92,7 @@ on revision 6e1d6eb):
 Results
 -------
 
-Figures of the sign-off run ``signoff run signoff/channel.toml`` in ``.ci/run`` on revision 8f94ce8, on the
+Figures of the sign-off run ``signoff run signoff/channel.toml`` in ``.ci/run`` on revision 4af7688, on the
 schematic, after the production trim at each corner's process. Corners are tt (1.8 V, 27 C), slow_cold (ss,
 1.62 V, -40 C, high resistors and capacitors) and fast_hot (ff, 1.98 V, 85 C, low resistors and capacitors).
 Every transient of the filter ran at trtol 3 with KLU. The power includes an upper bound of 0.018 mW for
@@ -110,27 +110,27 @@ will give with kT/C added.
      - fast_hot
    * - gain at 250 kHz, 1 MHz range (dB)
      - 23 to 25
-     - 24.31
-     - 23.28
-     - 24.58
+     - 24.00
+     - 23.26
+     - 24.57
    * - gain at 250 kHz, 2 MHz range (dB)
      - 23 to 25
-     - 24.27
-     - 23.19
-     - 24.57
+     - 23.96
+     - 23.29
+     - 24.55
    * - -3 dB bandwidth, 1 MHz range (MHz)
      - 0.85 to 1.15
      - 0.955
-     - 0.998
-     - 0.911
+     - 1.001
+     - 0.913
    * - -3 dB bandwidth, 2 MHz range (MHz)
      - 1.7 to 2.3
-     - 1.916
-     - 2.084
-     - 1.800
+     - 1.913
+     - 2.082
+     - 1.804
    * - trim code
      -
-     - 7
+     - 6
      - 7
      - 6
    * - untrimmed gain at code 8, whole channel (dB)
@@ -140,14 +140,14 @@ will give with kT/C added.
      - 25.24
    * - output CM distance from vcm (mV)
      - 40
-     - 5.6
-     - 4.1
-     - 5.0
+     - 4.7
+     - 5.9
+     - 4.0
    * - HD3 at 200 mVpp differential output (dBc)
      - -40
-     - -72.3
-     - -71.9
-     - -67.6
+     - -77.1
+     - -70.8
+     - -83.1
    * - CM step overshoot (%)
      - 20
      - 0.61
@@ -199,7 +199,12 @@ while the filter is in use. A revision with tails under each pair of the transco
 restriction, has been reviewed and is not built.
 
 The coupling capacitors also keep the input of the instant of hold release as a differential offset at the
-gates, which decays at the input high-pass corner. The input should be quiet when ``hold`` is released.
+gates, which decays at the input high-pass corner, so the differential input must be quiet (under about
+0.3 mV) when ``hold`` is released. The production trim and the benches start their tones at the release. In
+the ``twotone`` record at tt (two tones of 100 mVpp each at the output, run on a resized transconductor that
+was later reverted), a release with the tones at zero left -0.01 mV of output offset, with IM3 at -74.0 dBc
+and IM2 at -78.4 dBc, while a release with the tones on left 73 mV of offset, with IM3 at -56.7 dBc and IM2
+at -48.9 dBc.
 
 Figures not yet produced
 ------------------------

@@ -235,6 +235,20 @@ Hold not shortened by the fast start of vcm
    at slow_cold (2.5 us at tt), so the 4 us holds of the benches and the 320 clocks of channel_ctrl were
    kept. A larger precharge capacitor during hold is the candidate fix.
 
+Simulation cost of the resized transconductor
+   A resize of the transconductor and its replicas (input nMOS 12 um by 4 um, CM pMOS 8 um by 4 um, signal
+   pMOS 12 um by 2 um, coupling capacitors of 13.7 pF and 6.1 pF a side, 2 um hold switches on every gate,
+   vcmc_nom from a half-cell replica held at vcm by an lvt pair with 4 pF of compensation, twice the vbp
+   replica current, 35 units of cs_ref) with CH at 0.45 pF and CH_ext at 0.85 pF met every built row in a
+   clean-clone ``.ci/run`` on revision 694a533. It read gm_noise 14.31 nV/rtHz and g1/go 247 at tt, offset
+   sigma 0.49 mV, trimmed gain 23.71 to 24.54 dB (1 MHz) and 23.62 to 24.53 dB (2 MHz), bandwidth 0.925 to
+   1.025 MHz and 1.803 to 2.118 MHz, output CM error 3.1 mV at most, HD3 -66.3 dBc at worst, cmstep
+   overshoot 4.1 % at most, start-up 15.75 us, power 0.307 mW, and a gate-to-bias error of 0.115 mV at
+   slow_cold (the 2 um hold switches remove the 0.93 mV of the present cell). The same run took 250.2 CPU
+   minutes, and the process table put every filter transient 15 to 20 % above its CPU per simulated
+   microsecond on the present cell (passband 62 s/us against 53). The cause is not isolated, and the resize
+   was reverted (commits 3890ac2 and 694a533, reverted by d064e3a) until its cost is cut.
+
 Logic input loads in the function bench
    The XSPICE bridges draw no current, so in the main run of the function bench the input pins of
    channel_ctrl (about 25 fF on clk, behind the 50 Ohm of the clock source) are not loaded. The short

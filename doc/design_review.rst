@@ -127,8 +127,9 @@ cm_mismatch bench is a record of its own, run by ``make cm-mismatch``.
        the filter; one simulation at a time inside the command benches. The vcm fast start brings vcm to
        1 mV within 0.5 us of en, but the sense-capacitor precharge at slow_cold still needs about 4.5 us,
        so the holds were not shortened.
-     - ``.ci/run`` prints its CPU minutes: 223.7 on revision 8f94ce8, against 200. The remaining levers
-       are in the README.
+     - ``.ci/run`` prints its CPU minutes: 223.7 on revision 8f94ce8 and 226.1 on 4af7688, both with other
+       simulations on the machine, against 200. The passband tones now run in one deck with short holds
+       between its parts. The levers measured and not kept are in the README.
    * - DR16
      - The transconductor noise was read as a per-side figure.
      - Not a fault

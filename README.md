@@ -100,6 +100,25 @@ built. Meeting the stretch row needs a larger transconductor with a re-centred c
 is to be settled before gm_cell is drawn. `nmos_noise` is the four input units of one side alone, with their
 gate bias taken through a noiseless low-pass.
 
+`make trim-law` runs `trim_law` at 27 C and 1.8 V of tt, ss, ff, sf and fs. On revision a56baad, whose
+replica_bias is the one landed, the span was 2.739 to 2.741 dB below code 8 and 2.217 to 2.220 dB above,
+the largest step 0.3616 to 0.3618 dB, and the law monotonic at all five.
+
+`twotone` (a command bench that no row reads) sends two tones of 100 mVpp each at the output (375 kHz and
+500 kHz, code 8, 1 MHz range), releases hold once with the tones starting at the release and once with them
+on, and reads the products over 8 us. It was run at tt only, and on revision 694a533, the resized
+transconductor that was later reverted (design notes), not on the landed cell:
+
+| release | output (mVpp) | IM3 (dBc) | IM2 (dBc) | output offset (mV) |
+|---|---|---|---|---|
+| input at zero | 203.5 | -74.0 | -78.4 | -0.01 |
+| tones on (at 202.5 and 270 degrees) | 203.3 | -56.7 | -48.9 | 73.1 |
+
+`make crossings` runs the shortest bench of each block and the passband at the 15 crossed corners of
+`corners/crossings.toml` (ss at 85 C and 1.62 V, ff at 85 C and 1.62 V and at -40 C and 1.98 V, sf and fs
+at both ends of supply and temperature, tt with resistors and capacitors high and low, ss with them low and
+ff with them high). It has not been run yet, so there is no table of it.
+
 ![whole channel from en at tt](doc/function_tt.png)
 
 ![passband after trim at tt](doc/passband_tt.png)
@@ -109,30 +128,32 @@ committed were made from the sign-off run of the first cut and were not made aga
 
 ## Simulation cost
 
-The whole of `.ci/run` on revision 8f94ce8, in a fresh clone with an empty HOME and `shared/` beside it,
-took 2401 s (40 minutes) of wall time and 223.7 CPU minutes on 8 cores, against 4172 s and 528 CPU minutes
-for the first cut. A second run on revision 58d668e, which differs only in documents and in a default of
-the cm-mismatch target, with nothing else running on the machine, gave the same figures in 2025 s and
-189.3 CPU minutes, so the CPU time of the same simulations moves by about a sixth with the machine's load.
-Either figure leaves too little room in the budget of 200 CPU minutes, which must also hold the extracted
-core, the model, the logic bench, the flow and every fault. A run on 2 cores has not been made; at this
-CPU time it would take 95 to 112 minutes of the 120 that one CI run may last. The CPU time of every
-simulation of the first of those runs, sampled from the process table every 10 s:
+The whole of `.ci/run` on revision 4af7688, in a fresh clone with an empty HOME and `shared/` beside it,
+took 2711 s (45 minutes) of wall time and 226.1 CPU minutes on 8 cores, while four to six other simulations
+were running on the machine. The previous revision took 223.7 CPU minutes under a similar load and 189.3
+with the machine idle. An idle run of 4af7688 has not been made, so the saving of its passband bench is known
+only from single runs at tt on a loaded machine: 35.4 CPU minutes for 36.4 simulated microseconds against
+35.8 CPU minutes for 40 before. The budget of 200 CPU minutes, which must
+also hold the extracted core, the model, the logic bench, the flow and every fault, is therefore not met.
+A run on 2 cores has not been made.
+
+The CPU time of every simulation of a clean-clone run on revision 694a533 (the resized transconductor,
+reverted afterwards because of this cost), sampled from the process table every 10 s with the machine
+otherwise nearly idle, was 250.2 CPU minutes in all:
 
 | bench | simulated per corner | CPU s at tt, slow_cold, fast_hot | CPU s per simulated us at tt | CPU minutes, all corners |
 |---|---|---|---|---|
-| passband | 8.1 us and 8.1 us of trim, 14.6 us of 1 MHz tones with the HD3 tone, 9.1 us of 2 MHz tones | 2106, 2153, 2045 | 53 | 105.1 |
-| startup | 16.5 us slow ramp, 7.5 us fast ramp, 8 us from en with the kick | 820, 861, 815 | 26 | 41.6 |
-| function | 10.6 us of the channel with the logic in Icarus, 0.41 us of the logic at transistor level | 710, 746, 689 | 65 | 35.8 |
-| cmstep | 12 us | 702, 715, 586 | 59 | 33.4 |
-| reference (the planted fault, clean and patched) | 4 us at tt, twice | 182 | | 3.0 |
-| offset, in both configurations | 30 operating points of gm_cell | under 30 | | under 1 |
+| passband | 8.1 us and 8.1 us of trim, 20.1 us of tones in three parts | 2255, 2380, 2216 | 62 | 114.2 |
+| startup | 16.5 us slow ramp, 7.5 us fast ramp, 8 us from en with the kick | 1005, 1003, 962 | 31 | 49.5 |
+| function | 10.6 us of the channel with the logic in Icarus, 0.41 us of the logic at transistor level | 778, 835, 765 | 72 | 39.6 |
+| cmstep | 12 us | 775, 817, 717 | 65 | 38.5 |
+| reference (the planted fault, clean and patched) | 4 us at tt, twice | 258 | | 4.3 |
 
-Synthesis, the unit tests and signoff itself took the remaining 5 minutes. Every transient of the filter
-runs with KLU, which cut the CPU of a cmstep run by a fifth with its figures unchanged, and at trtol 3,
-which costs about a fifth more than the default. The levers left are the 2 MHz tones in the 1 MHz tone
-run after a short hold (about 12 CPU minutes), cmstep at the default tolerance (about 5), shorter holds at
-the corners whose bias settles sooner (about 4), and fewer simulations at once on a loaded machine.
+The same benches on revision 8f94ce8 cost 53, 26, 65 and 59 CPU s per simulated microsecond. Two levers
+were measured and not kept: cmstep at the default trtol of 7 saved about 40 % of its CPU but read its
+settling time 0.9 us long, and gear integration at trtol 7 cost about as much as the trapezoidal rule at trtol 3
+and moved the trim reading by 0.013 dB. Least-squares reads of the trim tone over part of a period, which
+would shorten every trim run, were 0.05 to 0.07 dB off the whole-period read.
 
 ## Using the repository
 
