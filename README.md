@@ -100,13 +100,13 @@ built. Meeting the stretch row needs a larger transconductor with a re-centred c
 is to be settled before gm_cell is drawn. `nmos_noise` is the four input units of one side alone, with their
 gate bias taken through a noiseless low-pass.
 
-`make trim-law` runs `trim_law` at 27 C and 1.8 V of tt, ss, ff, sf and fs. On revision a56baad, whose
-replica_bias is the one landed, the span was 2.739 to 2.741 dB below code 8 and 2.217 to 2.220 dB above,
+`make trim-law` runs `trim_law` at 27 C and 1.8 V of tt, ss, ff, sf and fs. On the schematic of revision
+a56baad, whose replica_bias is the one landed, the span was 2.739 to 2.741 dB below code 8 and 2.217 to 2.220 dB above,
 the largest step 0.3616 to 0.3618 dB, and the law monotonic at all five.
 
 `twotone` (a command bench that no row reads) sends two tones of 100 mVpp each at the output (375 kHz and
 500 kHz, code 8, 1 MHz range), releases hold once with the tones starting at the release and once with them
-on, and reads the products over 8 us. It was run at tt only, and on revision 694a533, the resized
+on, and reads the products over 8 us. It was run at tt only, on the schematic of revision 694a533, the resized
 transconductor that was later reverted (design notes), not on the landed cell:
 
 | release | output (mVpp) | IM3 (dBc) | IM2 (dBc) | output offset (mV) |
