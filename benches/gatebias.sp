@@ -7,12 +7,12 @@ gm_cell gate bias error
 vsupply vdd 0 {vdd}
 
 * bias lines from unit diodes at nominal current density
-ibias_n vdd vbn 4.5u
-xdiode_n vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-ibias_p vbp 0 2.25u
-xdiode_p vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-ibias_cm vcmc 0 2.25u
-xdiode_cm vcmc vcmc vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+ibias_n vdd vbn 4.67u
+xdiode_n vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+ibias_p vbp 0 2.34u
+xdiode_p vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+ibias_cm vcmc 0 2.34u
+xdiode_cm vcmc vcmc vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * inputs, outputs and hold
 vsource_p source_p 0 {vdd/2}

@@ -9,21 +9,12 @@ vsupply vdd 0 {vdd}
 
 * bias lines from replicas of the cell devices at the cell currents
 * their noise reaches both sides alike and leaves the differential reading
-ibias_n vdd vbn 18u
-xreplica_n1 vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xreplica_n2 vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xreplica_n3 vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xreplica_n4 vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-ibias_p vbp 0 9u
-xreplica_p1 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xreplica_p2 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xreplica_p3 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xreplica_p4 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-ibias_cm vcmc 0 9u
-xreplica_cm1 vcmc vcmc vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xreplica_cm2 vcmc vcmc vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xreplica_cm3 vcmc vcmc vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xreplica_cm4 vcmc vcmc vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+ibias_n vdd vbn 18.7u
+xreplica_n vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=4 mult=4
+ibias_p vbp 0 9.35u
+xreplica_p vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=4 mult=4
+ibias_cm vcmc 0 9.35u
+xreplica_cm vcmc vcmc vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4 mult=4
 
 * differential drive through 500 ohm a side, whose noise is left out
 vdrive drive 0 dc 0 ac 1

@@ -4,12 +4,9 @@ ossicle-channel nmos_noise: input noise of one input nMOS of the transconductor 
 
 vsupply vdd 0 {vdd}
 
-* replica sets the gate voltage for 18 uA
-ibias vdd gate_replica 18u
-xreplica1 gate_replica gate_replica 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xreplica2 gate_replica gate_replica 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xreplica3 gate_replica gate_replica 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xreplica4 gate_replica gate_replica 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* replica sets the gate voltage for 18.7 uA
+ibias vdd gate_replica 18.7u
+xreplica gate_replica gate_replica 0 0 sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=4 mult=4
 
 * copy of the replica gate voltage through a noiseless low-pass of 0.16 Hz, because a plain copy
 * would bring the replica's own noise onto the gate
@@ -20,10 +17,7 @@ vinput gate gate_dc dc 0 ac 1
 
 * the four units of one input device, drain held at mid-supply
 vdrain drain 0 {vdd/2}
-xunit1 drain gate 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xunit2 drain gate 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xunit3 drain gate 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xunit4 drain gate 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xunit drain gate 0 0 sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=4 mult=4
 
 * drain current read through a current-controlled source into a noiseless load
 hsense sense 0 vdrain 1

@@ -9,21 +9,12 @@ ossicle-channel offset: input-referred offset of gm_cell alone at its operating 
 vsupply vdd 0 {vdd}
 
 * bias lines from replicas of the cell devices at the cell currents
-ibias_n vdd vbn 18u
-xreplica_n1 vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xreplica_n2 vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xreplica_n3 vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xreplica_n4 vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-ibias_p vbp 0 9u
-xreplica_p1 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xreplica_p2 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xreplica_p3 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xreplica_p4 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-ibias_cm vcmc 0 9u
-xreplica_cm1 vcmc vcmc vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xreplica_cm2 vcmc vcmc vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xreplica_cm3 vcmc vcmc vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xreplica_cm4 vcmc vcmc vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+ibias_n vdd vbn 18.7u
+xreplica_n vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=4 mult=4
+ibias_p vbp 0 9.35u
+xreplica_p vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=4 mult=4
+ibias_cm vcmc 0 9.35u
+xreplica_cm vcmc vcmc vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4 mult=4
 
 * inputs at mid-supply, 1 V differential in the ac run
 vsource_p source_p 0 dc {vdd/2} ac 0.5

@@ -44,20 +44,11 @@ cvcm vcm 0 1p
 
 * the reference has no dc operating point, so its loop nodes are held near it for the op
 .ic v(xbias.source)=0.055 v(xbias.mirror)={vdd-1.14} v(xbias.sample)=0
-.nodeset v(xbias.gate_ref)=0.64 v(vbn)=0.64 v(vbp)=0.66 v(vcmc_nom)=0.66 v(vcm)=0.9
+.nodeset v(xbias.gate_ref)=0.64 v(vbn)=0.64 v(vbp)=0.69 v(vcmc_nom)=0.58 v(xbias.balance)=0.9 v(vcm)=0.9
 
-.save @m.xbias.xreplica_n0.msky130_fd_pr__nfet_01v8[id]
-.save @m.xbias.xreplica_n1.msky130_fd_pr__nfet_01v8[id]
-.save @m.xbias.xreplica_n2.msky130_fd_pr__nfet_01v8[id]
-.save @m.xbias.xreplica_n3.msky130_fd_pr__nfet_01v8[id]
-.save @m.xbias.xreplica_n0.msky130_fd_pr__nfet_01v8[gm]
-.save @m.xbias.xreplica_n1.msky130_fd_pr__nfet_01v8[gm]
-.save @m.xbias.xreplica_n2.msky130_fd_pr__nfet_01v8[gm]
-.save @m.xbias.xreplica_n3.msky130_fd_pr__nfet_01v8[gm]
-.save @m.xbias.xreplica_p0.msky130_fd_pr__pfet_01v8[gm]
-.save @m.xbias.xreplica_p1.msky130_fd_pr__pfet_01v8[gm]
-.save @m.xbias.xreplica_p2.msky130_fd_pr__pfet_01v8[gm]
-.save @m.xbias.xreplica_p3.msky130_fd_pr__pfet_01v8[gm]
+.save @m.xbias.xreplica_n.msky130_fd_pr__nfet_01v8[id]
+.save @m.xbias.xreplica_n.msky130_fd_pr__nfet_01v8[gm]
+.save @m.xbias.xreplica_p.msky130_fd_pr__pfet_01v8[gm]
 
 .control
 let codes = 16
@@ -76,9 +67,10 @@ while code < codes
   end
   reset
   tran 1n 3u 0 1n
-  let in = @m.xbias.xreplica_n0.msky130_fd_pr__nfet_01v8[id] + @m.xbias.xreplica_n1.msky130_fd_pr__nfet_01v8[id] + @m.xbias.xreplica_n2.msky130_fd_pr__nfet_01v8[id] + @m.xbias.xreplica_n3.msky130_fd_pr__nfet_01v8[id]
-  let gn = @m.xbias.xreplica_n0.msky130_fd_pr__nfet_01v8[gm] + @m.xbias.xreplica_n1.msky130_fd_pr__nfet_01v8[gm] + @m.xbias.xreplica_n2.msky130_fd_pr__nfet_01v8[gm] + @m.xbias.xreplica_n3.msky130_fd_pr__nfet_01v8[gm]
-  let gp = @m.xbias.xreplica_p0.msky130_fd_pr__pfet_01v8[gm] + @m.xbias.xreplica_p1.msky130_fd_pr__pfet_01v8[gm] + @m.xbias.xreplica_p2.msky130_fd_pr__pfet_01v8[gm] + @m.xbias.xreplica_p3.msky130_fd_pr__pfet_01v8[gm]
+  let in = @m.xbias.xreplica_n.msky130_fd_pr__nfet_01v8[id]
+  let gn = @m.xbias.xreplica_n.msky130_fd_pr__nfet_01v8[gm]
+  * the pmos replica has twice the cell's units
+  let gp = @m.xbias.xreplica_p.msky130_fd_pr__pfet_01v8[gm] / 2
   let g1 = gn + gp
   let in_avg = 0
   let g1_avg = 0

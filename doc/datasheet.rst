@@ -62,8 +62,8 @@ release of ``hold``, and the gain is measured as the fundamental of the differen
 period after the ready time.
 The trim law then predicts the code that gives 24.1 dB. That code is measured too, and its neighbour toward
 24.1 dB is taken if the law puts it closer. The code is held over supply, temperature and both ranges. The
-law is the replica transconductance against code at tt (bench ``trim_law`` on the schematic, ``make records``
-on revision 6e1d6eb):
+law is the replica transconductance against code at tt (bench ``trim_law`` on the schematic, ``signoff sim``
+on revision d8223e8):
 
 .. list-table::
    :header-rows: 1
@@ -79,15 +79,15 @@ on revision 6e1d6eb):
      - 14
      - 15
    * - gain change (dB)
-     - -2.74
-     - -2.02
-     - -1.33
-     - -0.66
+     - -2.67
+     - -1.97
+     - -1.29
+     - -0.64
      - 0
-     - 0.64
-     - 1.28
-     - 1.91
-     - 2.22
+     - 0.63
+     - 1.24
+     - 1.85
+     - 2.15
 
 Results
 -------
@@ -178,6 +178,11 @@ will give with kT/C added.
      - 16.06
      - 13.55
      - 18.30
+
+The transconductor was resized after that run (longer input and CM devices, larger coupling capacitors and
+a half-cell replica for vcmc_nom). On the resized schematic, ``gm_noise`` reads 14.31, 11.54 and
+16.76 nV/rtHz at tt, slow_cold and fast_hot, the output CM distance after trim reads 2.4, 3.5 and 3.6 mV at tt, slow_cold and fast_hot, and the
+2 MHz bandwidth at fast_hot reads 1.714 MHz until CH is re-sized with the lower output conductance.
 
 The bandwidth is the -3 dB point of the tones at 250 kHz and around the pole, against a low-frequency gain
 taken from the 250 kHz tone with a first-order correction.

@@ -25,9 +25,45 @@ Common-mode ripple
    common mode averaged over each 62.5 ns clock period.
 
 Replica systematic offset
-   The diode replicas sit at a drain voltage of about 0.64 V against the cell's 0.9 V, so the cell runs
-   about 0.6 uA out of balance and the output CM sits 4 to 7 mV off vcm. The replica drain voltages are to be
-   matched in replica_bias.
+   The diode replicas sat at a drain voltage of about 0.64 V against the cell's 0.9 V, so the cell ran about
+   0.6 uA out of balance and the output CM sat 4 to 7 mV off vcm (passband cm_error_mv of 5.6, 4.1 and 5.0 mV
+   at tt, slow_cold and fast_hot). A cascode cannot lift a diode's drain above its own gate, and a follower
+   that sets the gap does not track vcm over supply and corner. vcmc_nom now comes from a half cell in
+   replica_bias (four input units on vbn, four signal pMOS units on vbp and four CM pMOS units on vcmc_nom),
+   whose output is held at vcm by an lvt pair. The pair steers a tail of half the input current between two CM
+   units on each side, and the vcm side is the diode that sets vcmc_nom, so the half cell's CM units carry
+   twice its current. The half cell therefore runs at the cell's gate and drain voltages, and the cell
+   balances at vcmc = vcmc_nom. vbn and vbp still come from diodes at their own drain voltage, which moves the
+   cell currents by about 1 % and so only the untrimmed gain. With the cell's outputs held at mid-supply and
+   vcmc tied to vcmc_nom, a development deck read a cell imbalance of -0.87 uA at tt before and -0.012, 0.005
+   and 0.006 uA at tt, slow_cold and fast_hot after. The half cell's output sits 6 to 14 mV below vcm, the
+   pair's systematic offset, which is worth about 15 nA. In the same deck, replica_bias and gm_cell draw 126
+   uA at tt against 100 uA before, and the doubled vbp replica (below) adds about 9 uA. passband then read
+   cm_error_mv of 2.4, 3.5 and 3.6 mV at tt, slow_cold and fast_hot. That remainder was not broken down.
+
+Ringing of the balance loop
+   The half cell's output is the slow node of the loop, and vcmc_nom, with the gates of six CM units on it,
+   is the second pole. With 2 pF on the output, a 40 fC kick undershot by 26 % at every corner. With 4 pF
+   it undershoots by 9 % and settles within 0.4 us at tt.
+
+Hold switch of the nMOS gate at slow_cold
+   With the coupling capacitors grown to 13.7 pF, the nMOS gates were still 5.7 mV below vbn 6 us into
+   hold at slow_cold, a time constant of about 2 us. At 1.62 V and -40 C the pMOS half of the transmission
+   gate is off at 0.69 V and the minimum nMOS half barely conducts. The nMOS half is now 2 um wide. Its
+   leakage raises the gatebias error at fast_hot from 0.035 mV to 0.14 mV, against 1 mV. The same slow
+   hold, with 6.1 pF, is a likely cause of the 0.93 mV gate-to-bias error at slow_cold noted below.
+
+Output CM at hold release at slow_cold
+   The first passband run with the half cell read cm_error_mv of 33.1 mV at slow_cold, against 4.1 mV before,
+   while tt and fast_hot read 2.4 mV and 3.6 mV. The output CM was 167 mV above vcm at hold release and
+   decayed with the refresh time constant. At 1.62 V and -40 C, vbp and the held pMOS gates, 13 pF in all,
+   came down from the supply through the minimum transmission gates and on 9.35 uA of sink current only by
+   3.75 us after en, and the half cell's output, and with it vcmc_nom, could not settle before vbp did. The
+   old vcmc_nom came from a diode on vbn and did not wait for vbp. Both halves of the pMOS-gate transmission
+   gates are now 2 um wide, and the vbp replica and its sink have twice the units, so vbp carries 18.7 uA.
+   A 5.5 us run of the passband tone deck at slow_cold then had vbp settled by 2.5 us and the output CM within
+   2 mV of vcm from 3.75 us, before the release at 4.1 us, and passband read cm_error_mv of 3.5 mV at
+   slow_cold.
 
 gmin in the gate-bias bench
    The default gmin of ngspice puts about 0.6 pA on each gate, as large as the leakage being measured, so
@@ -136,6 +172,44 @@ Replica noise in the device noise record
    carries an ideal transconductor behind noisy 500 Ohm sources beside the cell, which must read
    4.07 nV/rtHz at 27 C, as a check of the bench itself.
 
+Transconductor noise against the stretch row
+   ``gm_noise`` read 16.06 nV/rtHz at tt, and with kT/C about 16.3 nV/rtHz, just above the stretch row of 15
+   nV/rtHz, at a power of 0.25 mW against the 1.1 mW row. A development copy of the bench with one noise
+   summary point gives ngspice's contribution of every device, and was not committed. Referred to the
+   differential input at 500 kHz, with the coupling divider (about 8 % of each figure) in every term, they
+   are:
+
+   ============================  ==========  ==========
+   contribution at tt (nV/rtHz)  before      after
+   ============================  ==========  ==========
+   input nMOS, thermal           11.54       11.65
+   input nMOS, flicker           8.96        5.04
+   signal pMOS, thermal          4.58        4.88
+   signal pMOS, flicker          0.99        0.94
+   CM pMOS, thermal              4.59        4.29
+   CM pMOS, flicker              0.99        0.62
+   gate-bias elements            0.67        0.33
+   total                         16.06       14.31
+   ============================  ==========  ==========
+
+   The kit's nMOS model gives a channel noise of about 2.1 times 4kT*gm, against about 0.9 times for the pMOS,
+   so the input nMOS's thermal part cannot be moved without more gm. Flicker falls with the input nMOS's area
+   (192 um2 instead of 64 um2). The CM pMOS at L = 4 um has about a sixth less gm at the same current, and the
+   wider signal pMOS (W = 12 um a unit) gives more of g1 from the quieter device. The gate-bias elements fall
+   with the larger gate capacitance. g1 stays where the reference puts it, so neither CR nor CH had to move
+   for the noise. ``gm_noise`` now reads 14.31, 11.54 and 16.76 nV/rtHz at tt, slow_cold and fast_hot. With
+   the 2.5 nV/rtHz of kT/C that the plan budgets, tt comes to about 14.5 nV/rtHz, a hand estimate until the
+   model gives the figure. The lower gm of the CM pMOS raises the mismatch part of the output CM error by
+   about a fifth, and ``make cm-mismatch`` was not run again.
+
+Flicker part read from the 200 MHz floor
+   ``gm_noise`` and ``nmos_noise`` take the density at 200 MHz as the thermal floor and call the rest at 500
+   kHz flicker. With the L = 4 um input nMOS that no longer holds. The device contributions show its channel
+   noise, referred to the input, about a sixth lower at 200 MHz than at 500 kHz, so the two records now
+   overstate the flicker part. ``nmos_noise`` reads a flicker part of 10.3 nV/rtHz at tt against 9.2 before,
+   while the per-device flicker term of the input nMOS fell from 8.96 to about 5 nV/rtHz in ``gm_noise``. The
+   totals at 500 kHz are unaffected.
+
 Control logic
 -------------
 
@@ -192,11 +266,35 @@ Output offset from the held input sample
    release hold with no signal at the input.
 
 Output conductance against the plan
-   ``gm_op`` reads g1/go of 163 at tt, where the plan asks for 212. Its go of 2.5 uS is that of the core at
-   its own bias with the common-mode refresh running, while the three devices of a side alone read 1.8 uS
-   at a stand-in bias in a development run. The difference is not broken down yet. go is then about
-   0.12 fs*CR rather than 0.1, which the trim absorbs at the cost of pole spread. Longer input devices are
-   the candidate fix for the next cut.
+   ``gm_op`` read g1/go of 163 at tt (g1 = 406 uS, go = 2.49 uS), where the plan asks for 212. Operating
+   points and an AC run of gm_cell alone at the tt bias currents split the go of a side as below. The coupling
+   term is the drain step fed back through each device's gate-drain overlap onto its coupled gate, which the
+   coupling capacitors divide down. The remainder is the difference to ``gm_op``, mostly the CM refresh
+   capacitors.
+
+   =============================  ==========  ==========
+   part of go at tt (uS)          before      after
+   =============================  ==========  ==========
+   input nMOS                     1.56        0.94
+   signal pMOS                    0.13        0.14
+   CM pMOS                        0.13        0.07
+   gate-drain overlap coupling    0.45        0.32
+   remainder (``gm_op``)          0.23        0.16
+   =============================  ==========  ==========
+
+   The input nMOS is now L = 4 um and W = 12 um a unit (192 um2 a side), and the CM pMOS L = 4 um. The
+   reference and replica nMOS units follow the input unit, so the switched-capacitor reference still sets the
+   input nMOS's gm, at a current a few percent higher. The coupling capacitors grew to 9 and 4 units a side
+   (13.7 pF and 6.1 pF, 11 times the gates with their Miller part), so the gate nodes carry more than 6 pF.
+   ``gm_op`` then read g1 = 404 uS, go = 1.64 uS and g1/go = 247 at tt. The lower go raised the code-8 gain at
+   tt from 24.58 dB to 24.77 dB, so cs_ref lost one of its 36 units, and the code-8 gain is back at 24.59 dB.
+   ``gm_op`` reads g1 = 395 uS, go = 1.60 uS and g1/go = 247 at tt, 425 uS, 1.72 uS and 247 at slow_cold and
+   361 uS, 1.50 uS and 240 at fast_hot. The trim at tt chose code 6 instead of 7, because the code-8 gain sits
+   on the boundary where codes 6 and 7 miss 24.1 dB by the same amount. The lower go also lowers the pole by
+   about 4 % in both ranges, because CH was sized with the old go. At fast_hot the 2 MHz range reads 1.714 MHz
+   against 1.7 MHz. CH then shrank from 0.5 pF to 0.45 pF and CH_ext from 0.9 pF to 0.85 pF, about 6 % of
+   the history capacitance in each range with the fixed load and the drains counted, to centre both ranges
+   between their limits over the three corners.
 
 Third harmonic read over the wrong window
    The first harmonic measurement took the third harmonic over as many of its own periods as the

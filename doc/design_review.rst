@@ -38,7 +38,7 @@ cm_mismatch bench is a record of its own, run by ``make cm-mismatch``.
    * - DR3
      - Noise budget left out nMOS flicker and the gate-bias network.
      - Blocker
-     - Input nMOS 64 um2 at L = 2 um, gate-bias elements of about 100 MOhm on gate nodes over 4 pF.
+     - Input nMOS 192 um2 at L = 4 um, gate-bias elements of about 100 MOhm on gate nodes over 6 pF.
      - ``nmos_noise`` (record: .noise of the input nMOS of one side at its size and current, flicker term
        at 500 kHz) and ``gm_noise`` (record: differential .noise of gm_cell with its real bias elements).
        The noise row of the model comes with the model.
@@ -52,7 +52,8 @@ cm_mismatch bench is a record of its own, run by ``make cm-mismatch``.
    * - DR5
      - Replica mismatch puts the output CM error near 40 mV at 3 sigma.
      - Major
-     - CM pMOS carries half of the pMOS current; replicas at the cell devices' size and density.
+     - CM pMOS carries half of the pMOS current; replicas at the cell devices' size and density; vcmc_nom
+       from a half-cell replica whose output is held at vcm, so the cell runs balanced.
      - ``make cm-mismatch`` (record) runs 30 whole-filter samples at tt (bench ``cm_mismatch``) and
        records the mean and sigma of ``cm_error_mv``, and the magnitude of the mean plus three sigma added
        to the worst corner's ``cm_error_mv`` of ``passband``, against 40 mV: 22.2 mV on revision 9a8503c
@@ -115,8 +116,8 @@ cm_mismatch bench is a record of its own, run by ``make cm-mismatch``.
      - g1/go of 175 does not hold go to 0.1 fs*CR.
      - Minor
      - g1/go of 212 or more at the first cut.
-     - ``gm_op`` (record) prints g1/go at the three corners. It reads 163 at tt, short of 212 (see the
-       design notes).
+     - ``gm_op`` (record) prints g1/go at the three corners. It read 163 at tt with L = 2 um input devices
+       and reads 247 after the resize (see the design notes).
    * - DR15
      - The named CPU levers left CI near 275 CPU minutes before the extracted core, the model, the logic
        bench, the flow and the faults.
@@ -135,7 +136,7 @@ cm_mismatch bench is a record of its own, run by ``make cm-mismatch``.
      - Not a fault
      - The ``nmos_noise`` record copied the replica's noise with the gate bias; it now takes the bias
        through a noiseless low-pass and reads 13.3 nV/rtHz at tt.
-     - ``gm_noise`` (record) with its known-case check, 16.06 nV/rtHz differential at tt; the model's
+     - ``gm_noise`` (record) with its known-case check, 14.31 nV/rtHz differential at tt; the model's
        noise row.
    * - DR17
      - A circuit fault that moves model and transistors alike leaves the model rows unmoved.

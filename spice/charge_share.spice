@@ -35,14 +35,14 @@ xr4p vcm cr4p phi2 phi2_b vdd vss charge_share_tg wn=12 wp=6
 xr4n vcm cr4n phi2 phi2_b vdd vss charge_share_tg wn=12 wp=6
 
 * history capacitor
-* 250 fF halves of a 0.5 pF CH
-xcha outp outn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xchb outn outp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+* 226 fF halves of a 0.45 pF CH, sized with the go of the resized transconductor
+xcha outp outn sky130_fd_pr__cap_mim_m3_1 w=10.49 l=10.49
+xchb outn outp sky130_fd_pr__cap_mim_m3_1 w=10.49 l=10.49
 
 * range extension
-* 450 fF halves of a 0.9 pF CH_ext
-xcxa extp extn sky130_fd_pr__cap_mim_m3_1 w=14.85 l=14.85
-xcxb extn extp sky130_fd_pr__cap_mim_m3_1 w=14.85 l=14.85
+* 423 fF halves of a 0.85 pF CH_ext
+xcxa extp extn sky130_fd_pr__cap_mim_m3_1 w=14.39 l=14.39
+xcxb extn extp sky130_fd_pr__cap_mim_m3_1 w=14.39 l=14.39
 * 24 um keeps the CH to CH_ext pole near 100 MHz at ss
 xxp outp extp range_b range_q vdd vss charge_share_tg wn=24 wp=12
 xxn outn extn range_b range_q vdd vss charge_share_tg wn=24 wp=12

@@ -7,10 +7,8 @@ xhold_inv_p hold_b hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as
 
 * sense capacitors, 30 fF units, bottom plate (c1) on the output
 * 60 fF keeps the refresh time constant near 0.5 us with an 8 fF cr
-xsense_p1 vcmc outp sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
-xsense_p2 vcmc outp sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
-xsense_n1 vcmc outn sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
-xsense_n2 vcmc outn sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
+xsense_p vcmc outp sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 m=2 mult=2
+xsense_n vcmc outn sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 m=2 mult=2
 
 * refresh, outp side
 * 8 fF keeps 16 MHz times cr, switch junctions included, under 1 % of fs*CR

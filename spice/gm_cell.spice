@@ -24,71 +24,46 @@ xstack_p4 stack_p3 vbp replica_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12
 xreplica_p replica_p replica_p vbp vss sky130_fd_pr__nfet_01v8 w=5.6 l=1 ad=1.62 as=1.62 pd=11.78 ps=11.78
 
 * inp side, drives outn
+* a group of units is m copies with mult alike, so its mismatch draw is that of the whole group
 * coupling units of 1.52 pF, bottom plate (c1) on the input
-* 6.1 pF, 12 times the nmos gate with its miller part
-xcouple_n_p1 nmos_gate_p inp sky130_fd_pr__cap_mim_m3_1 w=30 l=25
-xcouple_n_p2 nmos_gate_p inp sky130_fd_pr__cap_mim_m3_1 w=30 l=25
-xcouple_n_p3 nmos_gate_p inp sky130_fd_pr__cap_mim_m3_1 w=30 l=25
-xcouple_n_p4 nmos_gate_p inp sky130_fd_pr__cap_mim_m3_1 w=30 l=25
-* 4.6 pF, 12 times the pmos gate with its miller part
-xcouple_p_p1 pmos_gate_p inp sky130_fd_pr__cap_mim_m3_1 w=30 l=25
-xcouple_p_p2 pmos_gate_p inp sky130_fd_pr__cap_mim_m3_1 w=30 l=25
-xcouple_p_p3 pmos_gate_p inp sky130_fd_pr__cap_mim_m3_1 w=30 l=25
+* 13.7 pF, 11 times the nmos gate with its miller part
+xcouple_n_p nmos_gate_p inp sky130_fd_pr__cap_mim_m3_1 w=30 l=25 m=9 mult=9
+* 6.1 pF, 11 times the pmos gate with its miller part
+xcouple_p_p pmos_gate_p inp sky130_fd_pr__cap_mim_m3_1 w=30 l=25 m=4 mult=4
 
-* 64 um2 for flicker at 500 kHz, 4.5 uA a unit
-xinput_p1 outn nmos_gate_p vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xinput_p2 outn nmos_gate_p vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xinput_p3 outn nmos_gate_p vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xinput_p4 outn nmos_gate_p vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* half the pmos current, l = 2 um for go
-xsignal_p1 outn pmos_gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsignal_p2 outn pmos_gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsignal_p3 outn pmos_gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsignal_p4 outn pmos_gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* other half, large gm for the cm error
-xcm_p1 outn vcmc vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xcm_p2 outn vcmc vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xcm_p3 outn vcmc vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xcm_p4 outn vcmc vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 192 um2 for flicker at 500 kHz, l = 4 um for go
+xinput_p outn nmos_gate_p vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=4 mult=4
+* half the pmos current, wide for gm at low noise
+xsignal_p outn pmos_gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=4 mult=4
+* other half, l = 4 um trades gm for noise and go
+xcm_p outn vcmc vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4 mult=4
 
 * gate bias, about 100 MOhm at tt
 xbias_n_p nmos_gate_p replica_n vbn vss sky130_fd_pr__nfet_01v8 w=0.42 l=14 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xbias_p_p pmos_gate_p replica_p vbp vss sky130_fd_pr__nfet_01v8 w=0.42 l=14 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* hold switches, minimum size for low leakage
-xhold_n_p1 nmos_gate_p hold vbn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* hold switches
+* 2 um halves settle the large gate nodes within the hold at slow_cold; the pmos half on the
+* nmos gate stays minimum, because it is off over the whole nmos gate range there
+xhold_n_p1 nmos_gate_p hold vbn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xhold_n_p2 nmos_gate_p hold_b vbn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xhold_p_p1 pmos_gate_p hold vbp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xhold_p_p2 pmos_gate_p hold_b vbp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xhold_p_p1 pmos_gate_p hold vbp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xhold_p_p2 pmos_gate_p hold_b vbp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * inn side, drives outp
 * coupling units of 1.52 pF, bottom plate (c1) on the input
-xcouple_n_n1 nmos_gate_n inn sky130_fd_pr__cap_mim_m3_1 w=30 l=25
-xcouple_n_n2 nmos_gate_n inn sky130_fd_pr__cap_mim_m3_1 w=30 l=25
-xcouple_n_n3 nmos_gate_n inn sky130_fd_pr__cap_mim_m3_1 w=30 l=25
-xcouple_n_n4 nmos_gate_n inn sky130_fd_pr__cap_mim_m3_1 w=30 l=25
-xcouple_p_n1 pmos_gate_n inn sky130_fd_pr__cap_mim_m3_1 w=30 l=25
-xcouple_p_n2 pmos_gate_n inn sky130_fd_pr__cap_mim_m3_1 w=30 l=25
-xcouple_p_n3 pmos_gate_n inn sky130_fd_pr__cap_mim_m3_1 w=30 l=25
+xcouple_n_n nmos_gate_n inn sky130_fd_pr__cap_mim_m3_1 w=30 l=25 m=9 mult=9
+xcouple_p_n pmos_gate_n inn sky130_fd_pr__cap_mim_m3_1 w=30 l=25 m=4 mult=4
 
 * same units as the inp side
-xinput_n1 outp nmos_gate_n vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xinput_n2 outp nmos_gate_n vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xinput_n3 outp nmos_gate_n vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xinput_n4 outp nmos_gate_n vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsignal_n1 outp pmos_gate_n vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsignal_n2 outp pmos_gate_n vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsignal_n3 outp pmos_gate_n vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsignal_n4 outp pmos_gate_n vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xcm_n1 outp vcmc vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xcm_n2 outp vcmc vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xcm_n3 outp vcmc vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xcm_n4 outp vcmc vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xinput_n outp nmos_gate_n vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=4 mult=4
+xsignal_n outp pmos_gate_n vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=4 mult=4
+xcm_n outp vcmc vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4 mult=4
 
 xbias_n_n nmos_gate_n replica_n vbn vss sky130_fd_pr__nfet_01v8 w=0.42 l=14 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xbias_p_n pmos_gate_n replica_p vbp vss sky130_fd_pr__nfet_01v8 w=0.42 l=14 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xhold_n_n1 nmos_gate_n hold vbn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xhold_n_n1 nmos_gate_n hold vbn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xhold_n_n2 nmos_gate_n hold_b vbn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xhold_p_n1 pmos_gate_n hold vbp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xhold_p_n2 pmos_gate_n hold_b vbp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xhold_p_n1 pmos_gate_n hold vbp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xhold_p_n2 pmos_gate_n hold_b vbp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends gm_cell

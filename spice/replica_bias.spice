@@ -15,87 +15,27 @@ xinv_trim3_p trim3_b trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24
 
 * beta multiplier
 * one cell unit at the cell's current density
-xref_diode gate_ref gate_ref vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* four units for k = 4
-xref_wide0 mirror gate_ref source vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xref_wide1 mirror gate_ref source vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xref_wide2 mirror gate_ref source vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xref_wide3 mirror gate_ref source vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xref_diode gate_ref gate_ref vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* four units for k = 4, as m copies with mult alike, so the mismatch draw is the group's
+xref_wide mirror gate_ref source vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=4 mult=4
 * two units keep vsg low at slow_cold
-xmirror_out0 gate_ref mirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmirror_out1 gate_ref mirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmirror_out gate_ref mirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2 mult=2
 * matches the output pair
-xmirror_diode0 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmirror_diode1 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmirror_diode mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2 mult=2
 * reference current 1:1 into the dac
-xmirror_dac0 dac_in mirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmirror_dac1 dac_in mirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmirror_dac dac_in mirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2 mult=2
 
 * switched source capacitor
-* 36 units of cr's 147.5 ff set gm
-xcs_ref0 sample vss sky130_fd_pr__cap_mim_m3_1 w=8.44 l=8.44
-xcs_ref1 sample vss sky130_fd_pr__cap_mim_m3_1 w=8.44 l=8.44
-xcs_ref2 sample vss sky130_fd_pr__cap_mim_m3_1 w=8.44 l=8.44
-xcs_ref3 sample vss sky130_fd_pr__cap_mim_m3_1 w=8.44 l=8.44
-xcs_ref4 sample vss sky130_fd_pr__cap_mim_m3_1 w=8.44 l=8.44
-xcs_ref5 sample vss sky130_fd_pr__cap_mim_m3_1 w=8.44 l=8.44
-xcs_ref6 sample vss sky130_fd_pr__cap_mim_m3_1 w=8.44 l=8.44
-xcs_ref7 sample vss sky130_fd_pr__cap_mim_m3_1 w=8.44 l=8.44
-xcs_ref8 sample vss sky130_fd_pr__cap_mim_m3_1 w=8.44 l=8.44
-xcs_ref9 sample vss sky130_fd_pr__cap_mim_m3_1 w=8.44 l=8.44
-xcs_ref10 sample vss sky130_fd_pr__cap_mim_m3_1 w=8.44 l=8.44
-xcs_ref11 sample vss sky130_fd_pr__cap_mim_m3_1 w=8.44 l=8.44
-xcs_ref12 sample vss sky130_fd_pr__cap_mim_m3_1 w=8.44 l=8.44
-xcs_ref13 sample vss sky130_fd_pr__cap_mim_m3_1 w=8.44 l=8.44
-xcs_ref14 sample vss sky130_fd_pr__cap_mim_m3_1 w=8.44 l=8.44
-xcs_ref15 sample vss sky130_fd_pr__cap_mim_m3_1 w=8.44 l=8.44
-xcs_ref16 sample vss sky130_fd_pr__cap_mim_m3_1 w=8.44 l=8.44
-xcs_ref17 sample vss sky130_fd_pr__cap_mim_m3_1 w=8.44 l=8.44
-xcs_ref18 sample vss sky130_fd_pr__cap_mim_m3_1 w=8.44 l=8.44
-xcs_ref19 sample vss sky130_fd_pr__cap_mim_m3_1 w=8.44 l=8.44
-xcs_ref20 sample vss sky130_fd_pr__cap_mim_m3_1 w=8.44 l=8.44
-xcs_ref21 sample vss sky130_fd_pr__cap_mim_m3_1 w=8.44 l=8.44
-xcs_ref22 sample vss sky130_fd_pr__cap_mim_m3_1 w=8.44 l=8.44
-xcs_ref23 sample vss sky130_fd_pr__cap_mim_m3_1 w=8.44 l=8.44
-xcs_ref24 sample vss sky130_fd_pr__cap_mim_m3_1 w=8.44 l=8.44
-xcs_ref25 sample vss sky130_fd_pr__cap_mim_m3_1 w=8.44 l=8.44
-xcs_ref26 sample vss sky130_fd_pr__cap_mim_m3_1 w=8.44 l=8.44
-xcs_ref27 sample vss sky130_fd_pr__cap_mim_m3_1 w=8.44 l=8.44
-xcs_ref28 sample vss sky130_fd_pr__cap_mim_m3_1 w=8.44 l=8.44
-xcs_ref29 sample vss sky130_fd_pr__cap_mim_m3_1 w=8.44 l=8.44
-xcs_ref30 sample vss sky130_fd_pr__cap_mim_m3_1 w=8.44 l=8.44
-xcs_ref31 sample vss sky130_fd_pr__cap_mim_m3_1 w=8.44 l=8.44
-xcs_ref32 sample vss sky130_fd_pr__cap_mim_m3_1 w=8.44 l=8.44
-xcs_ref33 sample vss sky130_fd_pr__cap_mim_m3_1 w=8.44 l=8.44
-xcs_ref34 sample vss sky130_fd_pr__cap_mim_m3_1 w=8.44 l=8.44
-xcs_ref35 sample vss sky130_fd_pr__cap_mim_m3_1 w=8.44 l=8.44
+* 35 units of cr's 147.5 ff set gm, one fewer than before go fell to 1.6 uS
+xcs_ref sample vss sky130_fd_pr__cap_mim_m3_1 w=8.44 l=8.44 m=35 mult=35
 * about 1.3 ns with cs_ref, well inside the 15 ns phase
 xshare source phia sample vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * as the share switch
 xdump sample phib vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 20 pf, 0.24 us with the 12 kohm of cs_ref, sets the ripple on vbn
-xsmooth0 source vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xsmooth1 source vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xsmooth2 source vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xsmooth3 source vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xsmooth4 source vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xsmooth5 source vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xsmooth6 source vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xsmooth7 source vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xsmooth8 source vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xsmooth9 source vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xsmooth10 source vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xsmooth11 source vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xsmooth12 source vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xsmooth13 source vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xsmooth14 source vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xsmooth15 source vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xsmooth source vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=16 mult=16
 * 6 pf, mirror pole over 6 times below the loop limit
-xcomp0 mirror vdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xcomp1 mirror vdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xcomp2 mirror vdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xcomp3 mirror vdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xcomp4 mirror vdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcomp mirror vdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=5 mult=5
 
 * start-up
 * two in series under a microamp, because the l = 20 bin fails at ss and -40 c
@@ -121,19 +61,17 @@ xclamp_vcmc vcmc_nom en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 
 
 * trim dac, gain (n0 + k)/(m0 - k) with n0 = 31, m0 = 47
 * long units keep the dac in moderate inversion
-* unit groups are m copies, which share one mismatch draw and so overstate the dac's own
-* mismatch; the dac only scales the cell current, and each copy costs a device evaluation
-xdac_in dac_in dac_in vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=32
+xdac_in dac_in dac_in vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=32 mult=32
 xdac_in_bit0 dac_in dac_in_gate0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdac_in_bit1 dac_in dac_in_gate1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
-xdac_in_bit2 dac_in dac_in_gate2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
-xdac_in_bit3 dac_in dac_in_gate3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
+xdac_in_bit1 dac_in dac_in_gate1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2
+xdac_in_bit2 dac_in dac_in_gate2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4
+xdac_in_bit3 dac_in dac_in_gate3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8
 * same unit as the input array
-xdac_out dac_out dac_in vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=31
+xdac_out dac_out dac_in vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=31 mult=31
 xdac_out_bit0 dac_out dac_out_gate0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdac_out_bit1 dac_out dac_out_gate1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
-xdac_out_bit2 dac_out dac_out_gate2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
-xdac_out_bit3 dac_out dac_out_gate3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
+xdac_out_bit1 dac_out dac_out_gate1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2
+xdac_out_bit2 dac_out dac_out_gate2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4
+xdac_out_bit3 dac_out dac_out_gate3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8
 
 * dac gate selection
 * minimum size, they carry no current
@@ -164,40 +102,34 @@ xoff_out3 dac_out_gate3 trim3_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad
 
 * trimmed current to the replicas
 * two units at the cell pmos density
-xtrim_diode0 dac_out dac_out vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xtrim_diode1 dac_out dac_out vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtrim_diode dac_out dac_out vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2 mult=2
 * four times the trim diode
-xfeed0 vbn dac_out vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xfeed1 vbn dac_out vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xfeed2 vbn dac_out vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xfeed3 vbn dac_out vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xfeed4 vbn dac_out vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xfeed5 vbn dac_out vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xfeed6 vbn dac_out vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xfeed7 vbn dac_out vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xfeed vbn dac_out vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=8 mult=8
 
 * replicas of the transconductor
 * cell input nmos units
-xreplica_n0 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xreplica_n1 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xreplica_n2 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xreplica_n3 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* half the vbn replica
-xsink_p0 vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsink_p1 vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* half the vbn replica
-xsink_cmc0 vcmc_nom vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsink_cmc1 vcmc_nom vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* cell signal pmos units
-xreplica_p0 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xreplica_p1 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xreplica_p2 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xreplica_p3 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* cell cm pmos units
-xreplica_cmc0 vcmc_nom vcmc_nom vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xreplica_cmc1 vcmc_nom vcmc_nom vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xreplica_cmc2 vcmc_nom vcmc_nom vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xreplica_cmc3 vcmc_nom vcmc_nom vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xreplica_n vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=4 mult=4
+* as many units as the vbn replica
+xsink_p vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=4 mult=4
+* cell signal pmos units, twice the cell's count, so the doubled current slews the held pmos gates
+* within the hold at slow_cold
+xreplica_p vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=8 mult=8
+* cm replica at the cell's drain voltage
+* a half cell whose output is held at vcm, so vcmc_nom balances the cell as it runs
+xbalance_n balance vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=4 mult=4
+xbalance_signal balance vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=4 mult=4
+xbalance_cm balance vcmc_nom vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4 mult=4
+* half the input current
+xsense_tail sense_tail vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=2 mult=2
+* lvt, because at slow_cold the pair sits between vcm and vcmc_nom
+xsense_balance sense_load balance sense_tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsense_vcm vcmc_nom vcm sense_tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* two cm units, so the half cell mirrors the vcm side at twice its current
+xsense_load sense_load sense_load vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2 mult=2
+xsense_diode vcmc_nom vcmc_nom vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2 mult=2
+* dominant pole of the balance loop
+* 4 pF, about 60 degrees of phase margin against the vcmc_nom pole
+xbalance_hold balance vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=4 mult=4
 
 * vcm fast start, on while both en and hold are asserted
 * small, the switches change state only at en and hold
@@ -231,12 +163,5 @@ xvcm_upper vcm_top vcm vss sky130_fd_pr__res_high_po w=0.35 l=100
 xvcm_lower vcm vcm_bottom vss sky130_fd_pr__res_high_po w=0.35 l=100
 xclamp_vcm vcm en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * 10 pf, 0.5 us with the divider, takes the reset charge
-xvcm_decouple0 vcm vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xvcm_decouple1 vcm vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xvcm_decouple2 vcm vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xvcm_decouple3 vcm vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xvcm_decouple4 vcm vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xvcm_decouple5 vcm vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xvcm_decouple6 vcm vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xvcm_decouple7 vcm vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xvcm_decouple vcm vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=8 mult=8
 .ends replica_bias

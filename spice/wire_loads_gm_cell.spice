@@ -1,9 +1,9 @@
 .subckt gm_cell_wires vdd vss inp inn outp outn vbn vbp vcmc hold
 
 * estimated wire loads
-* inputs carry the met3 bottom plates of 10.6 pF of coupling mim
-cinp inp vss 150f
-cinn inn vss 150f
+* inputs carry the met3 bottom plates of 19.8 pF of coupling mim
+cinp inp vss 280f
+cinn inn vss 280f
 coutp outp vss 8f
 coutn outn vss 8f
 cvbn vbn vss 5f

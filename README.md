@@ -76,29 +76,32 @@ TR1 to TR12, after the first revision's CM1 to CM14).
 
 Benches that no row reads are records, run by `make records` at every corner through `signoff sim` and kept
 out of `make test`. The figures below are from `make records` on revision 6e1d6eb, on the schematic, with
-two more from the sign-off run above. No record failed.
+two more from the sign-off run above, except the rows of gatebias, startup, gm_op, trim_law, gm_noise and
+nmos_noise. Those were run one bench at a time through `signoff sim` after the transconductor was resized
+(design notes), on revision 7f82ee6, or on 9520acf where marked with an asterisk. 9520acf changes only the
+hold switches of the gates and the current of the vbp replica. No record failed.
 
 | figure | tt | slow_cold | fast_hot | bench |
 |---|---|---|---|---|
-| gate-bias element error, nMOS and pMOS gate (mV) | 0.0001, 0.0006 | 0.00002, 0.0008 | 0.035, 0.040 | gatebias |
-| gate-bias element resistance (MOhm) | 102 | 56 | 127 | gatebias |
+| gate-bias element error, nMOS and pMOS gate (mV) | 0.0001, 0.0022 | 0.00003, 0.0007 | 0.147, 0.088* | gatebias |
+| gate-bias element resistance (MOhm) | 121 | 63 | 154 | gatebias |
 | gate-to-bias error over the measured period (mV) | 0.09 | 0.93 | 0.01 | function |
-| reference kick of 60 fC: vbn peak (mV), share left after 1 us (%) | 6.2, 2.1 | 5.6, 2.8 | 6.9, 1.4 | startup |
-| g1 with the input divider, go, g1/go | 406 uS, 2.49 uS, 163 | 416 uS, 2.60 uS, 160 | 376 uS, 2.35 uS, 160 | gm_op |
-| trim span below and above code 8, largest step (dB), monotonic | 2.74, 2.22, 0.36, yes | 2.75, 2.24, 0.36, yes | 2.76, 2.23, 0.36, yes | trim_law |
+| reference kick of 60 fC: vbn peak (mV), share left after 1 us (%) | 6.3, 5.2 | 5.8, 5.8* | 7.0, 5.3 | startup |
+| g1 with the input divider, go, g1/go | 395 uS, 1.60 uS, 247 | 425 uS, 1.72 uS, 247 | 361 uS, 1.50 uS, 240* | gm_op |
+| trim span below and above code 8, largest step (dB), monotonic | 2.67, 2.15, 0.35, yes | 2.69, 2.18, 0.36, yes* | 2.69, 2.17, 0.36, yes | trim_law |
 | phase gap, high time, slowest edge (ns) | 0.53, 15.0, 0.13 | 0.78, 14.7, 0.18 | 0.43, 15.1, 0.12 | phases |
-| gm_cell input noise at 500 kHz, 200 MHz floor, flicker part (nV/rtHz) | 16.06, 12.51, 10.07 | 13.55, 10.21, 8.90 | 18.30, 14.25, 11.48 | gm_noise |
-| input nMOS of one side at 500 kHz, thermal, flicker part (nV/rtHz) | 13.26, 9.53, 9.22 | 11.35, 7.66, 8.39 | 15.01, 11.05, 10.17 | nmos_noise |
+| gm_cell input noise at 500 kHz, 200 MHz floor, flicker part (nV/rtHz) | 14.31, 11.00, 9.15 | 11.54, 9.46, 6.61 | 16.76, 12.11, 11.59 | gm_noise |
+| input nMOS of one side at 500 kHz, thermal, flicker part (nV/rtHz) | 12.06, 6.25, 10.31 | 9.83, 5.30, 8.28 | 14.02, 6.91, 12.19 | nmos_noise |
 
 `gm_noise` is the differential .noise of gm_cell alone (both sides, coupling divider, gate-bias elements and
 CM pMOS, outputs held at mid-supply, bias lines from replicas), referred to the differential input with the
 source excluded. Beside the cell it reads an ideal transconductor behind noisy 500 Ohm sources, which must
 give sqrt(4kT x 1 kOhm), and reads it within 0.0002 %. With the 2.5 nV/rtHz of kT/C that the plan budgets,
-the cell's 16.06 nV/rtHz at tt comes to about 16.3 nV/rtHz, which meets the noise row of 25 nV/rtHz and
-misses the stretch row of 15 nV/rtHz. This is an estimate by hand, not the model's figure, which is not
-built. Meeting the stretch row needs a larger transconductor with a re-centred charge-sharing network, which
-is to be settled before gm_cell is drawn. `nmos_noise` is the four input units of one side alone, with their
-gate bias taken through a noiseless low-pass.
+the cell's 14.31 nV/rtHz at tt comes to about 14.5 nV/rtHz, which meets the noise row of 25 nV/rtHz and the
+stretch row of 15 nV/rtHz. This is an estimate by hand, not the model's figure, which is not built. Before
+the transconductor was resized (design notes) the same estimate was 16.3 nV/rtHz. `nmos_noise` is the four
+input units of one side alone, with their gate bias taken through a noiseless low-pass. Its flicker part, and
+that of `gm_noise`, are overstated since the input devices are 4 um long (design notes).
 
 `make trim-law` runs `trim_law` at 27 C and 1.8 V of tt, ss, ff, sf and fs. On the schematic of revision
 a56baad, whose replica_bias is the one landed, the span was 2.739 to 2.741 dB below code 8 and 2.217 to 2.220 dB above,
