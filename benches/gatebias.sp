@@ -6,13 +6,8 @@ gm_cell gate bias error
 
 vsupply vdd 0 {vdd}
 
-* bias lines from unit diodes at nominal current density
-ibias_n vdd vbn 4.67u
-xdiode_n vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
-ibias_p vbp 0 2.34u
-xdiode_p vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
-ibias_cm vcmc 0 2.34u
-xdiode_cm vcmc vcmc vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+.include $ROOT/benches/gm_lines.spice
+xlines vdd 0 vbn vbp vgn vgp vcmc gm_lines
 
 * inputs, outputs and hold
 vsource_p source_p 0 {vdd/2}
@@ -24,13 +19,13 @@ voutn outn 0 {vdd/2}
 vhold hold_drive 0 0
 rhold hold_drive hold 1k
 
-xgm vdd 0 inp inn outp outn vbn vbp vcmc hold gm_cell
+xgm vdd 0 inp inn outp outn vbn vbp vgn vgp vcmc hold gm_cell
 
 * each gate forced to its bias line
-vforce_np xgm.nmos_gate_p vbn 0
-vforce_nn xgm.nmos_gate_n vbn 0
-vforce_pp xgm.pmos_gate_p vbp 0
-vforce_pn xgm.pmos_gate_n vbp 0
+vforce_np xgm.nmos_gate_p vgn 0
+vforce_nn xgm.nmos_gate_n vgn 0
+vforce_pp xgm.pmos_gate_p vgp 0
+vforce_pn xgm.pmos_gate_n vgp 0
 
 .control
 tran 10n 2u

@@ -7,14 +7,8 @@ ossicle-channel gm_noise: differential input-referred noise of gm_cell alone at 
 
 vsupply vdd 0 {vdd}
 
-* bias lines from replicas of the cell devices at the cell currents
-* their noise reaches both sides alike and leaves the differential reading
-ibias_n vdd vbn 18.7u
-xreplica_n vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=4 mult=4
-ibias_p vbp 0 9.35u
-xreplica_p vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=4 mult=4
-ibias_cm vcmc 0 9.35u
-xreplica_cm vcmc vcmc vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4 mult=4
+.include $ROOT/benches/gm_lines.spice
+xlines vdd 0 vbn vbp vgn vgp vcmc gm_lines
 
 * differential drive through 500 ohm a side, whose noise is left out
 vdrive drive 0 dc 0 ac 1
@@ -30,8 +24,8 @@ vheld_n outn mid 0
 vhold hold_drive 0 0
 rhold hold_drive hold 1k
 
-xgm vdd 0 inp inn outp outn vbn vbp vcmc hold gm_cell
-xgm_wires vdd 0 inp inn outp outn vbn vbp vcmc hold gm_cell_wires
+xgm vdd 0 inp inn outp outn vbn vbp vgn vgp vcmc hold gm_cell
+xgm_wires vdd 0 inp inn outp outn vbn vbp vgn vgp vcmc hold gm_cell_wires
 
 * differential output current as a voltage
 hsense_p sense sense_mid vheld_p 1

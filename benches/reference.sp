@@ -26,17 +26,17 @@ xclock vdd 0 clk en phi1 phi2 phi3 phi4 phi1_b phi2_b phi3_b phi4_b phase_clock
 xclock_wires vdd 0 clk en phi1 phi2 phi3 phi4 phi1_b phi2_b phi3_b phi4_b phase_clock_wires
 
 * code 8, switched on phi2 and phi4 as in the core
-xbias vdd_reference 0 en hold trim0 trim1 trim2 trim3 vbn vbp vcmc_nom vcm phi2 phi2_b phi4 phi4_b replica_bias
-xbias_wires vdd_reference 0 en hold trim0 trim1 trim2 trim3 vbn vbp vcmc_nom vcm phi2 phi2_b phi4 phi4_b replica_bias_wires
+xbias vdd_reference 0 en hold trim0 trim1 trim2 trim3 vbn vbp vgn vgp vcmc_nom vcm phi2 phi2_b phi4 phi4_b replica_bias
+xbias_wires vdd_reference 0 en hold trim0 trim1 trim2 trim3 vbn vbp vgn vgp vcmc_nom vcm phi2 phi2_b phi4 phi4_b replica_bias_wires
 
-* the transconductor, whose gates hold ties to vbn and vbp
+* the transconductor, whose gates hold ties to vgn and vgp
 vsource source 0 {vdd/2}
 rsource_p source inp 500
 rsource_n source inn 500
 rout_p source outp 500
 rout_n source outn 500
-xgm vdd 0 inp inn outp outn vbn vbp vcmc_nom hold gm_cell
-xgm_wires vdd 0 inp inn outp outn vbn vbp vcmc_nom hold gm_cell_wires
+xgm vdd 0 inp inn outp outn vbn vbp vgn vgp vcmc_nom hold gm_cell
+xgm_wires vdd 0 inp inn outp outn vbn vbp vgn vgp vcmc_nom hold gm_cell_wires
 
 * phase switches of cmfb and the rotating capacitor resets on vcm and vcmc_nom
 cvcm_load vcm 0 200f
@@ -51,12 +51,12 @@ cphase2_b phi2_b 0 60f
 cphase3_b phi3_b 0 80f
 cphase4_b phi4_b 0 60f
 
-.save v(vbn) v(vbp) v(vcmc_nom) v(vcm) i(vreference)
+.save v(vbn) v(vbp) v(vgn) v(vgp) v(vcmc_nom) v(vcm) i(vreference)
 .tran 2n 4u
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata reference.txt v(vbn) v(vbp) v(vcmc_nom) v(vcm) i(vreference)
+wrdata reference.txt v(vbn) v(vbp) v(vgn) v(vgp) v(vcmc_nom) v(vcm) i(vreference)
 .endc
 .end

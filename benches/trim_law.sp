@@ -33,22 +33,24 @@ rphib phib_drive phib 200
 rphia_b phia_b_drive phia_b 200
 rphib_b phib_b_drive phib_b 200
 
-xbias vdd 0 en hold trim0 trim1 trim2 trim3 vbn vbp vcmc_nom vcm phia phia_b phib phib_b replica_bias
-xwires vdd 0 en hold trim0 trim1 trim2 trim3 vbn vbp vcmc_nom vcm phia phia_b phib phib_b replica_bias_wires
+xbias vdd 0 en hold trim0 trim1 trim2 trim3 vbn vbp vgn vgp vcmc_nom vcm phia phia_b phib phib_b replica_bias
+xwires vdd 0 en hold trim0 trim1 trim2 trim3 vbn vbp vgn vgp vcmc_nom vcm phia phia_b phib phib_b replica_bias_wires
 
 * next-stage gates
 cvbn vbn 0 0.2p
 cvbp vbp 0 0.2p
+cvgn vgn 0 0.2p
+cvgp vgp 0 0.2p
 cvcmc vcmc_nom 0 0.1p
 cvcm vcm 0 1p
 
 * the reference has no dc operating point, so its loop nodes are held near it for the op
 .ic v(xbias.source)=0.055 v(xbias.mirror)={vdd-1.14} v(xbias.sample)=0
-.nodeset v(xbias.gate_ref)=0.64 v(vbn)=0.64 v(vbp)=0.69 v(vcmc_nom)=0.58 v(xbias.balance)=0.9 v(vcm)=0.9
+.nodeset v(xbias.gate_ref)=0.64 v(vbn)=0.64 v(vbp)=0.69 v(vgn)=0.93 v(vgp)=0.47 v(vcmc_nom)=0.58 v(xbias.balance)=0.9 v(vcm)=0.9
 
-.save @m.xbias.xreplica_n.msky130_fd_pr__nfet_01v8[id]
-.save @m.xbias.xreplica_n.msky130_fd_pr__nfet_01v8[gm]
-.save @m.xbias.xreplica_p.msky130_fd_pr__pfet_01v8[gm]
+.save @m.xbias.xreplica_n_top.msky130_fd_pr__nfet_01v8[id]
+.save @m.xbias.xreplica_n_top.msky130_fd_pr__nfet_01v8[gm]
+.save @m.xbias.xreplica_p_top.msky130_fd_pr__pfet_01v8[gm]
 
 .control
 let codes = 16
@@ -67,10 +69,10 @@ while code < codes
   end
   reset
   tran 1n 3u 0 1n
-  let in = @m.xbias.xreplica_n.msky130_fd_pr__nfet_01v8[id]
-  let gn = @m.xbias.xreplica_n.msky130_fd_pr__nfet_01v8[gm]
+  let in = @m.xbias.xreplica_n_top.msky130_fd_pr__nfet_01v8[id]
+  let gn = @m.xbias.xreplica_n_top.msky130_fd_pr__nfet_01v8[gm]
   * the pmos replica has twice the cell's units
-  let gp = @m.xbias.xreplica_p.msky130_fd_pr__pfet_01v8[gm] / 2
+  let gp = @m.xbias.xreplica_p_top.msky130_fd_pr__pfet_01v8[gm] / 2
   let g1 = gn + gp
   let in_avg = 0
   let g1_avg = 0

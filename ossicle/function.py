@@ -22,11 +22,11 @@ BUFFER = "sky130_fd_sc_hd__buf_1"
 INPUTS = ["clk", "en", "range_2m", "trim0", "trim1", "trim2", "trim3"]
 OUTPUTS = ["hold", "ready", "range_q", "trim_q0", "trim_q1", "trim_q2", "trim_q3"]
 SAVES = ["v(inp)", "v(inn)", "v(outp)", "v(outn)", "v(vcm)", "v(ready)", "i(vsupply)",
-         "v(xfilter.xcore.vbn)", "v(xfilter.xcore.vbp)",
+         "v(xfilter.xcore.vgn)", "v(xfilter.xcore.vgp)",
          "v(xfilter.xcore.xgm.nmos_gate_p)", "v(xfilter.xcore.xgm.nmos_gate_n)",
          "v(xfilter.xcore.xgm.pmos_gate_p)", "v(xfilter.xcore.xgm.pmos_gate_n)"]
-GATE_ERRORS = [("gate_error_np", "nmos_gate_p", "vbn"), ("gate_error_nn", "nmos_gate_n", "vbn"),
-               ("gate_error_pp", "pmos_gate_p", "vbp"), ("gate_error_pn", "pmos_gate_n", "vbp")]
+GATE_ERRORS = [("gate_error_np", "nmos_gate_p", "vgn"), ("gate_error_nn", "nmos_gate_n", "vgn"),
+               ("gate_error_pp", "pmos_gate_p", "vgp"), ("gate_error_pn", "pmos_gate_n", "vgp")]
 LOGIC_SAVES = ["i(vlogic)", "v(hold_logic)", "v(ready_logic)", "v(xctrl.count_0)"]
 
 SOURCES = """\

@@ -19,6 +19,8 @@ SIGNALS = [
     ("i(vreference)", "current", CURRENT_TOLERANCE, True),
     ("v(vbn)", "vbn", VOLTAGE_TOLERANCE, False),
     ("v(vbp)", "vbp", VOLTAGE_TOLERANCE, False),
+    ("v(vgn)", "vgn", VOLTAGE_TOLERANCE, False),
+    ("v(vgp)", "vgp", VOLTAGE_TOLERANCE, False),
     ("v(vcmc_nom)", "vcmc_nom", VOLTAGE_TOLERANCE, False),
     ("v(vcm)", "vcm", VOLTAGE_TOLERANCE, False),
 ]

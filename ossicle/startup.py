@@ -25,7 +25,8 @@ RECOVERY = 1.5e-6
 FINAL = 0.5e-6
 KICK_RECORD = 1.25e-6
 KICK = "ikick xfilter.xcore.xbias.mirror 0 pulse(0 6u {at:.6g} 100p 100p 10n 1)"
-SAVES = ["v(outp)", "v(outn)", "v(vcm)", "v(xfilter.xcore.vbn)", "v(xfilter.xcore.vbp)", "i(vsupply)"]
+SAVES = ["v(outp)", "v(outn)", "v(vcm)", "v(xfilter.xcore.vbn)", "v(xfilter.xcore.vbp)",
+         "v(xfilter.xcore.vgn)", "v(xfilter.xcore.vgp)", "i(vsupply)"]
 # one run at a time, because signoff already runs the corners side by side and a loaded machine
 # costs more CPU per run
 PARALLEL = 1
@@ -77,6 +78,8 @@ def start_settling(table, start, final_from, final_to, span=AVERAGE):
                                                 CURRENT_TOLERANCE * abs(final_current))}
     for name, values, tolerance in (("vbn", table["v(xfilter.xcore.vbn)"], BIAS_TOLERANCE),
                                     ("vbp", table["v(xfilter.xcore.vbp)"], BIAS_TOLERANCE),
+                                    ("vgn", table["v(xfilter.xcore.vgn)"], BIAS_TOLERANCE),
+                                    ("vgp", table["v(xfilter.xcore.vgp)"], BIAS_TOLERANCE),
                                     ("vcm", table["v(vcm)"], BIAS_TOLERANCE),
                                     ("output_cm", common, OUTPUT_CM_TOLERANCE)):
         times[name] = measure.settling(grid, averaged(values), start, final_from, final_to, tolerance)

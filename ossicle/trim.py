@@ -7,7 +7,7 @@ NOMINAL_CODE = 8
 
 # gain change against code 8 in dB, from the g1 of the replica at each code at tt, 27 C, 1.8 V
 # (benches/trim_law.sp); the law is a current ratio (31 + k) / (47 - k), so it moves little with corner
-G1_US = [311.3, 324.3, 337.5, 351.0, 364.8, 378.9, 393.4, 408.2, 423.4, 439.0, 455.0, 471.4, 488.3, 505.7, 523.7, 542.2]
+G1_US = [312.5, 325.4, 338.6, 352.1, 365.9, 380.0, 394.5, 409.2, 424.4, 439.9, 455.8, 472.1, 488.9, 506.2, 523.9, 542.2]
 LAW_DB = [20 * math.log10(value / G1_US[NOMINAL_CODE]) for value in G1_US]
 
 

@@ -1,4 +1,4 @@
-.subckt replica_bias vdd vss en hold trim0 trim1 trim2 trim3 vbn vbp vcmc_nom vcm phia phia_b phib phib_b
+.subckt replica_bias vdd vss en hold trim0 trim1 trim2 trim3 vbn vbp vgn vgp vcmc_nom vcm phia phia_b phib phib_b
 
 * enable and trim complements
 * minimum size, gate loads only
@@ -57,6 +57,8 @@ xclamp_dac dac_in en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 a
 xclamp_trim dac_out en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xclamp_vbn vbn en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xclamp_vbp vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xclamp_vgn vgn en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xclamp_vgp vgp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xclamp_vcmc vcmc_nom en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * trim dac, gain (n0 + k)/(m0 - k) with n0 = 31, m0 = 47
@@ -103,21 +105,36 @@ xoff_out3 dac_out_gate3 trim3_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad
 * trimmed current to the replicas
 * two units at the cell pmos density
 xtrim_diode dac_out dac_out vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2 mult=2
-* four times the trim diode
+* four times the trim diode, one feed for each line
 xfeed vbn dac_out vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=8 mult=8
+xfeed_vgn vgn dac_out vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=8 mult=8
+
+* gate lines of the tailed pairs
+* long diodes at the unit current put each tail 85 to 180 mV above its saturation voltage over the
+* corners and codes
+xline_n vgn vgn vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
+xline_p vgp vgp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4 mult=4
+* no input-unit copy on this sink, because vgp falls to 0.14 V at slow_cold
+xsink_vgp vgp vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=4 mult=4
 
 * replicas of the transconductor
-* cell input nmos units
-xreplica_n vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=4 mult=4
+* each is a tail unit under a copy of the cell device on its gate line, so its drain sits at the tail
+* voltage of the cell
+xreplica_n_top vbn vgn replica_n_tail vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=4 mult=4
+xreplica_n replica_n_tail vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=4 mult=4
 * as many units as the vbn replica
-xsink_p vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=4 mult=4
-* cell signal pmos units, twice the cell's count, so the doubled current slews the held pmos gates
-* within the hold at slow_cold
-xreplica_p vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=8 mult=8
+xsink_p_top vbp vgn sink_p_tail vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=4 mult=4
+xsink_p sink_p_tail vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=4 mult=4
+* twice the cell's count, so the doubled current slews the held pmos gates within the hold at slow_cold
+xreplica_p_top vbp vgp replica_p_tail replica_p_tail sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=8 mult=8
+xreplica_p replica_p_tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=8 mult=8
+
 * cm replica at the cell's drain voltage
 * a half cell whose output is held at vcm, so vcmc_nom balances the cell as it runs
-xbalance_n balance vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=4 mult=4
-xbalance_signal balance vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=4 mult=4
+xbalance_n balance vgn balance_tail_n vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=4 mult=4
+xbalance_tail_n balance_tail_n vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=4 mult=4
+xbalance_signal balance vgp balance_tail_p balance_tail_p sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=4 mult=4
+xbalance_tail_p balance_tail_p vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=4 mult=4
 xbalance_cm balance vcmc_nom vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4 mult=4
 * half the input current
 xsense_tail sense_tail vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=2 mult=2

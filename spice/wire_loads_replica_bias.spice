@@ -1,4 +1,4 @@
-.subckt replica_bias_wires vdd vss en hold trim0 trim1 trim2 trim3 vbn vbp vcmc_nom vcm phia phia_b phib phib_b
+.subckt replica_bias_wires vdd vss en hold trim0 trim1 trim2 trim3 vbn vbp vgn vgp vcmc_nom vcm phia phia_b phib phib_b
 
 * estimated routing, plain c
 cen en vss 3f
@@ -15,6 +15,8 @@ cphib_b phib_b vss 12f
 * bias lines run to both sides of the core
 cvbn vbn vss 25f
 cvbp vbp vss 25f
+cvgn vgn vss 25f
+cvgp vgp vss 25f
 cvcmc_nom vcmc_nom vss 10f
 * runs to the reset switches of all rotating capacitors
 cvcm vcm vss 30f

@@ -19,6 +19,8 @@ def reference_table(vbn_tau=0.3e-6, vcm_tau=0.1e-6, wobble=0.0, stop=4e-6):
         "i(vreference)": -160e-6 * rise(vbn_tau),
         "v(vbn)": vbn,
         "v(vbp)": 1.8 - 1.14 * rise(vbn_tau),
+        "v(vgn)": 0.93 * rise(vbn_tau),
+        "v(vgp)": 1.8 - 1.33 * rise(vbn_tau),
         "v(vcmc_nom)": 1.8 - 1.14 * rise(vbn_tau),
         "v(vcm)": 0.9 * rise(vcm_tau),
     }
@@ -35,7 +37,7 @@ def test_known_settling():
 def test_slowest_signal_in_either_order():
     slow_bias = reference.settling_times(reference_table(vbn_tau=0.3e-6, vcm_tau=0.1e-6), reference.ENABLE_AT, 4e-6)
     slow_vcm = reference.settling_times(reference_table(vbn_tau=0.1e-6, vcm_tau=0.3e-6), reference.ENABLE_AT, 4e-6)
-    assert max(slow_bias, key=slow_bias.get) in ("vbn", "vbp", "vcmc_nom")
+    assert max(slow_bias, key=slow_bias.get) in ("vbn", "vbp", "vgn", "vgp", "vcmc_nom")
     assert max(slow_vcm, key=slow_vcm.get) == "vcm"
     assert slow_vcm["vcm"] > slow_bias["vcm"]
 

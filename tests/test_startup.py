@@ -19,6 +19,8 @@ def start_table(current_tau=0.5e-6, vcm_tau=0.8e-6, kick=0.0, stop=12e-6):
         "i(vsupply)": -300e-6 * rise(current_tau, 1e-6) * (1 + 0.05 * np.sin(2 * math.pi * 64e6 * time)),
         "v(xfilter.xcore.vbn)": vbn,
         "v(xfilter.xcore.vbp)": 0.66 + 0.0 * time,
+        "v(xfilter.xcore.vgn)": 0.93 + 0.0 * time,
+        "v(xfilter.xcore.vgp)": 0.47 + 0.0 * time,
         "v(vcm)": 0.9 * rise(vcm_tau, 1e-6),
         "v(outp)": 0.9 * rise(vcm_tau, 1e-6) + ripple,
         "v(outn)": 0.9 * rise(vcm_tau, 1e-6) + ripple,
