@@ -9,11 +9,32 @@ CORNER   ?= tt
 
 export TMPDIR := /tmp
 
-.PHONY: all rtl function bench unit records cm-mismatch trim-law crossings test signoff plots clean
+.PHONY: all rtl layout layout-plot function bench unit records cm-mismatch trim-law crossings test signoff plots clean
 
 all: function
 
 rtl: build/rtl/channel_ctrl.spice build/rtl/channel_ctrl.vvp
+
+# drawn blocks, each from its Magic script on the kit's device generators
+LAYOUTS := cmfb
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(LAYOUTS:%=build/gds/%.gds)
+
+# magic exits 0 whatever its script did, so the GDS is removed first and must come back
+build/gds/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/gds/$*.log 2>&1
+	@test -s $@ || { echo "magic wrote no $@; see build/gds/$*.log" >&2; exit 1; }
+
+# pictures of the drawn blocks for the documents, with a Python that has the klayout module
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
+
+layout-plot: layout
+	for cell in $(LAYOUTS); do \
+	  $(KLAYOUT_PYTHON) layout/plot.py build/gds/$$cell.gds $$cell doc/$${cell}_layout.png || exit 1; \
+	done
 
 build/rtl/channel_ctrl.json: rtl/channel_ctrl.sv
 	@mkdir -p $(@D)
