@@ -125,7 +125,7 @@ crossings: rtl
 	done; exit $$status
 
 # the pending list is printed whatever the verdict; records are not part of the test
-test: rtl unit
+test: rtl layout unit
 	@status=0; signoff run $(CONFIG) || status=$$?; \
 	  signoff run $(CORE_CONFIG) || status=$$?; \
 	  echo "signoff/pending:"; cat signoff/pending; exit $$status
