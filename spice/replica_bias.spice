@@ -112,7 +112,7 @@ xfeed_vgn vgn dac_out vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd
 * gate lines of the tailed pairs
 * long diodes at the unit current put each tail 85 to 180 mV above its saturation voltage over the
 * corners and codes
-xline_n vgn vgn vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
+xline_n vgn vgn vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58 m=4 mult=4
 xline_p vgp vgp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4 mult=4
 * no input-unit copy on this sink, because vgp falls to 0.14 V at slow_cold
 xsink_vgp vgp vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=4 mult=4
@@ -120,10 +120,10 @@ xsink_vgp vgp vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24
 * replicas of the transconductor
 * each is a tail unit under a copy of the cell device on its gate line, so its drain sits at the tail
 * voltage of the cell
-xreplica_n_top vbn vgn replica_n_tail vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=4 mult=4
+xreplica_n_top vbn vgn replica_n_tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=4 mult=4
 xreplica_n replica_n_tail vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=4 mult=4
 * as many units as the vbn replica
-xsink_p_top vbp vgn sink_p_tail vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=4 mult=4
+xsink_p_top vbp vgn sink_p_tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=4 mult=4
 xsink_p sink_p_tail vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=4 mult=4
 * twice the cell's count, so the doubled current slews the held pmos gates within the hold at slow_cold
 xreplica_p_top vbp vgp replica_p_tail replica_p_tail sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=8 mult=8
@@ -131,7 +131,7 @@ xreplica_p replica_p_tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 a
 
 * cm replica at the cell's drain voltage
 * a half cell whose output is held at vcm, so vcmc_nom balances the cell as it runs
-xbalance_n balance vgn balance_tail_n vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=4 mult=4
+xbalance_n balance vgn balance_tail_n vss sky130_fd_pr__nfet_01v8_lvt w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=4 mult=4
 xbalance_tail_n balance_tail_n vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=4 mult=4
 xbalance_signal balance vgp balance_tail_p balance_tail_p sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=4 mult=4
 xbalance_tail_p balance_tail_p vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=4 mult=4
