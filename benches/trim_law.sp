@@ -48,8 +48,8 @@ cvcm vcm 0 1p
 .ic v(xbias.source)=0.055 v(xbias.mirror)={vdd-1.14} v(xbias.sample)=0
 .nodeset v(xbias.gate_ref)=0.64 v(vbn)=0.64 v(vbp)=0.69 v(vgn)=0.93 v(vgp)=0.47 v(vcmc_nom)=0.58 v(xbias.balance)=0.9 v(vcm)=0.9
 
-.save @m.xbias.xreplica_n_top.msky130_fd_pr__nfet_01v8[id]
-.save @m.xbias.xreplica_n_top.msky130_fd_pr__nfet_01v8[gm]
+.save @m.xbias.xreplica_n_top.msky130_fd_pr__nfet_01v8_lvt[id]
+.save @m.xbias.xreplica_n_top.msky130_fd_pr__nfet_01v8_lvt[gm]
 .save @m.xbias.xreplica_p_top.msky130_fd_pr__pfet_01v8[gm]
 
 .control
@@ -69,8 +69,8 @@ while code < codes
   end
   reset
   tran 1n 3u 0 1n
-  let in = @m.xbias.xreplica_n_top.msky130_fd_pr__nfet_01v8[id]
-  let gn = @m.xbias.xreplica_n_top.msky130_fd_pr__nfet_01v8[gm]
+  let in = @m.xbias.xreplica_n_top.msky130_fd_pr__nfet_01v8_lvt[id]
+  let gn = @m.xbias.xreplica_n_top.msky130_fd_pr__nfet_01v8_lvt[gm]
   * the pmos replica has twice the cell's units
   let gp = @m.xbias.xreplica_p_top.msky130_fd_pr__pfet_01v8[gm] / 2
   let g1 = gn + gp
