@@ -69,6 +69,24 @@ gmin in the gate-bias bench
    The default gmin of ngspice puts about 0.6 pA on each gate, as large as the leakage being measured, so
    the gatebias bench sets gmin to 1e-15.
 
+Tailed pairs at slow_cold
+   The first build of the tails kept standard input units, so vgn sat at 0.84 to 0.97 V at slow_cold. The
+   nMOS gates then had pMOS bias elements and 2 um pMOS hold halves, and neither conducts at that level on a
+   1.62 V supply at -40 C, while the minimum nMOS half is near its threshold with the body effect. At the end
+   of the hold the gates were 200 mV below vgn, the input pairs were nearly off and cmstep at slow_cold read
+   the output CM 290 mV (code 0) and 570 mV (code 15) above vcm. The input units, their replicas and the vgn
+   line are now nfet_01v8_lvt, which lowers vgn to 0.74 to 0.88 V there, the nMOS-gate hold halves are 2 um
+   lvt nMOS and the nMOS-gate elements are lvt nMOS (l = 8 um, the longest of the lvt models) driven from an
+   lvt replica. The gates then end the hold within 10 mV of vgn, and that error is common mode, which the
+   tail takes.
+
+Gate lines slewing the held gates
+   With the lvt lines at the replica current, cmstep at slow_cold and code 0 read 26.5 % overshoot against
+   the row's 20 %. The output CM was 77 mV below vcm at hold release and still 15 mV below at the step 1 us
+   later, because vgn slews 27 pF of held gates from the line current and had not settled when the 3 us hold
+   of that bench ended, so the balance loop behind vcmc_nom had not either. Both lines now run at twice the
+   replica current.
+
 Bias generator
 --------------
 
@@ -334,18 +352,16 @@ Hold not shortened by the fast start of vcm
    kept. A larger precharge capacitor during hold is the candidate fix.
 
 Simulation cost of the resized transconductor
-   A resize of the transconductor and its replicas (input nMOS 12 um by 4 um, CM pMOS 8 um by 4 um, signal
-   pMOS 12 um by 2 um, coupling capacitors of 13.7 pF and 6.1 pF a side, 2 um hold switches on every gate,
-   vcmc_nom from a half-cell replica held at vcm by an lvt pair with 4 pF of compensation, twice the vbp
-   replica current, 35 units of cs_ref) with CH at 0.45 pF and CH_ext at 0.85 pF met every built row in a
-   clean-clone ``.ci/run`` on revision 694a533. It read gm_noise 14.31 nV/rtHz and g1/go 247 at tt, offset
-   sigma 0.49 mV, trimmed gain 23.71 to 24.54 dB (1 MHz) and 23.62 to 24.53 dB (2 MHz), bandwidth 0.925 to
-   1.025 MHz and 1.803 to 2.118 MHz, output CM error 3.1 mV at most, HD3 -66.3 dBc at worst, cmstep
-   overshoot 4.1 % at most, start-up 15.75 us, power 0.307 mW, and a gate-to-bias error of 0.115 mV at
-   slow_cold (the 2 um hold switches remove the 0.93 mV of the present cell). The same run took 250.2 CPU
-   minutes, and the process table put every filter transient 15 to 20 % above its CPU per simulated
-   microsecond on the present cell (passband 62 s/us against 53). The cause is not isolated, and the resize
-   was reverted (commits 3890ac2 and 694a533, reverted by d064e3a) until its cost is cut.
+   The resize of the transconductor and its replicas (input nMOS 12 um by 4 um, CM pMOS 8 um by 4 um, signal
+   pMOS 12 um by 2 um, coupling capacitors of 13.7 pF and 6.1 pF a side, vcmc_nom from a half-cell replica)
+   met every built row in a clean-clone ``.ci/run`` on revision 694a533 but took 250.2 CPU minutes, every
+   filter transient 15 to 20 % above the smaller cell per simulated microsecond. The cause was the count of
+   unit instances, not the nodes: every parallel unit was its own BSIM4 instance with its body and
+   source-drain resistance nodes, and the resize had added unit groups (eight vbp replica units, the half
+   cell). Each group of parallel units is now one instance with m and mult set to its count, so ngspice
+   evaluates it once and the mismatch draw is that of the group's whole area. A 4.5 us filter transient at
+   tt read the same waveforms to 0.3 nV with 181 s of CPU against 262 s, and cmstep at tt took 482 s against
+   775 s.
 
 Logic input loads in the function bench
    The XSPICE bridges draw no current, so in the main run of the function bench the input pins of

@@ -105,17 +105,17 @@ xoff_out3 dac_out_gate3 trim3_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad
 * trimmed current to the replicas
 * two units at the cell pmos density
 xtrim_diode dac_out dac_out vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2 mult=2
-* four times the trim diode, one feed for each line
+* four times the trim diode into the vbn replica, eight times into the vgn line
 xfeed vbn dac_out vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=8 mult=8
-xfeed_vgn vgn dac_out vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=8 mult=8
+xfeed_vgn vgn dac_out vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=16 mult=16
 
 * gate lines of the tailed pairs
-* long diodes at the unit current put each tail 85 to 180 mV above its saturation voltage over the
-* corners and codes
-xline_n vgn vgn vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58 m=4 mult=4
-xline_p vgp vgp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4 mult=4
+* long diodes put each tail 60 to 150 mV above its saturation voltage over the corners and codes;
+* each line runs at twice the replica current, because it slews the held gates at start
+xline_n vgn vgn vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58 m=8 mult=8
+xline_p vgp vgp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=8 mult=8
 * no input-unit copy on this sink, because vgp falls to 0.14 V at slow_cold
-xsink_vgp vgp vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=4 mult=4
+xsink_vgp vgp vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=8 mult=8
 
 * replicas of the transconductor
 * each is a tail unit under a copy of the cell device on its gate line, so its drain sits at the tail
