@@ -125,13 +125,14 @@ proc riser {x names {low ""} {high ""}} {
 # a row of unit devices at one pitch, mirrored about x = 0
 # Each letter of the pattern names a unit's left strip, right strip and gate line; the right half takes its
 # strips swapped. A dummy has its gate, source and drain shorted on metal1 and tied to the row's own net.
-proc row {band cell pattern pitch y shape nets dummy} {
+# cells is one cell for the whole row, or a cell for each letter.
+proc row {band cells pattern pitch y shape nets dummy} {
     lassign $shape strip gate bridge_low bridge_high
     set count [string length $pattern]
     for {set i 0} {$i < $count} {incr i} {
         set x [expr {($i - ($count - 1) / 2.0) * $pitch}]
-        place $cell $x $y
         set letter [string index $pattern $i]
+        place [expr {[llength $cells] > 1 ? [dict get $cells $letter] : $cells}] $x $y
         if {$letter eq "D"} {
             rect metal1 [expr {$x - $strip - 0.115}] [expr {$y + $bridge_low}] \
                 [expr {$x + $strip + 0.115}] [expr {$y + $bridge_high}]
@@ -153,14 +154,14 @@ proc row {band cell pattern pitch y shape nets dummy} {
 
 # floorplan
 # From the bottom: vdd well with the CM and pMOS tail rows, the tail_p well with the signal pMOS, the nMOS
-# row with its gate lines, the bias and hold devices, then the coupling capacitors. One substrate ring
-# holds it all but the capacitors.
+# row with its gate lines, the bias nMOS on either side of their channel, the bias well with the hold pMOS
+# and the stacks, then the coupling capacitors. One substrate ring holds it all but the capacitors.
 
 set ring_x 49
-set ring_top 88.6
+set ring_top 92.7
 set vdd_well {-34 1.6 34 26.6}
 set tail_well {-18 28.6 18 44.4}
-set bias_well {-34 72.8 34 87.2}
+set bias_well {-34 83.8 34 91.3}
 
 # rows and the lines of each band
 # Every output and gate line has the same kind of neighbour on either side, so outp and outn, and the gate
@@ -169,8 +170,9 @@ set cm_y 7.2
 set tail_y 19.5
 set signal_y 36.0
 set input_y 52.2
-set stack_n_y 61.6
-set stack_p_y 85.4
+set switch_p_bottom 84.5
+set stack_n_y 87.9
+set stack_p_y 90.3
 
 foreach {name y} {
     e.vdd 3.6 e.outn 5.4 e.vdd.middle 7.2 e.outp 9.0 e.vdd.high 10.8 e.vcmc 12.0 e.vbp 12.6
@@ -181,7 +183,7 @@ foreach {name y} {
     b.hold 62.8 b.replica_p 63.4
     b.vgp 70.4 b.pmos_gate_p 71.0 b.pmos_gate_n 71.6 b.vgp.high 72.2
     b.vgn 73.4 b.nmos_gate_p 74.0 b.nmos_gate_n 74.6 b.vgn.high 75.2 b.hold_b 75.8
-    p.hold_b 83.0 p.replica_n 83.6 p.hold 84.2 p.vbp 86.4
+    p.replica_n 83.2 p.hold_b 86.3 p.hold 86.9 p.vbp 89.1
 } {
     line $name $y
 }
@@ -197,20 +199,22 @@ load gm_cell
 
 set nfet sky130_fd_pr__nfet_01v8
 set pfet sky130_fd_pr__pfet_01v8
-device gm_cell_input $nfet {w 12 l 4 guard 0 topc 1 botc 0}
+set nfet_lvt sky130_fd_pr__nfet_01v8_lvt
+device gm_cell_input $nfet_lvt {w 12 l 4 guard 0 topc 1 botc 0}
+device gm_cell_tail_n $nfet {w 12 l 4 guard 0 topc 1 botc 0}
 device gm_cell_signal $pfet {w 12 l 2 guard 0 topc 1 botc 0}
 device gm_cell_tail_p $pfet {w 12 l 2 guard 0 topc 0 botc 1}
 device gm_cell_cm $pfet {w 8 l 4 guard 0 topc 1 botc 0}
-device gm_cell_replica_n $pfet {w 5.6 l 1 guard 0 topc 1 botc 0}
+device gm_cell_replica_n $nfet_lvt {w 5.6 l 1 guard 0 topc 1 botc 0}
 device gm_cell_replica_p $nfet {w 5.6 l 1 guard 0 topc 0 botc 1}
-device gm_cell_bias_n $pfet {w 0.42 l 14 guard 0 topc 1 botc 0}
+device gm_cell_bias_n $nfet_lvt {w 0.42 l 8 guard 0 topc 1 botc 0}
 device gm_cell_bias_p $nfet {w 0.42 l 14 guard 0 topc 0 botc 1}
-device gm_cell_stack_n $nfet {w 0.42 l 15 guard 0 topc 0 botc 1}
-device gm_cell_stack_p $pfet {w 0.42 l 15 guard 0 topc 1 botc 0}
-device gm_cell_switch_n $nfet {w 0.42 l 0.15 guard 0 topc 0 botc 1}
-device gm_cell_switch_n_wide $nfet {w 2 l 0.15 guard 0 topc 0 botc 1}
+device gm_cell_stack_n $pfet {w 0.42 l 15 guard 0 topc 1 botc 0}
+device gm_cell_stack_p $pfet {w 0.42 l 15 guard 0 topc 0 botc 1}
+device gm_cell_switch_n $nfet {w 2 l 0.15 guard 0 topc 0 botc 1}
+device gm_cell_switch_nlvt $nfet_lvt {w 2 l 0.15 guard 0 topc 0 botc 1}
 device gm_cell_switch_p $pfet {w 0.42 l 0.15 guard 0 topc 1 botc 0}
-device gm_cell_switch_p_wide $pfet {w 2 l 0.15 guard 0 topc 1 botc 0}
+device gm_cell_inverter_n $nfet {w 0.42 l 0.15 guard 0 topc 0 botc 1}
 device gm_cell_inverter_p $pfet {w 0.84 l 0.15 guard 0 topc 1 botc 0}
 device gm_cell_couple sky130_fd_pr__cap_mim_m3_1 {w 30 l 25 nx 1 ny 1}
 
@@ -223,20 +227,18 @@ set cm_shape {2.145 4.14 3.6 4.255}
 # matched rows
 # The signal pMOS sit in a well of their own on tail_p, so their tail takes a separate row in the vdd well.
 
-row c gm_cell_input DTABTTBATTABTTBATD 5.2 $input_y $input_shape \
-    {A {outn tail_n na} B {outp tail_n nb} T {vss tail_n vbn}} vss
+row c {A gm_cell_input B gm_cell_input T gm_cell_tail_n D gm_cell_tail_n} DTABTTBATTABTTBATD 5.2 $input_y \
+    $input_shape {A {outn tail_n na} B {outp tail_n nb} T {vss tail_n vbn}} vss
 row d gm_cell_signal DABBAABBAD 3.4 $signal_y $signal_shape {A {outn tail_p pa} B {outp tail_p pb}} tail_p
 row t gm_cell_tail_p DTTTTTTTTD 3.4 $tail_y $tail_shape {T {vdd tail_p e.vbp}} vdd
 row e gm_cell_cm DABBAABBAD 5.2 $cm_y $cm_shape {A {outn vdd vcmc} B {outp vdd vcmc}} vdd
 
 # stacks
-# four in series, joined end to end on metal1
-foreach {cell y strip gate gate_line} [list \
-    gm_cell_stack_n $stack_n_y 0.155 -0.33 c.vbn.high \
-    gm_cell_stack_p $stack_p_y -0.18 0.35 p.vbp] {
+# four in series, joined end to end on metal1, the two rows facing their vbp line
+foreach {cell y strip gate} [list gm_cell_stack_n $stack_n_y -0.18 0.35 gm_cell_stack_p $stack_p_y 0.18 -0.35] {
     foreach x {-24 -8 8 24} {
         place $cell $x $y
-        strap $x [expr {$y + $gate}] $gate_line 0.29
+        strap $x [expr {$y + $gate}] p.vbp 0.29
     }
     foreach x {-16 0 16} {
         hwire metal1 [expr {$x - 0.47}] [expr {$x + 0.47}] [expr {$y + $strip}] 0.42
@@ -245,47 +247,50 @@ foreach {cell y strip gate gate_line} [list \
 }
 
 # bias, replica and hold devices
+# The nMOS of the pmos-gate drive sit below the channel and those of the nmos-gate drive above it, each
+# replica between its two elements. The hold pMOS are in the bias well.
 set replica_p_y [expr {$n_top - 2.955}]
-set replica_n_y [expr {$p_bottom + 2.98}]
+set replica_n_y [expr {$p_bottom + 2.955}]
 set bias_p_y [expr {$n_top - 0.365}]
-set bias_n_y [expr {$p_bottom + 0.39}]
+set bias_n_y [expr {$p_bottom + 0.365}]
 place gm_cell_replica_p 0 $replica_p_y
 place gm_cell_replica_n 0 $replica_n_y
 foreach side {-1 1} {
     place gm_cell_bias_p [expr {8.6 * $side}] $bias_p_y
-    place gm_cell_bias_n [expr {8.6 * $side}] $bias_n_y
+    place gm_cell_bias_n [expr {5.6 * $side}] $bias_n_y
+    place gm_cell_switch_nlvt [expr {18.8 * $side}] [expr {$n_top - 1.155}]
+    place gm_cell_switch_n [expr {17.4 * $side}] [expr {$n_top - 1.155}]
+    foreach x {17.4 18.8} {
+        place gm_cell_switch_p [expr {$x * $side}] [expr {$switch_p_bottom + 0.39}]
+    }
 }
-place gm_cell_switch_n -18.8 [expr {$n_top - 0.365}]
-place gm_cell_switch_n 18.8 [expr {$n_top - 0.365}]
-place gm_cell_switch_n_wide -17.4 [expr {$n_top - 1.155}]
-place gm_cell_switch_n_wide 17.4 [expr {$n_top - 1.155}]
-place gm_cell_switch_p_wide -18.8 [expr {$p_bottom + 1.18}]
-place gm_cell_switch_p_wide 18.8 [expr {$p_bottom + 1.18}]
-place gm_cell_switch_p -17.4 [expr {$p_bottom + 0.39}]
-place gm_cell_switch_p 17.4 [expr {$p_bottom + 0.39}]
-place gm_cell_switch_n 21 [expr {$n_top - 0.365}]
-place gm_cell_inverter_p 21 [expr {$p_bottom + 0.6}]
+place gm_cell_inverter_n 21 [expr {$n_top - 0.365}]
+place gm_cell_inverter_p 21 [expr {$switch_p_bottom + 0.6}]
 
 # replica diodes
 rect metal1 -0.76 [expr {$replica_p_y - 3.035}] -0.3 [expr {$replica_p_y - 2.5}]
 rect metal1 0.53 [expr {$n_top - 0.42}] 1.57 $n_top
 strap 0 [expr {$replica_p_y - 2.92}] b.replica_p 0.29
-rect metal1 -0.76 [expr {$replica_n_y + 2.5}] -0.3 [expr {$replica_n_y + 3.055}]
+rect metal1 -0.76 [expr {$replica_n_y + 2.5}] -0.3 [expr {$replica_n_y + 3.035}]
 rect metal1 0.53 $p_bottom 1.57 [expr {$p_bottom + 0.42}]
-strap 0 [expr {$replica_n_y + 2.94}] p.replica_n 0.29
+strap 0 [expr {$replica_n_y + 2.92}] p.replica_n 0.29
 
 # bias elements
 foreach {side outer} {-1 p 1 n} {
-    set x [expr {8.6 * $side}]
-    strap $x [expr {$bias_p_y - 0.33}] b.replica_p 0.29
-    strap $x [expr {$bias_n_y + 0.35}] p.replica_n 0.29
+    strap [expr {8.6 * $side}] [expr {$bias_p_y - 0.33}] b.replica_p 0.29
+    strap [expr {5.6 * $side}] [expr {$bias_n_y + 0.33}] p.replica_n 0.29
     foreach {end net} [list 15.745 pmos_gate_$outer 1.455 vgp] {
         strap [expr {$end * $side}] [expr {$n_top - 0.42}] b.$net 0.23
     }
-    foreach {end net} [list 15.745 nmos_gate_$outer 1.455 vgn] {
+    foreach {end net} [list 9.745 nmos_gate_$outer 1.455 vgn] {
         strap [expr {$end * $side}] [expr {$p_bottom + 0.42}] b.$net 0.23
     }
 }
+
+# A substrate tap above the upper bias row keeps its nMOS within 15 um of a tap. It reaches the ring's
+# sides on li.
+box values [um -$ring_x] [um 82.615] [um $ring_x] [um 82.785]
+sky130::subconn_draw
 
 # hold transmission gates
 set transmission {
@@ -295,29 +300,23 @@ set transmission {
 foreach {x outer inner} $transmission {
     set side [expr {$x < 0 ? -1 : 1}]
     foreach {at net} [list [expr {$x + 0.22 * $side}] $outer [expr {$x - 0.22 * $side}] $inner] {
-        vwire metal1 $at [expr {$n_top - 0.2}] [expr {$p_bottom + 0.2}] 0.23
+        vwire metal1 $at [expr {$n_top - 0.2}] [expr {$switch_p_bottom + 0.2}] 0.23
         attach b.$net $at
     }
-}
-foreach x {-18.8 18.8} {
-    strap $x [expr {$n_top - 0.695}] b.hold 0.29
-    strap $x [expr {$p_bottom + 2.32}] p.hold_b 0.29
-}
-foreach x {-17.4 17.4} {
     strap $x [expr {$n_top - 2.275}] b.hold 0.29
-    strap $x [expr {$p_bottom + 0.74}] p.hold_b 0.29
+    strap $x [expr {$switch_p_bottom + 0.74}] p.hold_b 0.29
 }
 
 # hold inverter
-vwire metal1 20.78 [expr {$n_top - 0.2}] [expr {$p_bottom + 0.2}] 0.23
+vwire metal1 20.78 [expr {$n_top - 0.2}] [expr {$switch_p_bottom + 0.2}] 0.23
 attach b.hold_b 20.78
 strap 21 [expr {$n_top - 0.695}] b.hold 0.29
-strap 21 [expr {$p_bottom + 1.16}] p.hold 0.29
+strap 21 [expr {$switch_p_bottom + 1.16}] p.hold 0.29
 hwire metal1 21.22 $ring_x [expr {$n_top - 0.21}] 0.23
-hwire metal1 21.22 [lindex $bias_well 2] [expr {$p_bottom + 0.2}] 0.23
+hwire metal1 21.22 [lindex $bias_well 2] [expr {$switch_p_bottom + 0.2}] 0.23
 
 # stack ends
-hwire metal1 31.645 $ring_x $stack_ends(gm_cell_stack_n) 0.23
+hwire metal1 31.645 [lindex $bias_well 2] $stack_ends(gm_cell_stack_n) 0.23
 hwire metal1 -31.645 [lindex $bias_well 0] $stack_ends(gm_cell_stack_p) 0.23
 stack -31.645 $stack_ends(gm_cell_stack_n) 1 3
 riser -31.645 p.replica_n $stack_ends(gm_cell_stack_n)
@@ -339,7 +338,7 @@ riser -6 {e.outn d.outn c.outn} $port_y $riser_top
 riser 6 {e.outp d.outp c.outp} $port_y $riser_top
 
 # gate lanes from the capacitor array
-set array_bottom 91.6
+set array_bottom 95.7
 foreach {x stops} {
     -2.3 {b.nmos_gate_p c.na} 2.3 {b.nmos_gate_n c.nb}
     -1.0 {b.pmos_gate_p d.pa} 1.0 {b.pmos_gate_n d.pb}
@@ -414,8 +413,8 @@ sky130::subconn_draw
 
 # both wells on vdd
 stack 34 20 1 3
-stack 34 80 1 3
-vwire metal3 34 20 80 0.3
+stack 34 87 1 3
+vwire metal3 34 20 87 0.3
 
 # coupling capacitors
 # Each side's 13 units fill two columns of seven beside the axis, the fourteenth place holding a dummy. The
