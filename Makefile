@@ -16,7 +16,7 @@ all: function
 rtl: build/rtl/channel_ctrl.spice build/rtl/channel_ctrl.vvp
 
 # drawn blocks, each from its Magic script on the kit's device generators
-LAYOUTS := cmfb gm_cell
+LAYOUTS := cmfb gm_cell replica_bias
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: $(LAYOUTS:%=build/gds/%.gds)
