@@ -6,7 +6,7 @@ vsupply vdd 0 {vdd}
 
 * replica sets the gate voltage for 18.7 uA
 ibias vdd gate_replica 18.7u
-xreplica gate_replica gate_replica 0 0 sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=4 mult=4
+xreplica gate_replica gate_replica 0 0 sky130_fd_pr__nfet_01v8_lvt w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=4 mult=4
 
 * copy of the replica gate voltage through a noiseless low-pass of 0.16 Hz, because a plain copy
 * would bring the replica's own noise onto the gate
@@ -17,7 +17,7 @@ vinput gate gate_dc dc 0 ac 1
 
 * the four units of one input device, drain held at mid-supply
 vdrain drain 0 {vdd/2}
-xunit drain gate 0 0 sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=4 mult=4
+xunit drain gate 0 0 sky130_fd_pr__nfet_01v8_lvt w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=4 mult=4
 
 * drain current read through a current-controlled source into a noiseless load
 hsense sense 0 vdrain 1

@@ -194,14 +194,46 @@ coupling divider included. The bias lines come from diode-connected cell units a
 Input common mode and supply
 ----------------------------
 
-This revision has no common-mode rejection of its own at the transconductor. An input common-mode step
-reaches both inverters of the pair at their full transconductance, and the coupling capacitors keep the
-gates' old bias after a supply step until the gate-bias time constant of about 0.6 ms has passed. In runs at
-tt on the schematic recorded in the design review, and not made again here, a 20 mV input common-mode step with a 1 ns edge put the output common mode
-190 mV below vcm at once and 70 mV below it for that time constant, and a 50 mV supply step put it 72 mV
-above vcm with the gain 0.85 dB high. The input common mode and the supply must therefore be held steady
-while the filter is in use. A revision with tails under each pair of the transconductor, which removes the
-restriction, has been reviewed and is not built.
+Each pair of the transconductor has a common-source tail, so a common-mode move of the gates moves only the
+tail nodes, and a supply step falls across the pMOS tail. The tolerated steps below are those of the
+``steps`` record: one filter run at code 8 in the 1 MHz range with a 250 kHz tone of about 100 mVpp at the
+output, an input common-mode step through the 500 Ohm source resistance of each input, and, after a second
+hold, a supply step through 1 Ohm. The output CM error is the worst distance of the output common mode from
+vcm in 62.5 ns means over the 4 us after the step, and the gain shift is the change of the tone's gain over
+that period.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step (1 ns edge)
+     - figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - input common mode +20 mV
+     - output CM error (mV)
+     - 6.9
+     - STEPSC1
+     - STEPFH1
+   * -
+     - gain shift (dB)
+     - 0.010
+     - STEPSC2
+     - STEPFH2
+   * - supply -50 mV
+     - output CM error (mV)
+     - 29.4
+     - STEPSC3
+     - STEPFH3
+   * -
+     - gain shift (dB)
+     - -0.093
+     - STEPSC4
+     - STEPFH4
+
+The gain shift after a supply step is the reference current's own dependence on the supply (about 1 % per
+50 mV), which stays for as long as the supply does. Steps up to these sizes and edges keep the output common
+mode inside the specification's 40 mV.
 
 The coupling capacitors also keep the input of the instant of hold release as a differential offset at the
 gates, which decays at the input high-pass corner, so the differential input must be quiet (under about
