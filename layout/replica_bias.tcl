@@ -245,8 +245,8 @@ set taps {19.0 32.6 39.8 54.3 68.8 125.1}
 # two wells of the signal copies on their own sources
 set code_well {16 23.9 56 31.8}
 set tail_well {-45 86.2 5 100.7}
-set mirror_well {-70 102.6 35.5 112.5}
-set cm_well {-70 114.4 27.5 124.3}
+set mirror_well {-83.6 102.6 49.1 112.5}
+set cm_well {-82.8 114.4 40.3 124.3}
 set switch_well {-72 135.6 10 156.1}
 set replica_well {-58.2 69.8 -21.8 84.3}
 set balance_well {-16 69.8 6 84.3}
@@ -434,24 +434,24 @@ for {set bit 0} {$bit < 4} {incr bit} {
 }
 
 # line diodes and the sense pair
-row i {L replica_bias_line_n D replica_bias_line_n} DLLLLD 9.2 -40 $sense_y $line_n_shape \
+row i {L replica_bias_line_n D replica_bias_line_n} DLLLLLLLLD 9.2 -40 $sense_y $line_n_shape \
     {L {vss vgn i.vgn}} vss
-row i replica_bias_sense DABD 3.4 0 [expr {$sense_y + 0.75}] $sense_shape \
+row i replica_bias_sense DABD 3.4 18.4 [expr {$sense_y + 0.75}] $sense_shape \
     {A {sense_load sense_tail ig.balance} B {vcmc_nom sense_tail ig.vcm}} vss
 
 # nMOS tails at vbn, beside the reference
 # r replica_n, s sink_p, b balance_tail_n, t sense_tail, v sink_vgp. The reference's diode R sits between
 # its four wide units W.
-row g replica_bias_tail [mirrored rsbvtvbsr ""] 5.2 -19.6 $tail_y $unit_n_shape {
+row g replica_bias_tail [mirrored rsvbvtvbvsr ""] 5.2 -24.8 $tail_y $unit_n_shape {
     r {vss replica_n_tail gv.vbn} s {vss sink_p_tail gv.vbn} b {vss balance_tail_n gv.vbn}
     t {vss sense_tail gv.vbn} v {vss vgp gv.vbn}
 } vss
-row g replica_bias_tail DWWRWWD 5.2 54 $tail_y $unit_n_shape {
+row g replica_bias_tail DWWRWWD 5.2 56.6 $tail_y $unit_n_shape {
     R {vss gate_ref gate_ref} W {source mirror gate_ref}
 } vss
 
 # lvt copies of the input unit at vgn
-row h replica_bias_input [mirrored RSBBSR ""] 5.2 -19.6 $top_y $unit_n_shape {
+row h replica_bias_input [mirrored RSBBSR ""] 5.2 -24.8 $top_y $unit_n_shape {
     R {replica_n_tail vbn hv.vgn} S {sink_p_tail vbp hv.vgn} B {balance_tail_n balance hv.vgn}
 } vss
 
@@ -468,17 +468,17 @@ row e replica_bias_signal [mirrored rbrrbr ""] 3.4 -20 $tail_p_y $unit_p_shape {
 
 # reference mirror and the trimmed feeds
 # O mirror_out, M mirror_diode, C mirror_dac, T trim_diode, F feed, G feed_vgn
-row c replica_bias_mirror DOMCCMOD 3.4 -55 $mirror_y $mirror_shape {
+row c replica_bias_mirror DOMCCMOD 3.4 -68.6 $mirror_y $mirror_shape {
     O {vdd gate_ref mirror} M {vdd mirror mirror} C {vdd dac_in mirror}
 } vdd
-row c replica_bias_mirror [mirrored FGFGTGFGF ""] 3.4 0 $mirror_y $mirror_shape {
+row c replica_bias_mirror [mirrored FGGFGGTGGFGGF ""] 3.4 0 $mirror_y $mirror_shape {
     F {vdd vbn dac_out} G {vdd vgn dac_out} T {vdd dac_out dac_out}
 } vdd
 
 # vgp diodes and the CM units of the balance half cell
 # c balance_cm, l sense_load, d sense_diode
-row d replica_bias_line_p DLLLLD 6.4 -50 $cm_y $line_p_shape {L {vdd vgp vgp}} vdd
-row d replica_bias_cm [mirrored cldc ""] 5.2 0 $cm_y $cm_shape {
+row d replica_bias_line_p DLLLLLLLLD 6.4 -50 $cm_y $line_p_shape {L {vdd vgp vgp}} vdd
+row d replica_bias_cm [mirrored cldc ""] 5.2 12.8 $cm_y $cm_shape {
     c {vdd balance vcmc_nom} l {vdd sense_load sense_load} d {vdd vcmc_nom vcmc_nom}
 } vdd
 
