@@ -294,8 +294,22 @@ ratio of its corner to the signal frequency.
 
 The revision was read against the specification and the plan alone, and broken by worked cases with small
 decks of kit devices at the revision's sizes and currents, at tt, slow_cold and fast_hot and codes 0, 8 and
-15. No deck of the project, no whole-filter run and no mismatch run was made in that reading. The revision
-is not built.
+15. No deck of the project, no whole-filter run and no mismatch run was made in that reading.
+
+The revision is built. TR2 was met with lvt input units, an lvt vgn line (w = 2.5 um, l = 8 um), lvt
+nMOS-gate elements and 2 um lvt nMOS hold halves, which put vgn at 0.74 to 0.88 V at slow_cold, and both
+lines run at twice the replica current so that they slew the held gates within the hold (design notes,
+"Tailed pairs at slow_cold" and "Gate lines slewing the held gates"). The ``steps`` record (one filter run at
+code 8 with a 250 kHz tone of about 100 mVpp at the output, an input common-mode step of +20 mV and, after a
+second hold, a supply step of -50 mV, both with 1 ns edges) read at tt, on the schematic of revision
+REVSTEPS, an output CM error of 6.9 mV and a gain shift of 0.010 dB after the input step and 29.4 mV and
+-0.093 dB after the supply step, against 540 mV, +0.64 dB, 357 mV and -1.05 dB for the cell without tails.
+STEPSCORNERS The findings stand as follows: TR1 is covered at code 8 by ``steps`` at slow_cold, not at
+code 0; TR2 is fixed as above; TR3 stands (the vgp sink runs about 3 % short of its current at slow_cold and
+code 15 in the block runs, which moves vgp by about a millivolt); TR4 is met by keeping ``steps`` a record,
+outside ``make test``, at about 20 us of filter transient a corner; TR5 is open, and ``steps`` shows it as
+the -0.09 dB gain shift after the supply step; TR6 does not apply to the built lines; TR7 is met (g1/go 225 at
+tt on ``gm_op`` before the lvt units); TR8 to TR12 are as the table gives.
 
 .. list-table::
    :header-rows: 1
