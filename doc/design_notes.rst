@@ -76,9 +76,12 @@ Tailed pairs at slow_cold
    of the hold the gates were 200 mV below vgn, the input pairs were nearly off and cmstep at slow_cold read
    the output CM 290 mV (code 0) and 570 mV (code 15) above vcm. The input units, their replicas and the vgn
    line are now nfet_01v8_lvt, which lowers vgn to 0.74 to 0.88 V there, the nMOS-gate hold halves are 2 um
-   lvt nMOS and the nMOS-gate elements are lvt nMOS (l = 8 um, the longest of the lvt models) driven from an
-   lvt replica. The gates then end the hold within 10 mV of vgn, and that error is common mode, which the
-   tail takes.
+   lvt nMOS and the nMOS-gate elements are lvt nMOS (w = 0.42 um, l = 8 um) driven from an lvt replica.
+   The gates then end the hold within 10 mV of vgn, and that error is common mode, which the tail takes.
+   The lvt units cost output conductance: gm_op at tt read g1/go 191 (go 2.0 uS), against 225 with the
+   standard units of the same size and the plan's 212. At the cell's bias the input units give 1.26 uS of
+   the 1.50 uS that the devices of one side present. The passband rows hold at every corner with it, and
+   longer lvt units would need larger coupling capacitors to keep the input divider.
 
 Gate lines slewing the held gates
    With the lvt lines at the replica current, cmstep at slow_cold and code 0 read 26.5 % overshoot against

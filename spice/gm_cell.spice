@@ -46,7 +46,7 @@ xsignal_p outn pmos_gate_p tail_p tail_p sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.4
 * other half, l = 4 um trades gm for noise and go
 xcm_p outn vcmc vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4 mult=4
 
-* gate bias, 50 to 100 MOhm at tt; the lvt element is l = 8 um, the longest of its models
+* gate bias, 60 to 160 MOhm over the corners
 xbias_n_p nmos_gate_p replica_n vgn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xbias_p_p pmos_gate_p replica_p vgp vss sky130_fd_pr__nfet_01v8 w=0.42 l=14 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * hold switches
