@@ -63,7 +63,7 @@ period after the ready time.
 The trim law then predicts the code that gives 24.1 dB. That code is measured too, and its neighbour toward
 24.1 dB is taken if the law puts it closer. The code is held over supply, temperature and both ranges. The
 law is the replica transconductance against code at tt (bench ``trim_law`` on the schematic, ``signoff sim``
-on revision d8223e8):
+on revision 2bc6c1c):
 
 .. list-table::
    :header-rows: 1
@@ -79,15 +79,15 @@ on revision d8223e8):
      - 14
      - 15
    * - gain change (dB)
-     - -2.67
-     - -1.97
-     - -1.29
-     - -0.64
+     - -2.62
+     - -1.93
+     - -1.27
+     - -0.63
      - 0
-     - 0.63
-     - 1.24
-     - 1.85
-     - 2.15
+     - 0.62
+     - 1.22
+     - 1.82
+     - 2.12
 
 Results
 -------

@@ -308,8 +308,8 @@ STEPSCORNERS The findings stand as follows: TR1 is covered at code 8 by ``steps`
 code 0; TR2 is fixed as above; TR3 stands (the vgp sink runs about 3 % short of its current at slow_cold and
 code 15 in the block runs, which moves vgp by about a millivolt); TR4 is met by keeping ``steps`` a record,
 outside ``make test``, at about 20 us of filter transient a corner; TR5 is open, and ``steps`` shows it as
-the -0.09 dB gain shift after the supply step; TR6 does not apply to the built lines; TR7 is met (g1/go 225 at
-tt on ``gm_op`` before the lvt units); TR8 to TR12 are as the table gives.
+the -0.09 dB gain shift after the supply step; TR6 does not apply to the built lines; TR7 stands, with g1/go 191 at
+tt on ``gm_op`` with the lvt units (design notes); TR8 to TR12 are as the table gives.
 
 .. list-table::
    :header-rows: 1

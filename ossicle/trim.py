@@ -7,7 +7,7 @@ NOMINAL_CODE = 8
 
 # gain change against code 8 in dB, from the g1 of the replica at each code at tt, 27 C, 1.8 V
 # (benches/trim_law.sp); the law is a current ratio (31 + k) / (47 - k), so it moves little with corner
-G1_US = [304.0, 316.3, 328.9, 341.7, 354.9, 368.3, 382.1, 396.3, 410.8, 425.6, 440.9, 456.6, 472.8, 489.5, 506.7, 524.5]
+G1_US = [304.0, 316.3, 328.9, 341.7, 354.9, 368.3, 382.1, 396.3, 410.7, 425.6, 440.9, 456.6, 472.8, 489.5, 506.7, 524.5]
 LAW_DB = [20 * math.log10(value / G1_US[NOMINAL_CODE]) for value in G1_US]
 
 

@@ -3,7 +3,8 @@
 ossicle-channel is the I path of the receive IF channel filter of a Bluetooth Low Energy radio, on SKY130 at
 1.8 V. It gives 24 dB of gain with a 1 MHz or 2 MHz bandwidth, selected by one pin for the 1M and 2M PHYs, and
 its gain is trimmed in production by a 4-bit code. The filter is a charge-sharing IIR clocked at 64 MHz: a
-pseudo-differential pair of complementary inverters converts the input voltage to current, which is
+differential pair of complementary inverters, each of its nMOS and pMOS pairs on a common-source tail,
+converts the input voltage to current, which is
 integrated on history capacitors while four rotating capacitors take turns sharing charge with them. A
 switched-capacitor constant-gm reference biases the inverters so that their transconductance follows the
 clock frequency times a MIM capacitor, and the gain is then set by a capacitor ratio. The Q path is a copy.
@@ -13,7 +14,7 @@ clock frequency times a MIM capacitor, and the gain is then set by a capacitor r
 ```
 inp,inn --[Cc]--> gm_cell ==outp,outn==> charge_share (CR x4, CH, CH_ext) ==> next stage (200 fF)
                    ^   ^   ^        \==> cmfb --vcmc--^
-             vbn,vbp   |   hold             ^ vcm, vcmc_nom
+     vbn,vbp,vgn,vgp   |   hold             ^ vcm, vcmc_nom
 trim[3:0], hold --> replica_bias (SC constant-gm) +
 clk --> phase_clock --phi1..phi4--> charge_share, cmfb (phi1, phi3), replica_bias (phi2, phi4)
 en, range_2m, trim --> channel_ctrl --> hold, ready, registered range and trim
@@ -67,50 +68,56 @@ sign-off run of revision 8f94ce8 (5.6 mV at tt), gives 22.2 mV against 40 mV. Wi
 of the run above (5.9 mV at slow_cold) it gives 22.5 mV. Before the fast start of vcm the same record read a
 mean of -7.55 mV and a sigma of 4.06 mV.
 
-The input common mode and the supply must be held steady in use, and the input must be quiet when hold is
-released, because the transconductor has no common-mode rejection of its own yet (datasheet). A revision
-with tails under each pair, which removes that restriction, was reviewed and is not built (design review,
-TR1 to TR12, after the first revision's CM1 to CM14).
+Each pair of the transconductor now has a common-source tail, so input common-mode and supply steps no
+longer reach the output common mode at full gain. The `steps` record below gives the tolerated steps, and
+the datasheet states them. The input must still be quiet when hold is released.
 
 ## Records
 
 Benches that no row reads are records, run by `make records` at every corner through `signoff sim` and kept
-out of `make test`. The figures below are from `make records` on revision 6e1d6eb, on the schematic, with
-two more from the sign-off run above, except the rows of gatebias, startup, gm_op, trim_law, gm_noise and
-nmos_noise. Those were run one bench at a time through `signoff sim` after the transconductor was resized
-(design notes), on revision 7f82ee6, or on 9520acf where marked with an asterisk. 9520acf changes only the
-hold switches of the gates and the current of the vbp replica. No record failed.
+out of `make test`. `make records` was not run whole on the present revision. The figures below were run
+one bench at a time through `signoff sim` on the schematic of revision 2bc6c1c, whose circuits the later
+revisions keep (nmos_noise on 84c00ff, after its units became lvt), except where the table names another
+run. No record failed.
 
 | figure | tt | slow_cold | fast_hot | bench |
 |---|---|---|---|---|
-| gate-bias element error, nMOS and pMOS gate (mV) | 0.0001, 0.0022 | 0.00003, 0.0007 | 0.147, 0.088* | gatebias |
-| gate-bias element resistance (MOhm) | 121 | 63 | 154 | gatebias |
-| gate-to-bias error over the measured period (mV) | 0.09 | 0.93 | 0.01 | function |
-| reference kick of 60 fC: vbn peak (mV), share left after 1 us (%) | 6.3, 5.2 | 5.8, 5.8* | 7.0, 5.3 | startup |
-| g1 with the input divider, go, g1/go | 395 uS, 1.60 uS, 247 | 425 uS, 1.72 uS, 247 | 361 uS, 1.50 uS, 240* | gm_op |
-| trim span below and above code 8, largest step (dB), monotonic | 2.67, 2.15, 0.35, yes | 2.69, 2.18, 0.36, yes* | 2.69, 2.17, 0.36, yes | trim_law |
+| gate-bias element error, nMOS and pMOS gate (mV) | 0.0005, 0.0019 | 0.0001, 0.0056 | 0.224, 0.150 | gatebias |
+| gate-bias element resistance, least of the four (MOhm) | 115 | 60 | 155 | gatebias |
+| g1 with the input divider, go, g1/go | 382 uS, 2.00 uS, 191 | not run | not run | gm_op |
+| trim span below and above code 8, largest step (dB), monotonic | 2.62, 2.12, 0.35, yes | 2.70, 2.19, 0.36, yes | 2.58, 2.08, 0.34, yes | trim_law |
 | phase gap, high time, slowest edge (ns) | 0.53, 15.0, 0.13 | 0.78, 14.7, 0.18 | 0.43, 15.1, 0.12 | phases |
-| gm_cell input noise at 500 kHz, 200 MHz floor, flicker part (nV/rtHz) | 14.31, 11.00, 9.15 | 11.54, 9.46, 6.61 | 16.76, 12.11, 11.59 | gm_noise |
-| input nMOS of one side at 500 kHz, thermal, flicker part (nV/rtHz) | 12.06, 6.25, 10.31 | 9.83, 5.30, 8.28 | 14.02, 6.91, 12.19 | nmos_noise |
+| gm_cell input noise at 500 kHz, 200 MHz floor, flicker part (nV/rtHz) | 12.50, 10.03, 7.46 | 9.84, 8.73, 4.55 | 14.82, 11.10, 9.81 | gm_noise |
+| input nMOS of one side at 500 kHz, thermal, flicker part (nV/rtHz) | 10.13, 5.60, 8.44 | 7.98, 4.80, 6.38 | 11.95, 6.27, 10.18 | nmos_noise |
+| input CM step +20 mV: output CM error (mV), gain shift (dB) | STEPTT1 | 10.2, 0.013 | STEPFH1 | steps |
+| supply step -50 mV: output CM error (mV), gain shift (dB) | STEPTT2 | 34.6, -0.130 | STEPFH2 | steps |
 
-`gm_noise` is the differential .noise of gm_cell alone (both sides, coupling divider, gate-bias elements and
-CM pMOS, outputs held at mid-supply, bias lines from replicas), referred to the differential input with the
-source excluded. Beside the cell it reads an ideal transconductor behind noisy 500 Ohm sources, which must
-give sqrt(4kT x 1 kOhm), and reads it within 0.0002 %. With the 2.5 nV/rtHz of kT/C that the plan budgets,
-the cell's 14.31 nV/rtHz at tt comes to about 14.5 nV/rtHz, which meets the noise row of 25 nV/rtHz and the
-stretch row of 15 nV/rtHz. This is an estimate by hand, not the model's figure, which is not built. Before
-the transconductor was resized (design notes) the same estimate was 16.3 nV/rtHz. `nmos_noise` is the four
-input units of one side alone, with their gate bias taken through a noiseless low-pass. Its flicker part, and
-that of `gm_noise`, are overstated since the input devices are 4 um long (design notes).
+`gm_noise` is the differential .noise of gm_cell alone (both sides, coupling divider, gate-bias elements,
+tails and CM pMOS, outputs held at mid-supply, bias lines from copies of the replica stacks), referred to the
+differential input with the source excluded. Beside the cell it reads an ideal transconductor behind noisy
+500 Ohm sources, which must give sqrt(4kT x 1 kOhm), and reads it within 0.0002 %. With the 2.5 nV/rtHz of
+kT/C that the plan budgets, the cell's 12.50 nV/rtHz at tt comes to about 12.7 nV/rtHz, which meets the
+noise row of 25 nV/rtHz and the stretch row of 15 nV/rtHz. This is an estimate by hand, not the model's
+figure, which is not built. The lvt input units have less flicker noise than the standard units of the
+same size, which read 14.31 nV/rtHz in the same bench before the tails. `nmos_noise` is the four input units
+of one side alone, with their gate bias taken through a noiseless low-pass.
+
+`steps` is one filter run at code 8 in the 1 MHz range with a 250 kHz tone of about 100 mVpp at the output:
+after the hold release, an input common-mode step of +20 mV with a 1 ns edge through the 500 Ohm source
+resistance of each input, then a second hold, a release, and a supply step of -50 mV with a 1 ns edge through
+1 Ohm. It reads the worst output CM distance from vcm in 62.5 ns means over the 4 us after each step and the
+change of the tone's gain. On the cell without tails (revision 390ff8f at tt) it read 540 mV and +0.64 dB
+after the input step and 357 mV and -1.05 dB after the supply step. The clock and control sources stay at
+1.8 V after the supply step.
 
 `make trim-law` runs `trim_law` at 27 C and 1.8 V of tt, ss, ff, sf and fs. On the schematic of revision
-a56baad, whose replica_bias is the one landed, the span was 2.739 to 2.741 dB below code 8 and 2.217 to 2.220 dB above,
-the largest step 0.3616 to 0.3618 dB, and the law monotonic at all five.
+a56baad, before the tails, the span was 2.739 to 2.741 dB below code 8 and 2.217 to 2.220 dB above, the
+largest step 0.3616 to 0.3618 dB, and the law monotonic at all five. It was not run again on the tailed cell.
 
 `twotone` (a command bench that no row reads) sends two tones of 100 mVpp each at the output (375 kHz and
 500 kHz, code 8, 1 MHz range), releases hold once with the tones starting at the release and once with them
 on, and reads the products over 8 us. It was run at tt only, on the schematic of revision 694a533, the resized
-transconductor that was later reverted (design notes), not on the landed cell:
+transconductor without tails, and not again on the present cell:
 
 | release | output (mVpp) | IM3 (dBc) | IM2 (dBc) | output offset (mV) |
 |---|---|---|---|---|
@@ -121,6 +128,41 @@ transconductor that was later reverted (design notes), not on the landed cell:
 `corners/crossings.toml` (ss at 85 C and 1.62 V, ff at 85 C and 1.62 V and at -40 C and 1.98 V, sf and fs
 at both ends of supply and temperature, tt with resistors and capacitors high and low, ss with them low and
 ff with them high). It has not been run yet, so there is no table of it.
+
+## Drawn core
+
+gm_cell, cmfb and replica_bias are drawn, each by one Magic Tcl script under `layout/` that places the kit's
+device generators and straight wires by coordinates (`make layout`). In gm_cell the input units of the two
+sides are interleaved with the nMOS tail units in one common-centroid row with dummies at the ends, and the
+signal pMOS, the pMOS tail and the CM pMOS sit in rows on the same axis, with each replica between the
+elements it drives. The coupling capacitors of each side are a column of MIM units, the other side mirrored,
+inside a ring of dummy units. In replica_bias the input and output arrays of the trim DAC share four rows
+about one centre, and the replicas of each cell device are interleaved. Guard rings surround the analog
+devices, and every port is labelled on metal in the top cell. `signoff run signoff/core.toml` checks them,
+and its results on the final drawings were:
+
+| block | area (um2) | DRC (KLayout, Magic) | LVS (netgen) | wiring capacitance (fF) |
+|---|---|---|---|---|
+| gm_cell | 71510 | 0, 0 | match, 36 devices after merging | 2957 |
+| cmfb | 2247 | 0, 0 | match, 48 devices after merging | 119 |
+| replica_bias | 75794 | 0, 0 | match, 109 devices after merging | 4749 |
+
+The core's offset row runs on the extracted gm_cell (CORE_OFFSET). Magic's extraction adds the metal4 top
+plate over the metal3 bottom plate of every MIM unit as wiring capacitance, about 4 % of each MIM array,
+although the MIM layer lies between them, and it puts a whole tap ring's diffusion on one device as junction
+area. The layout fault `tests/faults/input_unit_on_inn_side.patch` draws one input unit of the inp side as an
+inn unit, which LVS of gm_cell catches. The channel benches still simulate the schematic of the core with
+estimated wire loads: signoff's extraction is flat, with every unit and dummy its own device (gm_cell 72
+MOSFETs against 32 instances of the schematic, replica_bias 307 against 100), which would about double the
+device evaluations of every filter transient (pending list).
+
+![gm_cell](doc/gm_cell_layout.png)
+
+![replica_bias](doc/replica_bias_layout.png)
+
+![cmfb](doc/cmfb_layout.png)
+
+The pictures are made by `make layout-plot` (`layout/plot.py`) from the GDS of `make layout`.
 
 ![whole channel from en at tt](doc/function_tt.png)
 
@@ -161,7 +203,7 @@ would shorten every trim run, were 0.05 to 0.07 dB off the whole-period read.
 ## Using the repository
 
 The project needs the SKY130 PDK (`sky130A` under `$PDK_ROOT`, default `/opt/pdk`), ngspice with its Icarus
-library for d_cosim (`ivlng.so` and `ivlng.vpi`), Icarus Verilog (`iverilog`), Yosys with `read_slang`,
+library for d_cosim (`ivlng.so` and `ivlng.vpi`), Icarus Verilog (`iverilog`), Yosys with `read_slang`, Magic,
 Python 3 with NumPy and pytest, and the sign-off command `signoff`. `signoff` is the project's sign-off: a
 run is signed off only when its last line reads `SIGNOFF PASS`. `SIGNOFF OPEN` means that everything that
 failed is on the list in `signoff/pending`, which CI prints.
@@ -171,6 +213,8 @@ failed is on the list in `signoff/pending`, which CI prints.
 | `make` | synthesises the control logic and runs the whole channel at the typical corner, printing its figures |
 | `make test` | the unit tests, then `signoff run` on `signoff/channel.toml` and on `signoff/core.toml`, then the pending list |
 | `make bench BENCH=passband CORNER=slow_cold` | one bench at one corner while designing |
+| `make layout` | draws gm_cell, cmfb and replica_bias from their Magic scripts into `build/gds/` |
+| `make layout-plot` | the pictures of the drawn blocks in `doc/`, with the klayout module of `$PYTHON_EXE` |
 | `make records` | the record benches at every corner, with a line per bench and corner |
 | `make cm-mismatch` | the output CM error over 30 whole-filter mismatch samples at tt, against 40 mV |
 | `make trim-law` | the trim law over all codes at 27 C and 1.8 V of tt, ss, ff, sf and fs |
@@ -197,6 +241,7 @@ and prints its wall time and the CPU time of all its children.
 
 | path | contents |
 |---|---|
+| `layout/` | one Magic Tcl script per drawn block, on the kit's device generators, and the picture script |
 | `spice/` | one block a file (gm_cell, cmfb, replica_bias, charge_share, phase_clock), the levels core, filter and channel, and estimated wire loads per block |
 | `rtl/` | channel_ctrl in SystemVerilog; Yosys maps it onto sky130_fd_sc_hd, `ossicle/netlist.py` writes the gate netlist as SPICE, and `make rtl` compiles it in Icarus for the function bench |
 | `benches/` | ngspice decks of the benches, and the d_cosim wrapper of channel_ctrl |
