@@ -366,6 +366,11 @@ Simulation cost of the resized transconductor
    tt read the same waveforms to 0.3 nV with 181 s of CPU against 262 s, and cmstep at tt took 482 s against
    775 s.
 
+Device bypass
+   ngspice's device bypass (``.option bypass=1``) cut the CPU of a 4.5 us filter transient at tt by about a
+   fifth (218 s against 285 s, run side by side), but moved the differential output by up to 14 mV of its
+   176 mV, so it was not kept.
+
 Logic input loads in the function bench
    The XSPICE bridges draw no current, so in the main run of the function bench the input pins of
    channel_ctrl (about 25 fF on clk, behind the 50 Ohm of the clock source) are not loaded. The short
