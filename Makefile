@@ -22,7 +22,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout: $(LAYOUTS:%=build/gds/%.gds)
 
 # magic exits 0 whatever its script did, so the GDS is removed first and must come back
-build/gds/%.gds: layout/%.tcl
+build/gds/%.gds: layout/%.tcl layout/procs.tcl
 	@mkdir -p $(@D)
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/gds/$*.log 2>&1

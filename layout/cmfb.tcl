@@ -1,69 +1,7 @@
-# helpers, all in um
+source [file join [file dirname [info script]] procs.tcl]
 
-proc um {value} {
-    return [format %.3fum $value]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
-proc hwire {layer x1 x2 y width} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {min($x1, $x2)}] [expr {$y - $half}] [expr {max($x1, $x2)}] [expr {$y + $half}]
-}
-
-proc vwire {layer x y1 y2 width} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]
-}
-
-# a cut of the least size, with a pad on each metal that covers its surround in every direction
-proc via {type x y} {
-    set size [dict get {mcon 0.17 via1 0.26 via2 0.28 via3 0.32} $type]
-    set pads [dict get {mcon {metal1 0.29} via1 {metal1 0.32 metal2 0.32} via2 {metal2 0.37 metal3 0.4}
-        via3 {metal3 0.4 metal4 0.4}} $type]
-    foreach {layer pad} $pads {
-        set half [expr {$pad / 2.0}]
-        rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-    }
-    set half [expr {$size / 2.0}]
-    rect $type [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-# metal3 is padded to its least area wherever a stack passes through it
-proc stack {x y from to} {
-    set cuts {via1 via2 via3}
-    for {set level $from} {$level < $to} {incr level} {
-        if {$level == 3} {
-            rect metal3 [expr {$x - 0.2}] [expr {$y - 0.3}] [expr {$x + 0.2}] [expr {$y + 0.3}]
-        }
-        via [lindex $cuts [expr {$level - 1}]] $x $y
-    }
-}
-
-proc device {name generator parameters} {
-    cellname create $name
-    pushstack $name
-    sky130::${generator}_draw [dict merge [sky130::${generator}_defaults] $parameters]
-    popstack
-}
-
-proc place {cell x y {orientation ""}} {
-    box values 0 0 0 0
-    if {$orientation eq ""} {
-        return [getcell $cell child 0 0 parent [um $x] [um $y]]
-    }
-    return [getcell $cell $orientation child 0 0 parent [um $x] [um $y]]
-}
-
-# a port's label sits on a pad of its own metal in the top cell, since Magic moves a label off metal that
-# only a subcell holds
-proc port {name layer x y} {
-    rect $layer [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    label $name c $layer
-}
+# the pads of cmfb's ports sit between close lines
+set port_half 0.13
 
 # floorplan
 # rows from the bottom: substrate ring, gate lines of the nMOS, nMOS, signal lines, n-well ring, pMOS,
