@@ -4,8 +4,10 @@ ossicle-channel datasheet
 ossicle-channel is the I path of the receive IF channel filter of a Bluetooth Low Energy radio on SKY130 at
 1.8 V. It is a first-order charge-sharing IIR low-pass filter clocked at 64 MHz with 24 dB of gain, a 1 MHz or
 2 MHz bandwidth selected by ``range_2m``, and a 4-bit gain trim. The figures on this page come from the
-transistor-level schematic with junction areas and estimated wire loads. No figure comes from an extracted
-layout yet, and the error-and-noise model is not built yet.
+transistor-level schematic with junction areas and estimated wire loads, except the transconductor's
+offset, which comes from the extracted layout of gm_cell. The core (gm_cell, cmfb and replica_bias) is drawn,
+but the whole-filter figures do not come from its extraction yet, and the error-and-noise model is not built
+yet.
 
 Operation
 ---------
@@ -238,8 +240,8 @@ mode inside the specification's 40 mV.
 The coupling capacitors also keep the input of the instant of hold release as a differential offset at the
 gates, which decays at the input high-pass corner, so the differential input must be quiet (under about
 0.3 mV) when ``hold`` is released. The production trim and the benches start their tones at the release. In
-the ``twotone`` record at tt (two tones of 100 mVpp each at the output, run on a resized transconductor that
-was later reverted), a release with the tones at zero left -0.01 mV of output offset, with IM3 at -74.0 dBc
+the ``twotone`` record at tt (two tones of 100 mVpp each at the output, run on the resized transconductor
+before its tails were added), a release with the tones at zero left -0.01 mV of output offset, with IM3 at -74.0 dBc
 and IM2 at -78.4 dBc, while a release with the tones on left 73 mV of offset, with IM3 at -56.7 dBc and IM2
 at -48.9 dBc.
 
@@ -248,6 +250,5 @@ Figures not yet produced
 
 Input-referred noise comes from the error-and-noise model, which is not built yet. The ``gm_noise`` record
 gives the transconductor's part, and ``nmos_noise`` that of the input nMOS of one side. The model's
-agreement with the transistors,
-the control logic's Icarus bench and its OpenROAD flow, and the drawn and extracted core are not built yet.
-Each of these stands in ``signoff/pending``.
+agreement with the transistors, the control logic's Icarus bench and its OpenROAD flow, and the whole-filter
+figures on the extracted core are not built yet. Each of these stands in ``signoff/pending``.
