@@ -366,6 +366,13 @@ Simulation cost of the resized transconductor
    tt read the same waveforms to 0.3 nV with 181 s of CPU against 262 s, and cmstep at tt took 482 s against
    775 s.
 
+Supply step read through the input step's tail
+   The first ``steps`` deck applied the supply step 0.5 us after a hold that followed the input
+   common-mode step, as the passband bench re-holds between its parts. On the cell without tails the output
+   CM was still 90 mV below vcm at that release, and the supply part read 23.6 mV of error before its own
+   step. The input returns to its first level early in a 2 us hold, and the supply part then starts 2.9 mV
+   from vcm.
+
 Device bypass
    ngspice's device bypass (``.option bypass=1``) cut the CPU of a 4.5 us filter transient at tt by about a
    fifth (218 s against 285 s, run side by side), but moved the differential output by up to 14 mV of its
