@@ -198,7 +198,8 @@ Input common mode and supply
 
 Each pair of the transconductor has a common-source tail, so a common-mode move of the gates moves only the
 tail nodes, and a supply step falls across the pMOS tail. The tolerated steps below are those of the
-``steps`` record: one filter run at code 8 in the 1 MHz range with a 250 kHz tone of about 100 mVpp at the
+``steps`` record (``signoff sim`` on the schematic of revision 2bc6c1c and of later revisions with the same
+circuits): one filter run at code 8 in the 1 MHz range with a 250 kHz tone of about 100 mVpp at the
 output, an input common-mode step through the 500 Ohm source resistance of each input, and, after a second
 hold, a supply step through 1 Ohm. The output CM error is the worst distance of the output common mode from
 vcm in 62.5 ns means over the 4 us after the step, and the gain shift is the change of the tone's gain over
@@ -215,23 +216,23 @@ that period.
    * - input common mode +20 mV
      - output CM error (mV)
      - 6.9
-     - STEPSC1
-     - STEPFH1
+     - 10.2
+     - 8.5
    * -
      - gain shift (dB)
      - 0.010
-     - STEPSC2
-     - STEPFH2
+     - 0.013
+     - 0.008
    * - supply -50 mV
      - output CM error (mV)
-     - 29.4
-     - STEPSC3
-     - STEPFH3
+     - 29.9
+     - 34.6
+     - 28.2
    * -
      - gain shift (dB)
-     - -0.093
-     - STEPSC4
-     - STEPFH4
+     - -0.092
+     - -0.130
+     - -0.086
 
 The gain shift after a supply step is the reference current's own dependence on the supply (about 1 % per
 50 mV), which stays for as long as the supply does. Steps up to these sizes and edges keep the output common

@@ -302,9 +302,10 @@ lines run at twice the replica current so that they slew the held gates within t
 "Tailed pairs at slow_cold" and "Gate lines slewing the held gates"). The ``steps`` record (one filter run at
 code 8 with a 250 kHz tone of about 100 mVpp at the output, an input common-mode step of +20 mV and, after a
 second hold, a supply step of -50 mV, both with 1 ns edges) read at tt, on the schematic of revision
-REVSTEPS, an output CM error of 6.9 mV and a gain shift of 0.010 dB after the input step and 29.4 mV and
--0.093 dB after the supply step, against 540 mV, +0.64 dB, 357 mV and -1.05 dB for the cell without tails.
-STEPSCORNERS The findings stand as follows: TR1 is covered at code 8 by ``steps`` at slow_cold, not at
+2bc6c1c and of later revisions with the same circuits, an output CM error of 6.9 mV and a gain shift of
+0.010 dB after the input step and 29.9 mV and -0.092 dB after the supply step, against 540 mV, +0.64 dB,
+357 mV and -1.05 dB for the cell without tails. At slow_cold it read 10.2 mV, 0.013 dB, 34.6 mV and
+-0.130 dB, and at fast_hot 8.5 mV, 0.008 dB, 28.2 mV and -0.086 dB. The findings stand as follows: TR1 is covered at code 8 by ``steps`` at slow_cold, not at
 code 0; TR2 is fixed as above; TR3 stands (the vgp sink runs about 3 % short of its current at slow_cold and
 code 15 in the block runs, which moves vgp by about a millivolt); TR4 is met by keeping ``steps`` a record,
 outside ``make test``, at about 20 us of filter transient a corner; TR5 is open, and ``steps`` shows it as

@@ -89,8 +89,8 @@ run. No record failed.
 | phase gap, high time, slowest edge (ns) | 0.53, 15.0, 0.13 | 0.78, 14.7, 0.18 | 0.43, 15.1, 0.12 | phases |
 | gm_cell input noise at 500 kHz, 200 MHz floor, flicker part (nV/rtHz) | 12.50, 10.03, 7.46 | 9.84, 8.73, 4.55 | 14.82, 11.10, 9.81 | gm_noise |
 | input nMOS of one side at 500 kHz, thermal, flicker part (nV/rtHz) | 10.13, 5.60, 8.44 | 7.98, 4.80, 6.38 | 11.95, 6.27, 10.18 | nmos_noise |
-| input CM step +20 mV: output CM error (mV), gain shift (dB) | STEPTT1 | 10.2, 0.013 | STEPFH1 | steps |
-| supply step -50 mV: output CM error (mV), gain shift (dB) | STEPTT2 | 34.6, -0.130 | STEPFH2 | steps |
+| input CM step +20 mV: output CM error (mV), gain shift (dB) | 6.9, 0.010 | 10.2, 0.013 | 8.5, 0.008 | steps |
+| supply step -50 mV: output CM error (mV), gain shift (dB) | 29.9, -0.092 | 34.6, -0.130 | 28.2, -0.086 | steps |
 
 `gm_noise` is the differential .noise of gm_cell alone (both sides, coupling divider, gate-bias elements,
 tails and CM pMOS, outputs held at mid-supply, bias lines from copies of the replica stacks), referred to the
