@@ -17,13 +17,14 @@ synchronises it, latches ``range_2m`` and ``trim0`` to ``trim3``, and keeps ``ho
 periods (5 us), during which every transconductor gate is tied to its bias line and the outputs are shorted
 to each other. ``ready`` is asserted 64 periods (1 us) after ``hold`` is released. While ``en`` and ``hold``
 are both asserted, a tenth-scale copy of the vcm divider drives vcm through an nMOS switch, and after
-release the 100 kOhm divider alone holds it. The times from ``en`` below were read on 250 ns means in
-development runs of the whole filter on the schematic with ``hold`` kept asserted (vcm from the
-``reference`` bench, read unaveraged), made before the last change to the fast-path switch and not
-committed as a bench. The CMFB
-precharge of the sense capacitors at slow_cold sets the shortest hold. ``en`` must rise after ``vdd`` is inside
-its range: with ``en`` tied to a supply that ramps slower than about 5 us, the hold count starts before the
-bias can settle, and the output common mode then recovers only at the input high-pass corner.
+release the 100 kOhm divider alone holds it. The times from ``en`` below are those of the ``startup``
+bench's run from ``en`` in the sign-off run on revision 6466f46, read on 250 ns means. That bench drives
+``hold`` itself and releases it 4.5 us after ``en``, half a microsecond before ``channel_ctrl`` would, so the
+output common mode settles after that release. At slow_cold vcm is last outside 1 mV of its final value
+after the release; the cause was not looked into. ``en`` must rise
+after ``vdd`` is inside its range: with ``en`` tied to a supply that ramps slower than about 5 us, the hold
+count starts before the bias can settle, and the output common mode then recovers only at the input
+high-pass corner.
 
 .. list-table::
    :header-rows: 1
@@ -33,17 +34,21 @@ bias can settle, and the output common mode then recovers only at the input high
      - slow_cold
      - fast_hot
    * - vcm to 1 mV
-     - 0.36
-     - 0.48
-     - 0.28
-   * - vbn, vbp and vcmc_nom to 1 mV
-     - 2.0
-     - 3.25
-     - 1.5
-   * - sense-capacitor precharge to 1 mV, output CM to 2 mV
-     - 2.5
-     - 4.5
+     - 1.75
+     - 5.25
+     - 1.0
+   * - vbn, vbp, vgn and vgp to 1 mV
      - 2.25
+     - 2.25
+     - 2.25
+   * - supply current to 2 %
+     - 4.75
+     - 4.75
+     - 4.75
+   * - output CM to 2 mV
+     - 5.25
+     - 5.0
+     - 5.5
 
 The gain at 250 kHz is
 
@@ -94,13 +99,14 @@ on revision 2bc6c1c):
 Results
 -------
 
-Figures of the sign-off run ``signoff run signoff/channel.toml`` in ``.ci/run`` on revision 4af7688, on the
+Figures of the sign-off run ``signoff run signoff/channel.toml`` in ``.ci/run`` on revision 6466f46, on the
 schematic, after the production trim at each corner's process. Corners are tt (1.8 V, 27 C), slow_cold (ss,
 1.62 V, -40 C, high resistors and capacitors) and fast_hot (ff, 1.98 V, 85 C, low resistors and capacitors).
 Every transient of the filter ran at trtol 3 with KLU. The power includes an upper bound of 0.018 mW for
 channel_ctrl from a transistor-level run of its gate netlist. The noise line is the record ``gm_noise``
-(differential .noise of gm_cell alone), not the specification's noise figure, which the error-and-noise model
-will give with kT/C added.
+(differential .noise of gm_cell alone, ``signoff sim`` on revision 2bc6c1c), not the specification's noise
+figure, which the error-and-noise model will give with kT/C added. The offset is that of the schematic; on
+the extracted gm_cell of ``signoff/core.toml`` it reads CORE_OFFSET_DS.
 
 .. list-table::
    :header-rows: 1
@@ -112,79 +118,74 @@ will give with kT/C added.
      - fast_hot
    * - gain at 250 kHz, 1 MHz range (dB)
      - 23 to 25
-     - 24.00
-     - 23.26
-     - 24.57
+     - 24.23
+     - 23.73
+     - 24.44
    * - gain at 250 kHz, 2 MHz range (dB)
      - 23 to 25
-     - 23.96
-     - 23.29
-     - 24.55
+     - 24.18
+     - 23.63
+     - 24.42
    * - -3 dB bandwidth, 1 MHz range (MHz)
      - 0.85 to 1.15
-     - 0.955
-     - 1.001
-     - 0.913
+     - 0.996
+     - 1.043
+     - 0.947
    * - -3 dB bandwidth, 2 MHz range (MHz)
      - 1.7 to 2.3
-     - 1.913
-     - 2.082
-     - 1.804
+     - 1.976
+     - 2.154
+     - 1.842
    * - trim code
      -
-     - 6
+     - 8
+     - 8
      - 7
-     - 6
    * - untrimmed gain at code 8, whole channel (dB)
      - 21 to 27
-     - 24.68
-     - 23.78
-     - 25.24
+     - 24.31
+     - 23.90
+     - 24.80
    * - output CM distance from vcm (mV)
      - 40
-     - 4.7
-     - 5.9
-     - 4.0
+     - 1.2
+     - 1.9
+     - 1.1
    * - HD3 at 200 mVpp differential output (dBc)
      - -40
-     - -77.1
-     - -70.8
-     - -83.1
+     - -73.9
+     - -69.4
+     - -74.5
    * - CM step overshoot (%)
      - 20
-     - 0.61
-     - 9.9
-     - 1.3
+     - 6.8
+     - 6.0
+     - 7.3
    * - CM step settling to 1 mV (us)
      - 5
-     - 0.85
-     - 1.97
-     - 1.91
+     - 1.22
+     - 1.03
+     - 1.41
    * - start-up settling (us)
      - 20
-     - 15.0
-     - 15.25
-     - 16.0
+     - 14.75
+     - 15.5
+     - 15.5
    * - power at 64 MHz (mW)
      - 1.1
-     - 0.252
+     - 0.442
      -
      -
    * - input-referred offset sigma, 30 samples (mV)
      - 4
-     - 0.78
+     - 0.67
      -
      -
    * - gm_cell input noise at 500 kHz, source excluded, without kT/C (nV/rtHz)
      -
-     - 16.06
-     - 13.55
-     - 18.30
-
-The transconductor was resized after that run (longer input and CM devices, larger coupling capacitors and
-a half-cell replica for vcmc_nom). On the resized schematic, ``gm_noise`` reads 14.31, 11.54 and
-16.76 nV/rtHz at tt, slow_cold and fast_hot, the output CM distance after trim reads 2.4, 3.5 and 3.6 mV at tt, slow_cold and fast_hot, and the
-2 MHz bandwidth at fast_hot reads 1.714 MHz until CH is re-sized with the lower output conductance.
+     - 12.50
+     - 9.84
+     - 14.82
 
 The bandwidth is the -3 dB point of the tones at 250 kHz and around the pole, against a low-frequency gain
 taken from the 250 kHz tone with a first-order correction.

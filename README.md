@@ -23,50 +23,47 @@ en, range_2m, trim --> channel_ctrl --> hold, ready, registered range and trim
 ## Results
 
 The figures below come from the transistor-level schematic, with junction areas on every MOSFET and
-estimated wire loads, in the sign-off run of `.ci/run` on revision 4af7688 in a fresh clone (`signoff run
-signoff/channel.toml`; table and values in `build/signoff/channel/spec/`). Nothing is drawn or extracted
-yet, and the error-and-noise model is not built. The passband rows are after the production trim at each
-corner's process. Every transient of the filter runs with KLU at a truncation tolerance (trtol) of 3, where
-ngspice's default of 7 read the gain about 0.2 dB low (design notes). The start-up runs keep the default,
-because they judge bias settling only.
+estimated wire loads, in the sign-off run of `.ci/run` on revision 6466f46 in a fresh clone (`signoff run
+signoff/channel.toml`; table and values in `build/signoff/channel/spec/`). The core is drawn (below), but
+the channel benches do not simulate its extraction yet, and the error-and-noise model is not built. The
+passband rows are after the production trim at each corner's process. Every transient of the filter runs
+with KLU at a truncation tolerance (trtol) of 3, where ngspice's default of 7 read the gain about 0.2 dB
+low (design notes). The start-up runs keep the default, because they judge bias settling only.
 
 | figure | limit | tt | slow_cold | fast_hot | bench |
 |---|---|---|---|---|---|
-| gain at code 8, whole channel from en (dB) | 23 to 25 at tt, 21 to 27 | 24.68 | 23.78 | 25.24 | function |
-| power at 64 MHz, whole circuit (mW) | 1.1 | 0.252 | | | function |
+| gain at code 8, whole channel from en (dB) | 23 to 25 at tt, 21 to 27 | 24.31 | 23.90 | 24.80 | function |
+| power at 64 MHz, whole circuit (mW) | 1.1 | 0.442 | | | function |
 | of which channel_ctrl, upper bound (mW) | | 0.018 | | | function |
-| trim code chosen | | 6 | 7 | 6 | passband |
-| gain at 250 kHz after trim, 1 MHz range (dB) | 23 to 25 | 24.00 | 23.26 | 24.57 | passband |
-| gain at 250 kHz after trim, 2 MHz range (dB) | 23 to 25 | 23.96 | 23.29 | 24.55 | passband |
-| -3 dB bandwidth, 1 MHz range (MHz) | 0.85 to 1.15 | 0.955 | 1.001 | 0.913 | passband |
-| -3 dB bandwidth, 2 MHz range (MHz) | 1.7 to 2.3 | 1.913 | 2.082 | 1.804 | passband |
-| output CM distance from vcm (mV) | 40 | 4.7 | 5.9 | 4.0 | passband |
-| HD3 at 200 mVpp differential output (dBc) | -40 (stretch -50) | -77.1 | -70.8 | -83.1 | passband |
-| CM step overshoot (%) | 20 | 0.61 | 9.9 | 1.3 | cmstep |
-| CM step settling to 1 mV (us) | 5 | 0.85 | 1.97 | 1.91 | cmstep |
-| start-up settling, worst of ramps and en (us) | 20 | 15.0 | 15.25 | 16.0 | startup |
-| input-referred offset sigma, 30 samples (mV) | 4 | 0.78 | | | offset |
+| trim code chosen | | 8 | 8 | 7 | passband |
+| gain at 250 kHz after trim, 1 MHz range (dB) | 23 to 25 | 24.23 | 23.73 | 24.44 | passband |
+| gain at 250 kHz after trim, 2 MHz range (dB) | 23 to 25 | 24.18 | 23.63 | 24.42 | passband |
+| -3 dB bandwidth, 1 MHz range (MHz) | 0.85 to 1.15 | 0.996 | 1.043 | 0.947 | passband |
+| -3 dB bandwidth, 2 MHz range (MHz) | 1.7 to 2.3 | 1.976 | 2.154 | 1.842 | passband |
+| output CM distance from vcm (mV) | 40 | 1.2 | 1.9 | 1.1 | passband |
+| HD3 at 200 mVpp differential output (dBc) | -40 (stretch -50) | -73.9 | -69.4 | -74.5 | passband |
+| CM step overshoot (%) | 20 | 6.8 | 6.0 | 7.3 | cmstep |
+| CM step settling to 1 mV (us) | 5 | 1.22 | 1.03 | 1.41 | cmstep |
+| start-up settling, worst of ramps and en (us) | 20 | 14.75 | 15.5 | 15.5 | startup |
+| input-referred offset sigma, 30 samples (mV) | 4 | 0.67 | | | offset |
 | input-referred noise at 500 kHz (nV/rtHz) | 25 (stretch 15) | not built | | | model |
 | model against transistors (dB) | 0.5 | not built | | | model |
 
 The power of channel_ctrl comes from a short transistor-level run of its gate netlist clocked at 64 MHz
 with its counter running, which bounds its part after ready from above; the main run has the logic in
-Icarus. The same offset row, on gm_cell alone, is the one row of `signoff/core.toml`, which stays open until
-gm_cell is drawn and extracted. The HD3 figure moves by about 2 dB between trtol 3 and 1 (design notes).
+Icarus. The offset row is the one row of `signoff/core.toml`, where it runs on the extracted gm_cell
+(CORE_OFFSET). The power has risen from 0.31 mW with the gate lines of the tailed pairs, which run at twice
+the replica current each so that they settle within the hold.
 
-Every passband tone now starts at the release of hold, so the gates are released with the input at zero.
-The trim run at code 8 then reads 0.04 dB higher at tt, and the trim takes code 6 there where it took
-code 7. The trimmed gain falls by about 0.7 dB from the trim conditions to slow_cold, which leaves 0.26 dB
-of margin there. The reference current's dependence on the supply, measured at tt only, would account for
-about half of that fall (design notes).
+The trim takes code 8 at tt and slow_cold and code 7 at fast_hot. The trimmed gain falls by 0.24 dB from
+the trim conditions (27 C and 1.8 V of the ss process) to slow_cold, and rises by 0.32 dB to fast_hot. A
+supply step of 50 mV moves the gain by about 0.1 dB (records below), mostly through the reference current's
+own dependence on the supply (design review TR5).
 
-The offset is that of gm_cell alone at its operating point, 30 mismatch samples. The output CM error over
-mismatch (`make cm-mismatch` on revision 9a8503c: 30 whole-filter samples at tt, read 0.5 us after hold
-release, at the default trtol of 7) has a mean of -3.79 mV, a sigma of 4.27 mV and a worst sample of
--11.0 mV, so the magnitude of the mean plus 3 sigma, added to the worst corner's passband figure of the
-sign-off run of revision 8f94ce8 (5.6 mV at tt), gives 22.2 mV against 40 mV. With the worst corner's figure
-of the run above (5.9 mV at slow_cold) it gives 22.5 mV. Before the fast start of vcm the same record read a
-mean of -7.55 mV and a sigma of 4.06 mV.
+The output CM error over mismatch (`make cm-mismatch`) was last run on revision 9a8503c, before the tails,
+and not again: 30 whole-filter samples at tt, read 0.5 us after hold release, gave a mean of -3.79 mV and a
+sigma of 4.27 mV, so that the magnitude of the mean plus 3 sigma, with the worst corner's passband figure
+then, came to 22.5 mV against 40 mV.
 
 Each pair of the transconductor now has a common-source tail, so input common-mode and supply steps no
 longer reach the output common mode at full gain. The `steps` record below gives the tolerated steps, and
