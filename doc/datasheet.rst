@@ -106,7 +106,7 @@ Every transient of the filter ran at trtol 3 with KLU. The power includes an upp
 channel_ctrl from a transistor-level run of its gate netlist. The noise line is the record ``gm_noise``
 (differential .noise of gm_cell alone, ``signoff sim`` on revision 2bc6c1c), not the specification's noise
 figure, which the error-and-noise model will give with kT/C added. The offset is that of the schematic; on
-the extracted gm_cell of ``signoff/core.toml`` it reads CORE_OFFSET_DS.
+the extracted gm_cell of ``signoff/core.toml`` it read 0.65 mV in the same run.
 
 .. list-table::
    :header-rows: 1

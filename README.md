@@ -51,8 +51,8 @@ low (design notes). The start-up runs keep the default, because they judge bias 
 
 The power of channel_ctrl comes from a short transistor-level run of its gate netlist clocked at 64 MHz
 with its counter running, which bounds its part after ready from above; the main run has the logic in
-Icarus. The offset row is the one row of `signoff/core.toml`, where it runs on the extracted gm_cell
-(CORE_OFFSET). The power has risen from 0.31 mW with the gate lines of the tailed pairs, which run at twice
+Icarus. The offset row is also the one row of `signoff/core.toml`, where it runs on the extracted gm_cell
+and read a sigma of 0.65 mV in the same `.ci/run`. The power has risen from 0.31 mW with the gate lines of the tailed pairs, which run at twice
 the replica current each so that they settle within the hold.
 
 The trim takes code 8 at tt and slow_cold and code 7 at fast_hot. The trimmed gain falls by 0.24 dB from
@@ -135,8 +135,8 @@ signal pMOS, the pMOS tail and the CM pMOS sit in rows on the same axis, with ea
 elements it drives. The coupling capacitors of each side are a column of MIM units, the other side mirrored,
 inside a ring of dummy units. In replica_bias the input and output arrays of the trim DAC share four rows
 about one centre, and the replicas of each cell device are interleaved. Guard rings surround the analog
-devices, and every port is labelled on metal in the top cell. `signoff run signoff/core.toml` checks them,
-and its results on the final drawings were:
+devices, and every port is labelled on metal in the top cell. `signoff run signoff/core.toml` checks them;
+in the `.ci/run` on revision 6466f46 it ended SIGNOFF PASS with:
 
 | block | area (um2) | DRC (KLayout, Magic) | LVS (netgen) | wiring capacitance (fF) |
 |---|---|---|---|---|
@@ -144,7 +144,7 @@ and its results on the final drawings were:
 | cmfb | 2247 | 0, 0 | match, 48 devices after merging | 119 |
 | replica_bias | 75794 | 0, 0 | match, 109 devices after merging | 4749 |
 
-The core's offset row runs on the extracted gm_cell (CORE_OFFSET). Magic's extraction adds the metal4 top
+The core's offset row runs on the extracted gm_cell (0.65 mV sigma over 30 samples at tt). Magic's extraction adds the metal4 top
 plate over the metal3 bottom plate of every MIM unit as wiring capacitance, about 4 % of each MIM array,
 although the MIM layer lies between them, and it puts a whole tap ring's diffusion on one device as junction
 area. The layout fault `tests/faults/input_unit_on_inn_side.patch` draws one input unit of the inp side as an
@@ -170,32 +170,36 @@ committed were made from the sign-off run of the first cut and were not made aga
 
 ## Simulation cost
 
-The whole of `.ci/run` on revision 4af7688, in a fresh clone with an empty HOME and `shared/` beside it,
-took 2711 s (45 minutes) of wall time and 226.1 CPU minutes on 8 cores, while four to six other simulations
-were running on the machine. The previous revision took 223.7 CPU minutes under a similar load and 189.3
-with the machine idle. An idle run of 4af7688 has not been made, so the saving of its passband bench is known
-only from single runs at tt on a loaded machine: 35.4 CPU minutes for 36.4 simulated microseconds against
-35.8 CPU minutes for 40 before. The budget of 200 CPU minutes, which must
-also hold the extracted core, the model, the logic bench, the flow and every fault, is therefore not met.
-A run on 2 cores has not been made.
-
-The CPU time of every simulation of a clean-clone run on revision 694a533 (the resized transconductor,
-reverted afterwards because of this cost), sampled from the process table every 10 s with the machine
-otherwise nearly idle, was 250.2 CPU minutes in all:
+The whole of `.ci/run` on revision 6466f46, in a fresh clone with an empty HOME and `shared/` beside it,
+took 3554 s (59 minutes) of wall time and 244.1 CPU minutes on 8 cores. The machine ran up to four other
+simulations beside it, and its load average stayed between 10 and 12, which raises the CPU time of every
+simulation well above an idle run's. The CPU time of each simulation, sampled from the process table every
+5 s, was:
 
 | bench | simulated per corner | CPU s at tt, slow_cold, fast_hot | CPU s per simulated us at tt | CPU minutes, all corners |
 |---|---|---|---|---|
-| passband | 8.1 us and 8.1 us of trim, 20.1 us of tones in three parts | 2255, 2380, 2216 | 62 | 114.2 |
-| startup | 16.5 us slow ramp, 7.5 us fast ramp, 8 us from en with the kick | 1005, 1003, 962 | 31 | 49.5 |
-| function | 10.6 us of the channel with the logic in Icarus, 0.41 us of the logic at transistor level | 778, 835, 765 | 72 | 39.6 |
-| cmstep | 12 us | 775, 817, 717 | 65 | 38.5 |
-| reference (the planted fault, clean and patched) | 4 us at tt, twice | 258 | | 4.3 |
+| passband | 8.1 us of trim at code 8 (and 8.1 us more where the law picks another code, at fast_hot only), 20.1 us of tones in three parts | 1831, 1893, 2234 | 65 | 99.3 |
+| startup | 16.5 us slow ramp, 7.5 us fast ramp, 8 us from en with the kick | 1015, 1036, 1006 | 32 | 51.0 |
+| function | 10.6 us of the channel with the logic in Icarus, 0.41 us of the logic at transistor level | 838, 864, 805 | 79 | 41.8 |
+| cmstep | 12 us | 820, 850, 752 | 68 | 40.4 |
 
-The same benches on revision 8f94ce8 cost 53, 26, 65 and 59 CPU s per simulated microsecond. Two levers
-were measured and not kept: cmstep at the default trtol of 7 saved about 40 % of its CPU but read its
-settling time 0.9 us long, and gear integration at trtol 7 cost about as much as the trapezoidal rule at trtol 3
-and moved the trim reading by 0.013 dB. Least-squares reads of the trim tone over part of a period, which
-would shorten every trim run, were 0.05 to 0.07 dB off the whole-period read.
+The rest (synthesis, the drawing and checks of the core, the planted faults, the unit tests and the core's
+offset) took about 12 CPU minutes.
+
+Every group of parallel units in the schematics is one instance with m and mult set to its count, which a
+4.5 us filter transient at tt ran in 181 s of CPU against 262 s with one instance per unit, the two run side
+by side, with the same waveforms to 0.3 nV (design notes). The tails and gate lines add about 10 % per
+simulated microsecond (the 7 us gm_op transient at tt, side by side: 280 s against 255 s). The resized
+transconductor without grouping, on revision 694a533, had taken 250.2 CPU minutes with the machine nearly
+idle. The budget of 200 CPU minutes, which must also hold the channel benches on the extracted core, the
+model, the logic bench and flow and their faults, is not shown to be met: this run was loaded, and an idle
+run of the present revision has not been made. A run on 2 cores has not been made.
+
+Levers measured and not kept: cmstep at the default trtol of 7 saved about 40 % of its CPU but read its
+settling time 0.9 us long; gear integration at trtol 7 cost about as much as the trapezoidal rule at trtol 3
+and moved the trim reading by 0.013 dB; least-squares reads of the trim tone over part of a period were
+0.05 to 0.07 dB off the whole-period read; ngspice's device bypass moved the differential output by up to
+14 mV of 176 mV.
 
 ## Using the repository
 
