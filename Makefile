@@ -33,7 +33,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
 layout-plot: layout
 	for cell in $(LAYOUTS); do \
-	  $(KLAYOUT_PYTHON) layout/plot.py build/gds/$$cell.gds $$cell doc/$${cell}_layout.png || exit 1; \
+	  PDK_ROOT=$(PDK_ROOT) $(KLAYOUT_PYTHON) layout/plot.py build/gds/$$cell.gds $$cell doc/$${cell}_layout.png || exit 1; \
 	done
 
 build/rtl/channel_ctrl.json: rtl/channel_ctrl.sv

@@ -231,6 +231,33 @@ Flicker part read from the 200 MHz floor
    while the per-device flicker term of the input nMOS fell from 8.96 to about 5 nV/rtHz in ``gm_noise``. The
    totals at 500 kHz are unaffected.
 
+Drawn core
+----------
+
+Wiring on the refresh plate of cmfb
+   The first clean drawing of cmfb put 7.7 fF of wiring on refresh_top_p, beside an 8 fF refresh capacitor.
+   The switches are now chained so that neighbouring columns share a node and the plates land on those
+   nodes from above, which leaves 3.97 fF.
+
+First DRC and LVS runs of gm_cell and replica_bias
+   gm_cell failed DRC on a metal3 port pad under the least width, on metal3 too close to a capacitor's top
+   plate (the input now leaves the array on metal2) and on nMOS more than 15 um from a tap (a substrate tap
+   now runs across the gate lines). replica_bias failed LVS on one compensation unit whose bottom plate was
+   not tied to vdd, and DRC on a metal3 pad of the mirror net beside a capacitor plate and on metal4
+   corners under the least width. Each was mended in its script.
+
+Schematic changed after the drawing
+   The lvt units of gm_cell and the doubled gate lines of replica_bias went into the schematics after the
+   first drawings, and LVS then failed on the device kinds of gm_cell and on four replica_bias groups at
+   half width. Both scripts were brought up to the schematics, and `make test` now builds and checks the
+   drawing in every CI run.
+
+Bench and fault texts that named single units
+   Grouping the parallel units broke the planted reference fault, whose patch removed five named
+   compensation units, and trim_law, which summed the replica units by name. With the lvt units, trim_law
+   read no current at all, because an lvt device's inner model is msky130_fd_pr__nfet_01v8_lvt. The patch
+   and the bench now name the grouped instances and the lvt model.
+
 Control logic
 -------------
 

@@ -13,7 +13,10 @@ SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (67, 20), (68, 20), (69, 20), (
 
 
 def layer_properties():
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SystemExit("PDK_ROOT is not set")
+    return Path(root) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
 
 
 def render(gds, cell, target, width):
