@@ -295,6 +295,28 @@ Start-up settling read on simulator noise
    on a 1 V node. Settling is now judged on 250 ns means, to 2 % of the supply current, 1 mV of vbn, vbp
    and vcm, and 2 mV of output CM (5 % of the CM budget).
 
+Start-up row that could not fail
+   The startup bench printed the length of its own record when a run did not settle, and a signal that
+   never moved read 0 us, so a reference stuck at zero, ringing or in its second state at 74 nA met the
+   20 us row. Each start now fails the bench with its reason when a signal still moves in its final
+   0.5 us, when its final values lie outside windows about the corner's operating point, or when more than
+   20 % of the kick is left after 1 us, and the starts fail together when they end apart. The windows,
+   tolerances and operating points are stated once in ``ossicle/startup.py``. The reference current is the
+   drain current of the mirror diodes of replica_bias, found in the netlist by their nodes, so that an
+   extracted replica_bias is read as well. The reference without its compensation capacitor fails the fast
+   ramp at tt (supply current still moving), and that single start is the planted fault's run, on the
+   schematic that the patch changes. The starts run in turn and stop at the first failure.
+
+Start-up runs at the default truncation tolerance
+   The startup runs keep ngspice's trtol of 7, which reads the end of a start off where the output CM
+   matters. The run from en at slow_cold (revision fb941cb) ended with the output CM 9.9 mV above vcm and
+   178.4 uA of supply current at trtol 7, and 1.4 mV below vcm and 184.1 uA at trtol 3, with 37 % more time
+   points. At trtol 7 the ramp runs end 1 to 2 % above the run from en in supply current, and at slow_cold
+   the output CM creeps up by about 1 mV a microsecond after release and ends 6 mV apart between the
+   starts. The operating points of the bench are those that it reads at trtol 7, and its windows (10 % of
+   the currents, 20 mV of the bias lines, 40 mV of output CM) and agreement tolerances (3 % of supply
+   current, 10 mV of output CM) are wide against these errors, so the bench keeps the cheaper tolerance.
+
 Hold released during a slow supply ramp
    With en tied to the supply, channel_ctrl starts its hold count once the logic sees en, about half way
    up the ramp. A startup run that released hold 5 us after half of a 10 us ramp did not settle at
