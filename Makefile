@@ -124,10 +124,14 @@ crossings: rtl
 	  grep -E "^($$bench [a-z_]+:|row )" build/crossings/$$bench.log; \
 	done; exit $$status
 
+# At most four simulations at once: with 8 to 12 sharing 8 cores, a filter transient took about half
+# as much CPU again as on a machine running four.
+SIGNOFF_JOBS ?= $(shell cores=$$(nproc); [ $$cores -gt 4 ] && cores=4; echo $$cores)
+
 # the pending list is printed whatever the verdict; records are not part of the test
 test: rtl layout unit
-	@status=0; signoff run $(CONFIG) || status=$$?; \
-	  signoff run $(CORE_CONFIG) || status=$$?; \
+	@status=0; signoff run -j $(SIGNOFF_JOBS) $(CONFIG) || status=$$?; \
+	  signoff run -j $(SIGNOFF_JOBS) $(CORE_CONFIG) || status=$$?; \
 	  echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 clean:

@@ -13,15 +13,16 @@ Operation
 ---------
 
 ``en`` low switches off the bias generator and the four-phase clock. When ``en`` rises, ``channel_ctrl``
-synchronises it, latches ``range_2m`` and ``trim0`` to ``trim3``, and keeps ``hold`` asserted for 320 clock
-periods (5 us), during which every transconductor gate is tied to its bias line and the outputs are shorted
+synchronises it, latches ``range_2m`` and ``trim0`` to ``trim3``, and keeps ``hold`` asserted for 256 clock
+periods (4 us), during which every transconductor gate is tied to its bias line and the outputs are shorted
 to each other. ``ready`` is asserted 64 periods (1 us) after ``hold`` is released. While ``en`` and ``hold``
 are both asserted, a tenth-scale copy of the vcm divider drives vcm through an nMOS switch, and after
 release the 100 kOhm divider alone holds it. The times from ``en`` below are those of the ``startup``
 bench's run from ``en`` in the sign-off run on revision 6466f46, read on 250 ns means. That bench drives
 ``hold`` itself and releases it 4.5 us after ``en``, half a microsecond before ``channel_ctrl`` would, so the
 output common mode settles after that release. At slow_cold vcm is last outside 1 mV of its final value
-after the release; the cause was not looked into. ``en`` must rise
+after the release in that bench, which runs at ngspice's default truncation tolerance; at the filter's
+tolerance of 3 vcm moves by 0.6 mV at the release. ``en`` must rise
 after ``vdd`` is inside its range: with ``en`` tied to a supply that ramps slower than about 5 us, the hold
 count starts before the bias can settle, and the output common mode then recovers only at the input
 high-pass corner.

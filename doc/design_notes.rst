@@ -311,7 +311,9 @@ Start-up runs at the default truncation tolerance
    The startup runs keep ngspice's trtol of 7, which reads the end of a start off where the output CM
    matters. The run from en at slow_cold (revision fb941cb) ended with the output CM 9.9 mV above vcm and
    178.4 uA of supply current at trtol 7, and 1.4 mV below vcm and 184.1 uA at trtol 3, with 37 % more time
-   points. At trtol 7 the ramp runs end 1 to 2 % above the run from en in supply current, and at slow_cold
+   points. vcm ended at 809.6 mV at trtol 7 and at 807.4 mV at trtol 3, where it moved by only 0.6 mV at
+   the hold release, so the late settling of vcm after release at slow_cold that the startup runs report is
+   read on the simulator's error. At trtol 7 the ramp runs end 1 to 2 % above the run from en in supply current, and at slow_cold
    the output CM creeps up by about 1 mV a microsecond after release and ends 6 mV apart between the
    starts. The operating points of the bench are those that it reads at trtol 7, and its windows (10 % of
    the currents, 20 mV of the bias lines, 40 mV of output CM) and agreement tolerances (3 % of supply
@@ -401,7 +403,17 @@ Hold not shortened by the fast start of vcm
    The fast start brings vcm within 1 mV in 0.3 to 0.5 us of en, but runs from en with hold kept asserted
    showed the sense-capacitor precharge of the CMFB and the output CM settling to 2 mV only 4.5 us after en
    at slow_cold (2.5 us at tt), so the 4 us holds of the benches and the 320 clocks of channel_ctrl were
-   kept. A larger precharge capacitor during hold is the candidate fix.
+   kept. A larger precharge capacitor during hold was the candidate fix.
+
+Hold shortened to 256 clocks
+   Since the gate lines run at twice the replica current, the hold settles sooner. A run from en at
+   slow_cold with hold kept asserted, at trtol 3 on the schematic of revision fb941cb, had the bias lines,
+   the four gates, vcmc and vcmc_nom within 0.5 mV of their final values 2.6 us after en and the output CM
+   within 0.5 mV of its final distance from vcm 3.0 us after en. The same run with the precharge capacitors
+   four times larger settled no sooner, because the lines and vcmc_nom set the time, so the capacitors were
+   kept. channel_ctrl now holds for 256 clocks (4 us) and raises ready 64 clocks later, and the startup
+   bench releases hold 3.5 us after en or the end of a ramp, half a microsecond before channel_ctrl would.
+   The startup bench then met its row at slow_cold in 14.5 us.
 
 Simulation cost of the resized transconductor
    The resize of the transconductor and its replicas (input nMOS 12 um by 4 um, CM pMOS 8 um by 4 um, signal

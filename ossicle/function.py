@@ -10,7 +10,7 @@ from . import bench, measure, simulate
 from .measure import MeasureError
 from .waveform import WaveformError
 
-STOP = 10.6e-6
+STOP = 9.6e-6
 LOGIC_ENABLE_AT = 100e-9
 LOGIC_FROM = 10 / bench.CLOCK_HZ
 LOGIC_TO = 26 / bench.CLOCK_HZ

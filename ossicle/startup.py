@@ -9,7 +9,7 @@ from . import bench, decks, measure, simulate
 from .measure import MeasureError
 from .waveform import WaveformError
 
-HOLD_AFTER = 4.5e-6
+HOLD_AFTER = 3.5e-6
 
 # Settling is judged on 250 ns means, beside which the steady-state wander of 62.5 ns means
 # (2 mV of output CM and 3 % of supply current at fast_hot) is simulator noise at reltol 1e-3.

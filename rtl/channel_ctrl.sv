@@ -1,6 +1,6 @@
 module channel_ctrl #(
-  parameter int unsigned HOLD_CYCLES  = 320,
-  parameter int unsigned READY_CYCLES = 384
+  parameter int unsigned HOLD_CYCLES  = 256,
+  parameter int unsigned READY_CYCLES = 320
 ) (
   input  logic clk,
   input  logic en,
