@@ -30,8 +30,8 @@ def code_sources(segments):
     return "".join(lines)
 
 
-def tone_sources(tones):
-    """Differential tones through 500 Ohm a side.
+def tone_elements(tones):
+    """Sources of the differential tones, as (tone index, name, nodes, kind, values) a side.
 
     Each tone is (frequency, differential peak) or (frequency, differential peak, start, stop), with stop
     None for a tone that runs to the end. A tone stops by a second source of opposite sign that starts at
@@ -39,41 +39,78 @@ def tone_sources(tones):
     ngspice holds a sine at its starting value, so a stop off a whole period also takes a pwl source
     that removes that value until stop.
     """
-    lines = []
+    elements = []
     for side, sign in (("p", 1), ("n", -1)):
         previous = "0"
         count = 0
 
-        def add(shape):
+        def add(index, kind, values):
             nonlocal previous, count
             node = f"tone_{side}{count}"
-            lines.append(f"vtone_{side}{count} {node} {previous} {shape}\n")
+            elements.append((index, f"vtone_{side}{count}", node, previous, kind, values))
             previous = node
             count += 1
 
-        for tone in tones:
+        for index, tone in enumerate(tones):
             frequency, peak = tone[0], tone[1]
             start, stop = (tone[2], tone[3]) if len(tone) == 4 else (0.0, None)
-            offset = "{vdd/2}" if count == 0 else "0"
-            add(f"sin({offset} {sign * peak / 2:.6g} {frequency:.6g} {start:.6g})")
+            offset = "{vdd/2}" if count == 0 else 0.0
+            add(index, "sin", [offset, sign * peak / 2, frequency, start])
             if stop is None:
                 continue
             if stop <= start:
                 raise MeasureError(f"a tone of {frequency:.6g} Hz must stop after it starts")
             periods = (stop - start) * frequency
             if abs(periods - round(periods)) < 1e-6:
-                add(f"sin(0 {-sign * peak / 2:.6g} {frequency:.6g} {stop:.6g})")
+                add(index, "sin", [0.0, -sign * peak / 2, frequency, stop])
                 continue
             phase = 360.0 * (periods % 1.0)
             held = -sign * peak / 2 * math.sin(math.radians(phase))
-            add(f"sin(0 {-sign * peak / 2:.6g} {frequency:.6g} {stop:.6g} 0 {phase:.6g})")
-            add(f"pwl(0 {-held:.6g} {stop:.6g} {-held:.6g} {stop + EDGE:.6g} 0)")
-        lines.append(f"rsource_{side} {previous} in{side} 500\n")
+            add(index, "sin", [0.0, -sign * peak / 2, frequency, stop, 0.0, phase])
+            add(index, "pwl", [0.0, -held, stop, -held, stop + EDGE, 0.0])
+        elements.append((None, f"rsource_{side}", f"in{side}", previous, "resistor", [500]))
+    return elements
+
+
+def _numbers(values):
+    return " ".join(value if isinstance(value, str) else f"{value:.6g}" for value in values)
+
+
+def tone_sources(tones):
+    """Differential tones through 500 Ohm a side (see tone_elements)."""
+    lines = []
+    for _, name, node, previous, kind, values in tone_elements(tones):
+        if kind == "resistor":
+            lines.append(f"{name} {previous} {node} {values[0]}\n")
+        else:
+            lines.append(f"{name} {node} {previous} {kind}({_numbers(values)})\n")
     return "".join(lines)
 
 
+def tone_alters(tones, index):
+    """ngspice alter commands that give every source of tone index the values in tones."""
+    lines = []
+    for owner, name, _, _, kind, values in tone_elements(tones):
+        if owner != index:
+            continue
+        if any(isinstance(value, str) for value in values):
+            raise MeasureError(f"{name} carries the input bias and can't be altered")
+        lines.append(f"alter @{name}[{kind}] = [ {_numbers(values)} ]")
+    if not lines:
+        raise MeasureError(f"there is no tone {index}")
+    return lines
+
+
+def pause_commands(pause):
+    if pause is None:
+        return []
+    time, commands = pause
+    return [f"stop when time = {time:.6g}", "run", *commands, "resume"]
+
+
 def filter_deck(title, *, stop, enable_at, hold, codes, range_2m, tones, saves, table, extra="", nodeset="",
-                temp=None, vdd=None, ramp=None, trtol=3):
+                temp=None, vdd=None, ramp=None, trtol=3, pause=None):
+    """The filter with its stimulus; pause is (time, commands) to run at that time before the run resumes."""
     if ramp is None:
         supply = "vsupply vdd 0 {vdd}"
         enable = pwl("enable", "en", [(0, 0), (enable_at, 1)])
@@ -105,9 +142,10 @@ def filter_deck(title, *, stop, enable_at, hold, codes, range_2m, tones, saves, 
         ".save " + " ".join(saves),
         f".tran 2n {stop:.6g}",
         ".control",
-        "run",
+        *([] if pause else ["run"]),
         "set wr_singlescale",
         "set wr_vecnames",
+        *pause_commands(pause),
         f"wrdata {table}.txt " + " ".join(saves),
         ".endc",
         ".end",

@@ -1,12 +1,14 @@
 """Passband after trim: trim at 27 C and 1.8 V of the corner's process, then tones at the corner."""
 
+import math
+import re
 import sys
 from pathlib import Path
 
 from . import bench, decks, measure, simulate, trim
 from .measure import MeasureError
 from .trim import TrimError
-from .waveform import WaveformError
+from .waveform import WaveformError, read_table
 
 ENABLE_AT = 0.1e-6
 RELEASE_AT = 4.1e-6
@@ -33,12 +35,22 @@ WINDOWS = [(READY_AT, READY_AT + WINDOW), (HD3_AT, HD3_AT + WINDOW), (TONES_2M_A
 TRIM_RELEASE_AT = 3.1e-6
 TRIM_READY_AT = TRIM_RELEASE_AT + SETTLE
 TRIM_STOP = TRIM_READY_AT + WINDOW + 20e-9
+TRIM_TEMP = 27
+TRIM_VDD = 1.8
 TRIM_PEAK = 10e-3
 TONE_PEAK = 1.5e-3
-OUTPUT_PEAK = 0.1
 TONES_1M = [250e3, 750e3, 1.0e6, 1.25e6, 1.5e6]
 TONES_2M = [250e3, 1.5e6, 2.0e6, 2.5e6, 3.0e6]
 SAVES = ["v(inp)", "v(inn)", "v(outp)", "v(outn)", "v(vcm)"]
+
+# the run pauses at the end of the 1 MHz part, reads the 250 kHz gain there and sizes the HD3 tone from it.
+# The tone aims 1 % above 200 mVpp, because the gain of the HD3 part differs a little from the 1 MHz part's.
+PAUSE_AT = READY_AT + WINDOW
+HD3_TONE = len(TONES_1M)
+HD3_MIN_MVPP = 200.0
+OUTPUT_PEAK = 0.101
+GAIN_LINE = re.compile(r"^\* gain_db = (.*)$", re.MULTILINE)
+SHELL_UNSAFE = re.compile(r"[^\w./+-]")
 
 
 def trim_deck(name, code):
@@ -46,16 +58,56 @@ def trim_deck(name, code):
         f"ossicle-channel passband {name}",
         stop=TRIM_STOP, enable_at=ENABLE_AT, hold=[(0, 1), (TRIM_RELEASE_AT, 0)], codes=[(0, code)],
         range_2m=False, tones=[(bench.TONE_HZ, TRIM_PEAK, TRIM_RELEASE_AT, None)], saves=SAVES, table=name,
-        temp=27, vdd=1.8)
+        temp=TRIM_TEMP, vdd=TRIM_VDD)
 
 
-def tones_deck(code, hd3_peak):
+def tone_list(hd3_peak):
     tones = [(frequency, TONE_PEAK, RELEASE_AT, READY_AT + WINDOW) for frequency in TONES_1M]
     tones.append((bench.TONE_HZ, hd3_peak, HD3_RELEASE_AT, RANGE_AT))
     tones += [(frequency, TONE_PEAK, TONES_2M_RELEASE_AT, None) for frequency in TONES_2M]
+    return tones
+
+
+def tones_deck(code, name="tones", hd3_peak=None):
+    """The tones at the corner; without hd3_peak the HD3 tone starts at zero and is sized at the pause."""
+    pause = None
+    if hd3_peak is None:
+        # ngspice strips quotes from a shell line and takes & as its own, so the line holds plain words only
+        python = sys.executable
+        if not python or SHELL_UNSAFE.search(python) or SHELL_UNSAFE.search(name):
+            raise MeasureError(f"{python!r} or {name!r} can't be passed on an ngspice shell line")
+        pause = (PAUSE_AT, [f"wrdata {name}_part.txt " + " ".join(SAVES),
+                            f"shell {python} -m ossicle.passband hd3-tone {name}_part.txt {name}_hd3.cir",
+                            f"source {name}_hd3.cir"])
     return decks.filter_deck(
-        "ossicle-channel passband tones", stop=STOP, enable_at=ENABLE_AT, hold=HOLDS, codes=[(0, code)],
-        range_2m=[(0, 0), (RANGE_AT, 1)], tones=tones, saves=SAVES, table="tones")
+        f"ossicle-channel passband {name}", stop=STOP, enable_at=ENABLE_AT, hold=HOLDS, codes=[(0, code)],
+        range_2m=[(0, 0), (RANGE_AT, 1)], tones=tone_list(hd3_peak or 0.0), saves=SAVES, table=name,
+        pause=pause)
+
+
+def hd3_tone_script(table):
+    """ngspice script that sizes the HD3 tone from the 250 kHz gain of the 1 MHz part."""
+    gain = tone_gain(table, bench.TONE_HZ, READY_AT)
+    peak = OUTPUT_PEAK / 10 ** (gain / 20)
+    lines = ["*ng_script", f"* gain_db = {gain!r}", *decks.tone_alters(tone_list(peak), HD3_TONE)]
+    return "\n".join(lines) + "\n"
+
+
+def sizing_gain(path):
+    """The gain that the HD3 tone of a run was sized from."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file, so the HD3 tone was not sized")
+    found = GAIN_LINE.findall(path.read_text())
+    if len(found) != 1:
+        raise MeasureError(f"{path}: {len(found)} gain lines where one was written")
+    try:
+        gain = float(found[0])
+    except ValueError:
+        raise MeasureError(f"{path}: gain {found[0]!r} is not a number") from None
+    if not math.isfinite(gain):
+        raise MeasureError(f"{path}: gain is not finite")
+    return gain
 
 
 def tone_gain(table, frequency, start=READY_AT):
@@ -74,9 +126,31 @@ def hd3_figures(table):
     }
 
 
+def check_hd3_swing(figures):
+    if not figures["hd3_output_mvpp"] >= HD3_MIN_MVPP:
+        raise MeasureError(f"HD3 read at {figures['hd3_output_mvpp']:.4g} mVpp, below {HD3_MIN_MVPP:g} mVpp")
+
+
 def trim_gain(folder, name, code):
     table = simulate.run(trim_deck(name, code), folder, name, SAVES)
     return tone_gain(table, bench.TONE_HZ, start=TRIM_READY_AT)
+
+
+def tones_run(folder, code, name):
+    """The tones run, checked to have sized its HD3 tone from its own 1 MHz part."""
+    for stale in (folder / f"{name}_part.txt", folder / f"{name}_hd3.cir"):
+        stale.unlink(missing_ok=True)
+    table = simulate.run(tones_deck(code, name), folder, name, SAVES, pauses=1)
+    sized = sizing_gain(folder / f"{name}_hd3.cir")
+    read = tone_gain(table, bench.TONE_HZ, READY_AT)
+    if abs(sized - read) > 1e-6:
+        raise MeasureError(f"{name}: HD3 tone sized from {sized:.6g} dB where the run reads {read:.6g} dB")
+    return table
+
+
+def at_trim_conditions():
+    """Whether the corner runs at the trim's temperature and supply, so that a tones run can serve the trim."""
+    return simulate.header() == simulate.header(temp=TRIM_TEMP, vdd=TRIM_VDD)
 
 
 def vcm_at_release(table):
@@ -91,17 +165,26 @@ def main():
         folder = Path(simulate.environment("SIGNOFF_DIR"))
         figures = {}
 
-        # production trim
-        nominal = trim_gain(folder, "trim_code8", trim.NOMINAL_CODE)
+        # production trim; at the trim's own conditions the 250 kHz tone of a tones run is the trim reading
+        own = at_trim_conditions()
+        runs = {}
+
+        def gain_at(code):
+            if not own:
+                return trim_gain(folder, f"trim_code{code}", code)
+            if code not in runs:
+                runs[code] = tones_run(folder, code, "tones" if not runs else f"tones_code{code}")
+            return tone_gain(runs[code], bench.TONE_HZ, READY_AT)
+
+        nominal = gain_at(trim.NOMINAL_CODE)
         predicted = trim.predict(nominal)
-        measured = nominal if predicted == trim.NOMINAL_CODE else trim_gain(folder, f"trim_code{predicted}", predicted)
+        measured = nominal if predicted == trim.NOMINAL_CODE else gain_at(predicted)
         code, expected = trim.choose(predicted, measured)
         figures.update({"trim_gain_code8_db": nominal, "trim_predicted_code": predicted,
                         "trim_gain_predicted_db": measured, "trim_code": code, "trim_expected_db": expected})
 
         # tones at the corner
-        hd3_peak = OUTPUT_PEAK / 10 ** (expected / 20)
-        table = simulate.run(tones_deck(code, hd3_peak), folder, "tones", SAVES)
+        table = runs[code] if code in runs else tones_run(folder, code, "tones" if not runs else f"tones_code{code}")
         for label, tones, start in (("1m", TONES_1M, READY_AT), ("2m", TONES_2M, TONES_2M_AT)):
             gains = [tone_gain(table, frequency, start) for frequency in tones]
             figures[f"gain_{label}_db"] = gains[0]
@@ -110,11 +193,28 @@ def main():
         figures["cm_error_mv"] = 1e3 * max(bench.cm_error(table, begin, end) for begin, end in WINDOWS)
         figures["vcm_release_mv"] = 1e3 * vcm_at_release(table)
         bench.print_figures(figures)
+        check_hd3_swing(figures)
     except (MeasureError, WaveformError, TrimError, OSError) as error:
         print(f"passband: {error}", file=sys.stderr)
         return 1
     return 0
 
 
+def hd3_tone(part, script):
+    """Called by a paused tones run: writes the script that sizes its HD3 tone; no script on failure."""
+    try:
+        text = hd3_tone_script(read_table(part, required=SAVES))
+    except (MeasureError, WaveformError, OSError) as error:
+        print(f"passband hd3-tone: {error}", file=sys.stderr)
+        return 1
+    Path(script).write_text(text)
+    return 0
+
+
 if __name__ == "__main__":
+    if sys.argv[1:2] == ["hd3-tone"] and len(sys.argv) == 4:
+        sys.exit(hd3_tone(*sys.argv[2:]))
+    if len(sys.argv) > 1:
+        print("usage: python3 -m ossicle.passband [hd3-tone PART SCRIPT]", file=sys.stderr)
+        sys.exit(2)
     sys.exit(main())

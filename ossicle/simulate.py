@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 BLOCKS = ["gm_cell", "cmfb", "replica_bias", "charge_share", "phase_clock"]
 LEVELS = ["core", "filter"]
 ERRORS = re.compile(r"^(error|.*\bfatal\b|.*singular matrix|.*timestep too small|.*simulation interrupted)", re.IGNORECASE | re.MULTILINE)
+PAUSED = re.compile(r"^\s*\d+ : condition met: stop\b.*\n(?:doAnalyses: pause requested\n)?\s*run simulation interrupted\s*$", re.MULTILINE)
 
 
 def environment(name):
@@ -53,21 +54,35 @@ def levels():
     return "\n".join(parts)
 
 
-def run(deck, folder, name, required=()):
-    """Run one deck with ngspice in folder and return the table it wrote to NAME.txt."""
+def check_log(text, name, log, pauses=0):
+    """Fail on any ngspice error, and on any stop of the run other than its expected pauses."""
+    found = len(PAUSED.findall(text))
+    if found != pauses:
+        raise MeasureError(f"{name}: the run paused {found} times where {pauses} were set, see {log}")
+    match = ERRORS.search(PAUSED.sub("", text))
+    if match:
+        raise MeasureError(f"{name}: {match.group(0).strip()}, see {log}")
+
+
+def run(deck, folder, name, required=(), pauses=0):
+    """Run one deck with ngspice in folder and return the table it wrote to NAME.txt.
+
+    The project's root is put on PYTHONPATH, so that a deck can call the project's scripts while paused.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(deck)
     log = folder / f"{name}.log"
+    paths = [str(ROOT), *filter(None, [os.environ.get("PYTHONPATH")])]
+    env = os.environ | {"PYTHONPATH": os.pathsep.join(paths)}
     with open(log, "w") as stream:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
+                                env=env)
     text = log.read_text()
     if result.returncode != 0:
         raise MeasureError(f"{name}: ngspice exit {result.returncode}, see {log}")
-    match = ERRORS.search(text)
-    if match:
-        raise MeasureError(f"{name}: {match.group(0).strip()}, see {log}")
+    check_log(text, name, log, pauses)
     return read_table(folder / f"{name}.txt", required=required)
 
 
@@ -89,9 +104,7 @@ def finish(job, required=()):
     text = log.read_text()
     if code != 0:
         raise MeasureError(f"{name}: ngspice exit {code}, see {log}")
-    match = ERRORS.search(text)
-    if match:
-        raise MeasureError(f"{name}: {match.group(0).strip()}, see {log}")
+    check_log(text, name, log)
     return read_table(folder / f"{name}.txt", required=required)
 
 
