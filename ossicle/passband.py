@@ -93,21 +93,25 @@ def hd3_tone_script(table):
     return "\n".join(lines) + "\n"
 
 
-def sizing_gain(path):
-    """The gain that the HD3 tone of a run was sized from."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such file, so the HD3 tone was not sized")
-    found = GAIN_LINE.findall(path.read_text())
+def sizing_gain_text(text, where="the script"):
+    """The gain that the HD3 tone of a run was sized from, as its script states it."""
+    found = GAIN_LINE.findall(text)
     if len(found) != 1:
-        raise MeasureError(f"{path}: {len(found)} gain lines where one was written")
+        raise MeasureError(f"{where}: {len(found)} gain lines where one was written")
     try:
         gain = float(found[0])
     except ValueError:
-        raise MeasureError(f"{path}: gain {found[0]!r} is not a number") from None
+        raise MeasureError(f"{where}: gain {found[0]!r} is not a number") from None
     if not math.isfinite(gain):
-        raise MeasureError(f"{path}: gain is not finite")
+        raise MeasureError(f"{where}: gain is not finite")
     return gain
+
+
+def sizing_gain(path):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file, so the HD3 tone was not sized")
+    return sizing_gain_text(path.read_text(), path)
 
 
 def tone_gain(table, frequency, start=READY_AT):

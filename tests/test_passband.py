@@ -123,3 +123,142 @@ def test_tone_stopped_before_its_start_fails():
     from ossicle import decks
     with pytest.raises(MeasureError):
         decks.tone_sources([(250e3, 1e-3, 5e-6, 5e-6)])
+
+
+def alter_values(script, name):
+    """The numbers of one alter line of a script."""
+    for line in script.splitlines():
+        if line.startswith(f"alter @{name}["):
+            return [float(field) for field in line[line.index("[ ") + 2:line.rindex(" ]")].split()]
+    raise AssertionError(f"no alter of {name}")
+
+
+@pytest.mark.parametrize("gain", [24.0, 23.7])
+def test_hd3_tone_is_sized_from_the_gain_of_the_1m_part(gain):
+    script = passband.hd3_tone_script(tone_table({frequency: gain for frequency in passband.TONES_1M}))
+    assert script.startswith("*ng_script\n")
+    assert passband.sizing_gain_text(script) == pytest.approx(gain, abs=0.02)
+    peak = passband.OUTPUT_PEAK / 10 ** (gain / 20)
+    start = alter_values(script, "vtone_p" + str(source_index(passband.HD3_TONE)))
+    assert start == pytest.approx([0, peak / 2, 250e3, passband.HD3_RELEASE_AT], rel=2e-3)
+    assert 2e3 * passband.OUTPUT_PEAK == pytest.approx(202.0)
+
+
+def source_index(tone):
+    """Position of a tone's first source in the chain of one side."""
+    from ossicle import decks
+    names = [name for owner, name, *_ in decks.tone_elements(passband.tone_list(0.01)) if owner == tone]
+    return int(names[0][len("vtone_p"):])
+
+
+def test_hd3_alters_reach_every_source_of_the_hd3_tone_and_no_other():
+    from ossicle import decks
+    script = passband.hd3_tone_script(tone_table({frequency: 24.0 for frequency in passband.TONES_1M}))
+    altered = {line.split()[1].split("[")[0][1:] for line in script.splitlines() if line.startswith("alter")}
+    owned = {name for owner, name, *_ in decks.tone_elements(passband.tone_list(0.01))
+             if owner == passband.HD3_TONE}
+    assert altered == owned
+    assert len(owned) == 6
+    tones = passband.tone_list(0.01)
+    assert tones[passband.HD3_TONE][:3] == (250e3, 0.01, passband.HD3_RELEASE_AT)
+
+
+def test_hd3_tone_script_without_a_1m_part_fails():
+    table = tone_table({250e3: 24.0})
+    short = table["time"] < passband.READY_AT + 0.5 * passband.WINDOW
+    with pytest.raises(MeasureError):
+        passband.hd3_tone_script({name: values[short] for name, values in table.items()})
+
+
+def test_paused_deck_sizes_the_tone_at_the_end_of_the_1m_part(monkeypatch):
+    from ossicle import simulate
+    for name in ("header", "netlist", "levels"):
+        monkeypatch.setattr(simulate, name, lambda **_: "")
+    lines = passband.tones_deck(8).splitlines()
+    control = lines[lines.index(".control") + 1:lines.index(".endc")]
+    assert control[0:2] == ["set wr_singlescale", "set wr_vecnames"]
+    assert control[2] == "stop when time = 9.1e-06"
+    assert control[3] == "run"
+    assert control[4].startswith("wrdata tones_part.txt")
+    assert control[5].endswith("-m ossicle.passband hd3-tone tones_part.txt tones_hd3.cir")
+    assert control[6:] == ["source tones_hd3.cir", "resume", "wrdata tones.txt " + " ".join(passband.SAVES)]
+    assert passband.PAUSE_AT == pytest.approx(passband.WINDOWS[0][1])
+    assert passband.PAUSE_AT < passband.HD3_RELEASE_AT
+    plain = passband.tones_deck(8, hd3_peak=0.007)
+    assert "stop when" not in plain and "resume" not in plain
+
+
+def test_sizing_gain_reads_the_script(tmp_path):
+    path = tmp_path / "tones_hd3.cir"
+    path.write_text("*ng_script\n* gain_db = 23.71\nalter @vtone_p9[sin] = [ 0 1 2 3 ]\n")
+    assert passband.sizing_gain(path) == pytest.approx(23.71)
+
+
+@pytest.mark.parametrize("text", ["*ng_script\n", "* gain_db = 23.7\n* gain_db = 23.8\n", "* gain_db = nan\n",
+                                  "* gain_db = high\n"])
+def test_sizing_gain_refuses_a_garbled_script(tmp_path, text):
+    path = tmp_path / "tones_hd3.cir"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        passband.sizing_gain(path)
+
+
+def test_sizing_gain_without_a_script_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        passband.sizing_gain(tmp_path / "tones_hd3.cir")
+
+
+@pytest.mark.parametrize("swing, passes", [(202.3, True), (200.0, True), (199.9, False), (97.4, False),
+                                           (math.nan, False)])
+def test_hd3_swing_below_200_mvpp_fails(swing, passes):
+    if passes:
+        passband.check_hd3_swing({"hd3_output_mvpp": swing})
+    else:
+        with pytest.raises(MeasureError):
+            passband.check_hd3_swing({"hd3_output_mvpp": swing})
+
+
+def test_hd3_tone_command_writes_no_script_on_a_bad_part(tmp_path):
+    part = tmp_path / "tones_part.txt"
+    part.write_text("time v(inp)\n0 0.9\n1e-9 0.9\n")
+    script = tmp_path / "tones_hd3.cir"
+    assert passband.hd3_tone(str(part), str(script)) == 1
+    assert not script.exists()
+    assert passband.hd3_tone(str(tmp_path / "absent.txt"), str(script)) == 1
+    assert not script.exists()
+
+
+HEADER = ".lib models tt\n.temp {temp}\n.param vdd={vdd}\n"
+
+
+@pytest.mark.parametrize("temp, vdd, own", [(27, 1.8, True), (-40, 1.8, False), (27, 1.62, False),
+                                            (85, 1.98, False)])
+def test_tones_serve_the_trim_only_at_its_own_conditions(tmp_path, monkeypatch, temp, vdd, own):
+    header = tmp_path / "header.spice"
+    header.write_text(HEADER.format(temp=temp, vdd=vdd))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    assert passband.at_trim_conditions() is own
+
+
+def test_alters_give_the_sources_of_a_deck_built_at_the_new_size():
+    from ossicle import decks
+    before = [(1e6, 1e-3, 2e-6, None), (250e3, 0.0, 1e-6, 6e-6)]
+    after = [(1e6, 1e-3, 2e-6, None), (250e3, 4e-3, 1e-6, 6e-6)]
+    built = {line.split()[0]: line[line.index("(") + 1:line.rindex(")")]
+             for line in decks.tone_sources(after).splitlines() if line.startswith("vtone")}
+    alters = decks.tone_alters(after, 1)
+    assert len(alters) == 6
+    assert "sin(0 0 250000 1e-06)" in decks.tone_sources(before)
+    for line in alters:
+        name = line.split()[1][1:line.split()[1].index("[")]
+        assert line.split("[ ")[1].rstrip(" ]") == built[name]
+    assert "0.002" in built["vtone_p1"] and "-0.002" in built["vtone_n1"]
+
+
+def test_alter_of_the_biased_first_tone_or_of_no_tone_fails():
+    from ossicle import decks
+    tones = [(1e6, 1e-3, 2e-6, None), (250e3, 0.0, 1e-6, 6e-6)]
+    with pytest.raises(MeasureError):
+        decks.tone_alters(tones, 0)
+    with pytest.raises(MeasureError):
+        decks.tone_alters(tones, 2)
