@@ -86,19 +86,23 @@ records: rtl
 	  [ "$$good" = 3 ] && [ "$$(cat build/records/$$bench.status)" = 0 ] || { echo "record $$bench failed"; status=1; }; \
 	done; exit $$status
 
-# output CM error of 30 whole-filter mismatch samples at tt, against the cm_error limit with the worst
-# corner figure added; CM_CORNER_MV is the worst corner's passband cm_error_mv in the last sign-off run
-CM_CORNER_MV     ?= 5.6
-CM_CORNER_SOURCE ?= passband at tt, sign-off run of 8f94ce8
+# output CM error of 30 whole-filter mismatch samples at tt, against the cm_error limit with the worst corner
+# figure added: CM_CORNER_MV (with CM_CORNER_SOURCE) when given, or else the worst corner's passband cm_error
+# in the report of the last sign-off run; with neither, the target fails before it simulates
+CM_CORNER_MV     ?=
+CM_CORNER_SOURCE ?= given on the make command line
+CM_REPORT        ?= build/signoff/channel/report.json
+CM_CORNER         = $(if $(strip $(CM_CORNER_MV)),--corner-mv $(CM_CORNER_MV) --corner-source "$(CM_CORNER_SOURCE)",--report $(CM_REPORT))
 JOBS             ?= 2
 
 cm-mismatch:
 	@mkdir -p build/records
-	@status=0; signoff sim $(CONFIG) cm_mismatch --corner tt --samples 30 -j $(JOBS) --out build/records/cm_mismatch \
+	@$(PYTHON) -m ossicle.cm_mismatch --corner-only $(CM_CORNER) || exit 1; \
+	  status=0; signoff sim $(CONFIG) cm_mismatch --corner tt --samples 30 -j $(JOBS) --out build/records/cm_mismatch \
 	    > build/records/cm_mismatch.log 2>&1 || status=1; \
 	  grep -E "^cm_mismatch tt" build/records/cm_mismatch.log; \
-	  $(PYTHON) -m ossicle.cm_mismatch build/records/cm_mismatch --samples 30 --corner-mv $(CM_CORNER_MV) \
-	    --corner-source "$(CM_CORNER_SOURCE)" > build/records/cm_mismatch.txt || status=1; \
+	  $(PYTHON) -m ossicle.cm_mismatch build/records/cm_mismatch --samples 30 $(CM_CORNER) \
+	    > build/records/cm_mismatch.txt || status=1; \
 	  cat build/records/cm_mismatch.txt; exit $$status
 
 # trim law over all codes at 27 C and 1.8 V of tt, ss, ff, sf and fs

@@ -1,6 +1,7 @@
 """Output CM error over mismatch: the samples of the cm_mismatch bench against the cm_error limit."""
 
 import argparse
+import json
 import math
 import re
 import statistics
@@ -9,6 +10,9 @@ import tomllib
 from pathlib import Path
 
 FIGURE = re.compile(r"^cm_error_mv = (\S+)$", re.MULTILINE)
+REPORT = "build/signoff/channel/report.json"
+ROW = "cm_error"
+ROW_FIGURE = "passband.cm_error_mv"
 
 
 class SummaryError(ValueError):
@@ -57,13 +61,55 @@ def summary(values, corner_mv, limit_mv):
     }
 
 
-def limit_of(path, row="cm_error"):
-    """The max of one spec row in a limits file."""
+def row_of(path, row=ROW):
     with open(path, "rb") as handle:
         rows = [spec for spec in tomllib.load(handle).get("spec", []) if spec.get("name") == row]
-    if len(rows) != 1 or "max" not in rows[0]:
+    if len(rows) != 1:
+        raise SummaryError(f"{path}: no single row {row}")
+    return rows[0]
+
+
+def limit_of(path, row=ROW):
+    """The max of one spec row in a limits file."""
+    spec = row_of(path, row)
+    if "max" not in spec:
         raise SummaryError(f"{path}: no single row {row} with a max")
-    return float(rows[0]["max"])
+    return float(spec["max"])
+
+
+def corner_from_report(path, row=ROW):
+    """The row's figure in a sign-off report, which is its worst corner, and where it came from.
+
+    signoff records a row's figure only when every corner gave a value, so a run that lost a corner, or
+    left the spec check out, has none.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise SummaryError(f"{path}: no sign-off report; run signoff on the channel or give CM_CORNER_MV")
+    try:
+        report = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise SummaryError(f"{path}: not a report ({error})") from None
+    figures = report.get("figures") if isinstance(report, dict) else None
+    if not isinstance(figures, dict):
+        raise SummaryError(f"{path}: no figures")
+    found = [name for name in (f"spec.{row}", f"spec.{row}.schematic") if name in figures]
+    if len(found) != 1:
+        raise SummaryError(f"{path}: no figure spec.{row}; the run did not measure it at every corner")
+    value = figures[found[0]]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+        raise SummaryError(f"{path}: {found[0]} is {value!r}, not a distance")
+    return float(value), f"worst corner of {found[0]} in {path}, verdict {report.get('verdict', 'not given')}"
+
+
+def corner_figure(args):
+    """The corner figure from the command line, or else from the last sign-off run."""
+    if args.corner_mv is not None:
+        return args.corner_mv, args.corner_source or "given on the command line"
+    spec = row_of(args.limits)
+    if spec.get("figure") != ROW_FIGURE:
+        raise SummaryError(f"{args.limits}: row {ROW} reads {spec.get('figure')!r}, not {ROW_FIGURE}")
+    return corner_from_report(args.report)
 
 
 def report(figures, corner_source):
@@ -75,18 +121,26 @@ def report(figures, corner_source):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ossicle.cm_mismatch")
-    parser.add_argument("folder", help="--out folder of a signoff sim run of cm_mismatch")
-    parser.add_argument("--samples", type=int, required=True)
-    parser.add_argument("--corner-mv", type=float, required=True, help="worst corner cm_error of the passband bench")
-    parser.add_argument("--corner-source", default="given")
+    parser.add_argument("folder", nargs="?", help="--out folder of a signoff sim run of cm_mismatch")
+    parser.add_argument("--samples", type=int)
+    parser.add_argument("--corner-mv", type=float, help="worst corner cm_error of the passband bench")
+    parser.add_argument("--corner-source", help="the run that gave --corner-mv")
+    parser.add_argument("--report", default=REPORT, help="report.json of the last sign-off run of the channel")
+    parser.add_argument("--corner-only", action="store_true", help="print the corner figure and stop")
     parser.add_argument("--limits", default="signoff/channel.limits.toml")
     args = parser.parse_args(argv)
+    if not args.corner_only and (args.folder is None or args.samples is None):
+        parser.error("a folder and --samples are needed")
     try:
-        figures = summary(sample_values(args.folder, args.samples), args.corner_mv, limit_of(args.limits))
+        corner_mv, corner_source = corner_figure(args)
+        if args.corner_only:
+            print(f"corner_cm_error_mv = {corner_mv:.4g}\ncorner_source = {corner_source}")
+            return 0
+        figures = summary(sample_values(args.folder, args.samples), corner_mv, limit_of(args.limits))
     except (SummaryError, OSError, tomllib.TOMLDecodeError) as error:
         print(f"cm_mismatch: {error}", file=sys.stderr)
         return 1
-    print(report(figures, args.corner_source), end="")
+    print(report(figures, corner_source), end="")
     return 0 if figures["within"] else 1
 
 
