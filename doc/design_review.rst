@@ -25,7 +25,10 @@ cm_mismatch bench is a record of its own, run by ``make cm-mismatch``.
      - Hold transmission gates tie each gate to its bias line until ``channel_ctrl`` releases hold; every
        whole-filter bench starts with en low and hold asserted.
      - ``function`` at all three corners within 10.6 us of simulated time, printing ``gate_bias_error_mv``
-       over its measured period (0.71 mV at slow_cold at most); ``startup`` from both ramps and from en.
+       over its measured period; ``startup`` from both ramps and from en. The first cut read 0.71 mV at
+       slow_cold at most, at the start of the measured period, in the sign-off run of revision bb45c2e. With
+       2 um hold switches the resized cell read 0.115 mV at slow_cold in the ``.ci/run`` of revision
+       694a533. Neither circuit is the present one, and no figure of the present cell is recorded.
    * - DR2
      - A linear 4-bit DAC cannot span the trim range in steps of 0.4 dB or less.
      - Blocker
@@ -74,9 +77,9 @@ cm_mismatch bench is a record of its own, run by ``make cm-mismatch``.
      - Hold sequence keeps every whole-filter run short; faults aim at short benches; long sweeps are make
        targets.
      - CI prints its wall time and CPU minutes; CPU seconds per simulated microsecond are in the README.
-       The whole of ``.ci/run`` took 528 CPU minutes in the first cut and 223.7 CPU minutes (40 minutes
-       on 8 cores) after the changes of DR15, still over the 200-minute budget; a 2-core run has not been
-       made.
+       The whole of ``.ci/run`` took 528 CPU minutes on the first cut (recorded with revision 3dfeb47) and
+       223.7 CPU minutes (40 minutes on 8 cores) on revision 8f94ce8 after the changes of DR15, still over
+       the 200-minute budget; a 2-core run has not been made.
    * - DR9
      - Three corners leave skew and crossed temperature untested.
      - Minor
@@ -116,8 +119,10 @@ cm_mismatch bench is a record of its own, run by ``make cm-mismatch``.
      - g1/go of 175 does not hold go to 0.1 fs*CR.
      - Minor
      - g1/go of 212 or more at the first cut.
-     - ``gm_op`` (record) prints g1/go at the three corners. It read 163 at tt with L = 2 um input devices
-       and reads 247 after the resize (see the design notes).
+     - ``gm_op`` (record) prints g1/go at the three corners. At tt it read 163 with L = 2 um input devices
+       (``make records`` on revision 6e1d6eb), 247 after the resize (``.ci/run`` on revision 694a533) and
+       191 with the lvt input units and the tails (``signoff sim`` on revision 2bc6c1c), below the 212 of
+       the fix (design notes).
    * - DR15
      - The named CPU levers left CI near 275 CPU minutes before the extracted core, the model, the logic
        bench, the flow and the faults.
@@ -135,9 +140,12 @@ cm_mismatch bench is a record of its own, run by ``make cm-mismatch``.
      - The transconductor noise was read as a per-side figure.
      - Not a fault
      - The ``nmos_noise`` record copied the replica's noise with the gate bias; it now takes the bias
-       through a noiseless low-pass and reads 13.3 nV/rtHz at tt.
-     - ``gm_noise`` (record) with its known-case check, 14.31 nV/rtHz differential at tt; the model's
-       noise row.
+       through a noiseless low-pass. It read 13.3 nV/rtHz at tt on the standard L = 2 um input units
+       (``make records`` on revision 6e1d6eb) and reads 10.13 nV/rtHz on the lvt units (``signoff sim``
+       on revision 84c00ff).
+     - ``gm_noise`` (record) with its known-case check, differential at tt: 14.31 nV/rtHz on the resized
+       cell without tails (``.ci/run`` on revision 694a533) and 12.50 nV/rtHz on the tailed cell with lvt
+       input units (``signoff sim`` on revision 2bc6c1c); the model's noise row.
    * - DR17
      - A circuit fault that moves model and transistors alike leaves the model rows unmoved.
      - Major
@@ -155,7 +163,8 @@ cm_mismatch bench is a record of its own, run by ``make cm-mismatch``.
      - Minor
      - ``function`` adds the supply power of a short transistor-level run of channel_ctrl's gate netlist
        clocked at 64 MHz, an upper bound because the counter runs there.
-     - The power row: 0.252 mW at tt, of which 0.018 mW is the logic.
+     - The power row: 0.442 mW at tt, of which 0.018 mW is the logic, in the sign-off run of revision
+       6466f46. Before the resize and the tails it read 0.252 mW (sign-off run of revision 8f94ce8).
 
 Common-mode and supply rejection of the transconductor
 ------------------------------------------------------
