@@ -164,31 +164,39 @@ def vcm_at_release(table):
     return abs(released - float(window.mean()))
 
 
+def trimmed_tones(folder, own):
+    """Production trim, then the tones run at the chosen code: (trim figures, table of that run).
+
+    At the trim's own conditions the 250 kHz gain of a tones run's 1 MHz part is the trim reading, so a
+    tones run at each code that the trim measures serves both.
+    """
+    runs = {}
+
+    def tones_at(code):
+        if code not in runs:
+            runs[code] = tones_run(folder, code, "tones" if not runs else f"tones_code{code}")
+        return runs[code]
+
+    def gain_at(code):
+        if own:
+            return tone_gain(tones_at(code), bench.TONE_HZ, READY_AT)
+        return trim_gain(folder, f"trim_code{code}", code)
+
+    nominal = gain_at(trim.NOMINAL_CODE)
+    predicted = trim.predict(nominal)
+    measured = nominal if predicted == trim.NOMINAL_CODE else gain_at(predicted)
+    code, expected = trim.choose(predicted, measured)
+    figures = {"trim_gain_code8_db": nominal, "trim_predicted_code": predicted, "trim_gain_predicted_db": measured,
+               "trim_code": code, "trim_expected_db": expected}
+    return figures, tones_at(code)
+
+
 def main():
     try:
         folder = Path(simulate.environment("SIGNOFF_DIR"))
-        figures = {}
-
-        # production trim; at the trim's own conditions the 250 kHz tone of a tones run is the trim reading
-        own = at_trim_conditions()
-        runs = {}
-
-        def gain_at(code):
-            if not own:
-                return trim_gain(folder, f"trim_code{code}", code)
-            if code not in runs:
-                runs[code] = tones_run(folder, code, "tones" if not runs else f"tones_code{code}")
-            return tone_gain(runs[code], bench.TONE_HZ, READY_AT)
-
-        nominal = gain_at(trim.NOMINAL_CODE)
-        predicted = trim.predict(nominal)
-        measured = nominal if predicted == trim.NOMINAL_CODE else gain_at(predicted)
-        code, expected = trim.choose(predicted, measured)
-        figures.update({"trim_gain_code8_db": nominal, "trim_predicted_code": predicted,
-                        "trim_gain_predicted_db": measured, "trim_code": code, "trim_expected_db": expected})
+        figures, table = trimmed_tones(folder, at_trim_conditions())
 
         # tones at the corner
-        table = runs[code] if code in runs else tones_run(folder, code, "tones" if not runs else f"tones_code{code}")
         for label, tones, start in (("1m", TONES_1M, READY_AT), ("2m", TONES_2M, TONES_2M_AT)):
             gains = [tone_gain(table, frequency, start) for frequency in tones]
             figures[f"gain_{label}_db"] = gains[0]

@@ -262,3 +262,49 @@ def test_alter_of_the_biased_first_tone_or_of_no_tone_fails():
         decks.tone_alters(tones, 0)
     with pytest.raises(MeasureError):
         decks.tone_alters(tones, 2)
+
+
+def fake_runs(monkeypatch, gain_at_code8):
+    """Tones and trim runs whose 250 kHz gain follows the trim law from gain_at_code8; returns the call log."""
+    from ossicle import trim
+    calls = []
+
+    def gain(code):
+        return gain_at_code8 + trim.LAW_DB[code]
+
+    def tones_run(folder, code, name):
+        calls.append(("tones", code, name))
+        return tone_table({frequency: gain(code) for frequency in passband.TONES_1M})
+
+    def trim_gain(folder, name, code):
+        calls.append(("trim", code, name))
+        return gain(code)
+
+    monkeypatch.setattr(passband, "tones_run", tones_run)
+    monkeypatch.setattr(passband, "trim_gain", trim_gain)
+    return calls
+
+
+def test_at_its_own_conditions_the_trim_reads_the_tones_run(monkeypatch, tmp_path):
+    calls = fake_runs(monkeypatch, 24.2)
+    figures, table = passband.trimmed_tones(tmp_path, own=True)
+    assert calls == [("tones", 8, "tones")]
+    assert figures["trim_code"] == 8
+    assert figures["trim_gain_code8_db"] == pytest.approx(24.2, abs=0.02)
+    assert passband.tone_gain(table, 250e3) == pytest.approx(24.2, abs=0.02)
+
+
+@pytest.mark.parametrize("gain, code", [(24.6, 6), (23.6, 10)])
+def test_own_conditions_off_code_8_run_the_tones_at_the_chosen_code(monkeypatch, tmp_path, gain, code):
+    calls = fake_runs(monkeypatch, gain)
+    figures, table = passband.trimmed_tones(tmp_path, own=True)
+    assert figures["trim_code"] == code
+    assert calls == [("tones", 8, "tones"), ("tones", code, f"tones_code{code}")]
+    assert passband.tone_gain(table, 250e3) == pytest.approx(figures["trim_expected_db"], abs=0.02)
+
+
+@pytest.mark.parametrize("gain, codes", [(24.2, [8]), (24.6, [8, 6]), (23.6, [8, 10])])
+def test_elsewhere_the_trim_runs_first_and_the_tones_once(monkeypatch, tmp_path, gain, codes):
+    calls = fake_runs(monkeypatch, gain)
+    figures, _ = passband.trimmed_tones(tmp_path, own=False)
+    assert calls == [("trim", code, f"trim_code{code}") for code in codes] + [("tones", figures["trim_code"], "tones")]
