@@ -13,7 +13,10 @@ ROOT = Path(__file__).resolve().parent.parent
 BLOCKS = ["gm_cell", "cmfb", "replica_bias", "charge_share", "phase_clock"]
 LEVELS = ["core", "filter"]
 ERRORS = re.compile(r"^(error|.*\bfatal\b|.*singular matrix|.*timestep too small|.*simulation interrupted)", re.IGNORECASE | re.MULTILINE)
-PAUSED = re.compile(r"^\s*\d+ : condition met: stop\b.*\n(?:doAnalyses: pause requested\n)?\s*run simulation interrupted\s*$", re.MULTILINE)
+# ngspice reports a pause through doAnalyses with whatever error message it last stored, often a stale
+# "Too many iterations without convergence" from a retried time step, so that line is taken as part of it
+PAUSED = re.compile(r"^\s*\d+ : condition met: stop\b.*\n(?:doAnalyses: .*\n)?\s*run simulation interrupted\s*$",
+                    re.MULTILINE)
 
 
 def environment(name):

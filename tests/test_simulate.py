@@ -118,6 +118,8 @@ Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
 
 def test_check_log_counts_the_pauses():
     simulate.check_log(PAUSED_LOG, "tones", "tones.log", pauses=1)
+    stale = PAUSED_LOG.replace("pause requested", "Too many iterations without convergence")
+    simulate.check_log(stale, "tones", "tones.log", pauses=1)
     with pytest.raises(MeasureError):
         simulate.check_log(PAUSED_LOG, "tones", "tones.log", pauses=0)
     with pytest.raises(MeasureError):
