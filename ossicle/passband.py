@@ -1,4 +1,4 @@
-"""Passband after trim: trim at 27 C and 1.8 V of the corner's process, then tones at the corner."""
+"""Passband after trim: trim at 27 C and 1.8 V of the corner's process (the tones at tt), then tones at the corner."""
 
 import math
 import re
