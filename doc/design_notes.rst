@@ -442,3 +442,37 @@ Gate bias at slow_cold
 Common-mode step size
    A 25 fF injection capacitor gave a 32 mV step, not 50 mV, because the output CM node carries the sense
    capacitors and switch junctions as well as the 400 fF load. The injection capacitors are now 39 fF.
+
+HD3 swing at slow_cold
+   The HD3 tone was sized from the gain that the trim expects at 27 C and 1.8 V of the corner's process, so
+   where the corner's own gain is lower the output fell short of 200 mVpp, and HD3 read better by about twice
+   the shortfall in dB. At slow_cold the trim reads 23.966 dB at code 8 and the corner 23.729 dB, a difference
+   that alone puts the output at about 195 mVpp (HD3 -69.4 dBc in the sign-off run of 6466f46). The tones run
+   now stops at the end of its 1 MHz part, at the hold edge where ngspice already has a breakpoint, writes the
+   record so far and calls ``python3 -m ossicle.passband hd3-tone``. That reads the 250 kHz gain of the 1 MHz
+   part and writes an ngspice script that alters the six sources of the HD3 tone for 202 mVpp, and the run
+   resumes. The bench fails below 200 mVpp, and when the gain that sized the tone is not the one read from the
+   finished record. On revision 85a15a1 the output read 201.66 mVpp with HD3 at -73.82 dBc at tt, and 202.14
+   mVpp with -68.41 dBc at slow_cold. At tt the same deck with the sized tone written in and no pause gave the
+   same 92882 time points within 0.1 ps, the inputs and outputs within 1 uV and the differential output within
+   10 nV, row by row, and the same figures within 0.0001 dB. The largest differences lie before the pause,
+   where that deck holds the stop sources of the tone at values that cancel only to rounding, and after it they
+   are about 1 nV.
+
+   ngspice reports the pause through doAnalyses with the last error message it stored, which in these runs
+   was "Too many iterations without convergence" from an earlier retried time step. The log check takes a
+   "condition met" line followed by that report and "run simulation interrupted" as one expected pause, and
+   fails on any other stop or error.
+
+Trim reading at tt
+   At tt the trim conditions are the corner's own, so the trim run at code 8 repeated the 1 MHz part of the
+   tones run. Where the trim's temperature and supply leave the corner's header unchanged, the bench now
+   takes the 250 kHz gain of that part as the trim reading, and runs the tones again only at a code other
+   than 8 that the trim picks. The trim law is a ratio of currents and needs only the code-8 gain at the
+   trim conditions. At tt the 10 mV trim tone alone, released at 3.1 us, read 24.212 dB (revision fb941cb),
+   and the 1.5 mV tone among five, released at 4.1 us, reads 24.231 dB (85a15a1), so the trim reading rises
+   by 0.019 dB and the code stays 8. Every other passband figure at tt is unchanged to the printed digits
+   except the HD3 pair above. The passband bench at tt took 1445 CPU s on fb941cb and 934 CPU s on 12a3a60,
+   the two run side by side for most of their length with other simulations on the machine (load 7 to 11).
+   The run on 12a3a60 simulated in full and then stopped at the pause check that 85a15a1 corrects, and the
+   run on 85a15a1, beside the slow_cold run, took 1039 CPU s with the same waveforms.
