@@ -499,14 +499,15 @@ HD3 swing at slow_cold
    fails on any other stop or error.
 
 Trim reading at tt
-   At tt the trim conditions are the corner's own, so the trim run at code 8 repeated the 1 MHz part of the
-   tones run. Where the trim's temperature and supply leave the corner's header unchanged, the bench now
-   takes the 250 kHz gain of that part as the trim reading, and runs the tones again only at a code other
-   than 8 that the trim picks. The trim law is a ratio of currents and needs only the code-8 gain at the
-   trim conditions. At tt the 10 mV trim tone alone, released at 3.1 us, read 24.212 dB (revision fb941cb),
-   and the 1.5 mV tone among five, released at 4.1 us, reads 24.231 dB (85a15a1), so the trim reading rises
-   by 0.019 dB and the code stays 8. Every other passband figure at tt is unchanged to the printed digits
-   except the HD3 pair above. The passband bench at tt took 1445 CPU s on fb941cb and 934 CPU s on 12a3a60,
-   the two run side by side for most of their length with other simulations on the machine (load 7 to 11).
-   The run on 12a3a60 simulated in full and then stopped at the pause check that 85a15a1 corrects, and the
-   run on 85a15a1, beside the slow_cold run, took 1039 CPU s with the same waveforms.
+   At tt the trim conditions are the corner's own, so the trim runs repeated the 1 MHz part of a tones run.
+   A first cut took the 250 kHz gain of a tones run at code 8 as the trim reading, and ran the tones again at
+   any other code that the trim picked. At tt the 10 mV trim tone alone, released at 3.1 us, read 24.212 dB
+   (revision fb941cb), and the 1.5 mV tone among five, released at 4.1 us, read 24.231 dB (85a15a1), so the
+   trim reading rose by 0.019 dB and the code stayed 8. Every other passband figure at tt was unchanged to
+   the printed digits except the HD3 pair above, and the bench took 934 CPU s on 12a3a60 against 1445 CPU s
+   on fb941cb, run side by side with other simulations on the machine (load 7 to 11). On the extracted core,
+   however, the trim at tt reads 24.53 dB at code 8 and takes code 7, and that cut then made two tones runs
+   of 20.1 us where the trim runs and one tones run had taken 36.3 us. The bench now reads code 8 in a trim
+   run of 8.1 us everywhere, and at the trim's own conditions the tones run at the predicted code is the
+   reading at that code and, where the trim keeps it, the tones run of the corner. At tt that is 28.2 us at
+   any kept code, against 36.3 us before off code 8.

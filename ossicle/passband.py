@@ -1,4 +1,4 @@
-"""Passband after trim: trim at 27 C and 1.8 V of the corner's process (the tones at tt), then tones at the corner."""
+"""Passband after trim: trim at 27 C and 1.8 V of the corner's process, then tones at the corner."""
 
 import math
 import re
@@ -167,8 +167,9 @@ def vcm_at_release(table):
 def trimmed_tones(folder, own):
     """Production trim, then the tones run at the chosen code: (trim figures, table of that run).
 
-    At the trim's own conditions the 250 kHz gain of a tones run's 1 MHz part is the trim reading, so a
-    tones run at each code that the trim measures serves both.
+    The trim reads code 8 in a trim run. At the trim's own conditions the 250 kHz gain of a tones run's
+    1 MHz part is the trim reading, so the tones run at the predicted code serves as its reading and, where
+    the trim keeps that code, as the tones run of the corner.
     """
     runs = {}
 
@@ -177,14 +178,14 @@ def trimmed_tones(folder, own):
             runs[code] = tones_run(folder, code, "tones" if not runs else f"tones_code{code}")
         return runs[code]
 
-    def gain_at(code):
-        if own:
-            return tone_gain(tones_at(code), bench.TONE_HZ, READY_AT)
-        return trim_gain(folder, f"trim_code{code}", code)
-
-    nominal = gain_at(trim.NOMINAL_CODE)
+    nominal = trim_gain(folder, f"trim_code{trim.NOMINAL_CODE}", trim.NOMINAL_CODE)
     predicted = trim.predict(nominal)
-    measured = nominal if predicted == trim.NOMINAL_CODE else gain_at(predicted)
+    if predicted == trim.NOMINAL_CODE:
+        measured = nominal
+    elif own:
+        measured = tone_gain(tones_at(predicted), bench.TONE_HZ, READY_AT)
+    else:
+        measured = trim_gain(folder, f"trim_code{predicted}", predicted)
     code, expected = trim.choose(predicted, measured)
     figures = {"trim_gain_code8_db": nominal, "trim_predicted_code": predicted, "trim_gain_predicted_db": measured,
                "trim_code": code, "trim_expected_db": expected}
