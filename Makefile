@@ -9,7 +9,7 @@ CORNER   ?= tt
 
 export TMPDIR := /tmp
 
-.PHONY: all rtl layout layout-plot function bench unit records cm-mismatch trim-law crossings test signoff plots clean
+.PHONY: all rtl layout reduced layout-plot function bench unit records cm-mismatch trim-law crossings test signoff plots clean
 
 all: function
 
@@ -27,6 +27,20 @@ build/gds/%.gds: layout/%.tcl layout/procs.tcl
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/gds/$*.log 2>&1
 	@test -s $@ || { echo "magic wrote no $@; see build/gds/$*.log" >&2; exit 1; }
+
+# Magic's flat netlist of each drawn block, every unit and dummy its own device, and the same netlist with
+# its parallel units merged, which the configurations simulate
+reduced: $(LAYOUTS:%=build/flat/%.spice) $(LAYOUTS:%=build/reduced/%.spice)
+
+build/flat/%.spice: build/gds/%.gds spice/%.spice layout/extract.toml
+	@mkdir -p $(@D)
+	rm -f $@ build/extracted/$*.spice
+	signoff extract layout/extract.toml $*
+	grep -q "extracted by Magic" build/extracted/$*.spice
+	cp build/extracted/$*.spice $@
+
+build/reduced/%.spice: build/flat/%.spice spice/%.spice ossicle/reduce.py
+	$(PYTHON) -m ossicle.reduce $< $@ --schematic spice/$*.spice
 
 # pictures of the drawn blocks for the documents, with a Python that has the klayout module
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
@@ -125,7 +139,7 @@ crossings: rtl
 	done; exit $$status
 
 # the pending list is printed whatever the verdict; records are not part of the test
-test: rtl layout unit
+test: rtl layout reduced unit
 	@status=0; signoff run $(CONFIG) || status=$$?; \
 	  signoff run $(CORE_CONFIG) || status=$$?; \
 	  echo "signoff/pending:"; cat signoff/pending; exit $$status

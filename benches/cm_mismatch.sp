@@ -1,8 +1,5 @@
 ossicle-channel cm_mismatch: output common-mode error of the whole filter, one mismatch sample
 
-.include $ROOT/spice/wire_loads_gm_cell.spice
-.include $ROOT/spice/wire_loads_cmfb.spice
-.include $ROOT/spice/wire_loads_replica_bias.spice
 .include $ROOT/spice/wire_loads_charge_share.spice
 .include $ROOT/spice/wire_loads_phase_clock.spice
 .include $ROOT/spice/core.spice

@@ -1,8 +1,5 @@
 ossicle-channel cmstep: 50 mV common-mode step on both outputs by equal charge, codes 0 and 15
 
-.include $ROOT/spice/wire_loads_gm_cell.spice
-.include $ROOT/spice/wire_loads_cmfb.spice
-.include $ROOT/spice/wire_loads_replica_bias.spice
 .include $ROOT/spice/wire_loads_charge_share.spice
 .include $ROOT/spice/wire_loads_phase_clock.spice
 .include $ROOT/spice/core.spice

@@ -1,7 +1,5 @@
 ossicle-channel gm_noise: differential input-referred noise of gm_cell alone at 500 kHz, source excluded
 
-.include $ROOT/spice/wire_loads_gm_cell.spice
-
 .option num_threads=1
 .option gmin=1e-15
 
@@ -25,7 +23,6 @@ vhold hold_drive 0 0
 rhold hold_drive hold 1k
 
 xgm vdd 0 inp inn outp outn vbn vbp vgn vgp vcmc hold gm_cell
-xgm_wires vdd 0 inp inn outp outn vbn vbp vgn vgp vcmc hold gm_cell_wires
 
 * differential output current as a voltage
 hsense_p sense sense_mid vheld_p 1

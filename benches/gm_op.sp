@@ -1,8 +1,5 @@
 ossicle-channel gm_op: transconductance and output conductance of the gm cell at its own bias
 
-.include $ROOT/spice/wire_loads_gm_cell.spice
-.include $ROOT/spice/wire_loads_cmfb.spice
-.include $ROOT/spice/wire_loads_replica_bias.spice
 .include $ROOT/spice/wire_loads_phase_clock.spice
 .include $ROOT/spice/core.spice
 

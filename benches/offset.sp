@@ -1,7 +1,5 @@
 ossicle-channel offset: input-referred offset of gm_cell alone at its operating point
 
-.include $ROOT/spice/wire_loads_gm_cell.spice
-
 .option num_threads=1
 * the gate-bias elements are about 100 MOhm, so the default gmin would shift each gate by tens of uV
 .option gmin=1e-15
@@ -24,7 +22,6 @@ vhold hold_drive 0 0
 rhold hold_drive hold 1k
 
 xgm vdd 0 inp inn outp outn vbn vbp vgn vgp vcmc hold gm_cell
-xgm_wires vdd 0 inp inn outp outn vbn vbp vgn vgp vcmc hold gm_cell_wires
 
 .control
 op

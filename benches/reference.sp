@@ -1,8 +1,6 @@
 ossicle-channel reference: replica_bias from en, its phases from phase_clock, its lines loaded by the transconductor
 
-.include $ROOT/spice/wire_loads_replica_bias.spice
 .include $ROOT/spice/wire_loads_phase_clock.spice
-.include $ROOT/spice/wire_loads_gm_cell.spice
 .option num_threads=1
 
 * the reference has its own supply source, so its current is read apart from the clock's
@@ -27,7 +25,6 @@ xclock_wires vdd 0 clk en phi1 phi2 phi3 phi4 phi1_b phi2_b phi3_b phi4_b phase_
 
 * code 8, switched on phi2 and phi4 as in the core
 xbias vdd_reference 0 en hold trim0 trim1 trim2 trim3 vbn vbp vgn vgp vcmc_nom vcm phi2 phi2_b phi4 phi4_b replica_bias
-xbias_wires vdd_reference 0 en hold trim0 trim1 trim2 trim3 vbn vbp vgn vgp vcmc_nom vcm phi2 phi2_b phi4 phi4_b replica_bias_wires
 
 * the transconductor, whose gates hold ties to vgn and vgp
 vsource source 0 {vdd/2}
@@ -36,7 +33,6 @@ rsource_n source inn 500
 rout_p source outp 500
 rout_n source outn 500
 xgm vdd 0 inp inn outp outn vbn vbp vgn vgp vcmc_nom hold gm_cell
-xgm_wires vdd 0 inp inn outp outn vbn vbp vgn vgp vcmc_nom hold gm_cell_wires
 
 * phase switches of cmfb and the rotating capacitor resets on vcm and vcmc_nom
 cvcm_load vcm 0 200f

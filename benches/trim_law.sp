@@ -1,6 +1,5 @@
 replica_bias trim law over all codes
 
-.include $ROOT/spice/wire_loads_replica_bias.spice
 .option num_threads=1
 
 .param bit0=0 bit1=0 bit2=0 bit3=1
@@ -34,7 +33,6 @@ rphia_b phia_b_drive phia_b 200
 rphib_b phib_b_drive phib_b 200
 
 xbias vdd 0 en hold trim0 trim1 trim2 trim3 vbn vbp vgn vgp vcmc_nom vcm phia phia_b phib phib_b replica_bias
-xwires vdd 0 en hold trim0 trim1 trim2 trim3 vbn vbp vgn vgp vcmc_nom vcm phia phia_b phib phib_b replica_bias_wires
 
 * next-stage gates
 cvbn vbn 0 0.2p

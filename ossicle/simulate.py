@@ -12,6 +12,8 @@ from .waveform import read_table
 ROOT = Path(__file__).resolve().parent.parent
 BLOCKS = ["gm_cell", "cmfb", "replica_bias", "charge_share", "phase_clock"]
 LEVELS = ["core", "filter"]
+# the drawn blocks bring their own parasitics in the extraction
+ESTIMATED = ["charge_share", "phase_clock"]
 ERRORS = re.compile(r"^(error|.*\bfatal\b|.*singular matrix|.*timestep too small|.*simulation interrupted)", re.IGNORECASE | re.MULTILINE)
 
 
@@ -46,7 +48,7 @@ def netlist():
 
 def levels():
     parts = []
-    for block in BLOCKS:
+    for block in ESTIMATED:
         parts.append((ROOT / "spice" / f"wire_loads_{block}.spice").read_text())
     for level in LEVELS:
         parts.append((ROOT / "spice" / f"{level}.spice").read_text())
