@@ -258,6 +258,52 @@ Bench and fault texts that named single units
    read no current at all, because an lvt device's inner model is msky130_fd_pr__nfet_01v8_lvt. The patch
    and the bench now name the grouped instances and the lvt model.
 
+Extracted core in the channel benches
+   Magic's extraction of the drawn blocks is flat, with every unit and dummy its own device (126 devices in
+   gm_cell, 66 in cmfb and 431 in replica_bias). ``make reduced`` takes it from ``signoff extract``, and
+   ``ossicle/reduce.py`` merges the units of equal model, size and nets into one instance with m and mult
+   set to their count. That gives 36, 48 and 109 instances, the counts that netgen reports after merging.
+   The kit's MOSFET subcircuits take ad, as, pd and ps per unit and m repeats them, so each group carries
+   the mean of its units' areas and every net keeps the junction area of the flat netlist. Devices with
+   every terminal on one net are dropped, which removes the dummy units, the MIM units of the dummy rings
+   and the tap-ring diffusion that Magic puts on them. All 907 wiring capacitors are kept. Where exactly
+   one schematic instance has a group's model, size and nets, the group takes its name, so that probes
+   such as those of ``trim_law`` still reach the replicas. The drawn blocks no longer carry estimated wire
+   loads. The inputs of gm_cell now carry 1.06 pF each, mostly the metal3 bottom plates of the coupling
+   capacitors, against the 280 fF of the estimate.
+
+   A 4.5 us filter transient at tt (``decks.filter_deck``, code 8, 1 MHz range, a 10 mV tone at 250 kHz
+   from the hold release at 3.1 us) was run on revision 19226ab on the schematic with its estimated wire
+   loads, on the flat extraction and on the reduced one, two runs side by side at a time:
+
+   ==================================  =========  =====================
+   netlist                             CPU (s)    run beside
+   ==================================  =========  =====================
+   schematic, estimated wire loads     213        reduced, 236 s
+   flat extraction                     472        reduced, 265 s
+   reduced extraction                  236, 265   as above
+   ==================================  =========  =====================
+
+   The reduced netlist gives the flat one's differential output within 10 nV at the same time points, at
+   56 % of its CPU. Against the schematic it costs about 11 %. It has the same 2130 circuit equations as
+   the schematic, because the extraction adds no net and the kit's device subcircuits have the same inner
+   nodes, but its 907 capacitors raise the matrix entries from 15114 to 15920 and the load time of the
+   first 20 ns by 9 % (``.option acct``). The same run without the 907 capacitors took 284 s beside 312 s
+   with them, so the capacitors account for the extra cost. The flat netlist has 3469 equations, because
+   each of its extra device instances brings its own inner nodes.
+
+   The differential output of the extraction differs from the schematic's by up to 5.7 mV, and its peak
+   1.4 us after the release is 174.9 mV against 169.4 mV. Magic counts the metal4 top plate over the
+   metal3 bottom plate of each MIM unit as wiring, although the MIM layer lies between them. That puts
+   296 fF beside the 5.2 pF of Cs_ref, which raises the transconductance that the reference sets, and 612 fF
+   and 268 fF across the coupling capacitors of each side (4.5 % and 4.4 %). With those five capacitors taken
+   out of the reduced netlist, the same run peaks at 167.4 mV, so the overlap accounts for about 0.38 dB of
+   gain and the rest of the extraction lowers it by about 0.1 dB against the estimated wire loads. The
+   capacitors are kept, because they cannot be told apart from the real wiring between the same nets, so
+   the extracted gain reads high by that amount. In ``passband`` at tt on the extraction the code-8 trim
+   run read 24.53 dB and the trim took code 7 (24.28 dB in the 1 MHz range), where the schematic takes
+   code 8.
+
 Control logic
 -------------
 
