@@ -292,7 +292,7 @@ Extracted core in the channel benches
    with them, so the capacitors account for the extra cost. The flat netlist has 3469 equations, because
    each of its extra device instances brings its own inner nodes. The whole ``cmstep`` bench at tt took
    720 s of CPU on the reduced extraction beside 625 s on the schematic without wire loads (``--schematic``),
-   read from the process table every 5 s.
+   read from the process table every 5 s, on revision 4ece531.
 
    The differential output of the extraction differs from the schematic's by up to 5.7 mV, and its peak
    1.4 us after the release is 174.9 mV against 169.4 mV. Magic counts the metal4 top plate over the
