@@ -363,9 +363,14 @@ Start-up runs at the default truncation tolerance
    the hold release, so the late settling of vcm after release at slow_cold that the startup runs report is
    read on the simulator's error. At trtol 7 the ramp runs end 1 to 2 % above the run from en in supply current, and at slow_cold
    the output CM creeps up by about 1 mV a microsecond after release and ends 6 mV apart between the
-   starts. The operating points of the bench are those that it reads at trtol 7, and its windows (10 % of
-   the currents, 20 mV of the bias lines, 40 mV of output CM) and agreement tolerances (3 % of supply
-   current, 10 mV of output CM) are wide against these errors, so the bench keeps the cheaper tolerance.
+   starts. On the extracted core (revision 829b24a) the ramp runs ended 1.4 to 3.4 % above the run from en
+   in supply current, with the reference current and the bias lines equal to 0.05 %. The operating points
+   of the bench are those that it reads at trtol 7 on the extracted core, and its windows (15 % of the
+   currents, 30 mV of the bias lines, 40 mV of output CM) and agreement tolerances (5 % of supply current,
+   0.5 % of reference current, 10 mV of output CM) are wide against these errors, so the bench keeps the
+   cheaper tolerance. The windows also hold the schematic, which the planted fault's clean copy runs at
+   tt: it ends 8 % below the extraction in supply current, 7 % in reference current and 14 mV in vgn,
+   because the extraction adds the MIM overlap to Cs_ref.
 
 Hold released during a slow supply ramp
    With en tied to the supply, channel_ctrl starts its hold count once the logic sees en, about half way

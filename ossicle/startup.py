@@ -26,28 +26,30 @@ KICK_RECORD = 1.25e-6
 KICK = "ikick xfilter.xcore.xbias.mirror 0 pulse(0 6u {at:.6g} 100p 100p 10n 1)"
 
 # operating point at the end of a start, at code 8 in the 1 MHz range: supply and reference current
-# in A, bias lines in V, from the startup bench on the schematic of revision fb941cb
+# in A, bias lines in V, from the startup bench on the extracted core of revision 829b24a
 OPERATING_POINTS = {
-    "tt": {"supply_current": 211e-6, "reference_current": 4.644e-6,
-           "vbn": 0.6445, "vbp": 0.6857, "vgn": 0.7883, "vgp": 0.4703},
-    "slow_cold": {"supply_current": 180e-6, "reference_current": 4.279e-6,
-                  "vbn": 0.6896, "vbp": 0.3993, "vgn": 0.7847, "vgp": 0.2250},
-    "fast_hot": {"supply_current": 217.5e-6, "reference_current": 4.707e-6,
-                 "vbn": 0.6040, "vbp": 0.9642, "vgn": 0.7794, "vgp": 0.7196},
+    "tt": {"supply_current": 224e-6, "reference_current": 5.00e-6,
+           "vbn": 0.6491, "vbp": 0.6805, "vgn": 0.8018, "vgp": 0.4592},
+    "slow_cold": {"supply_current": 192.7e-6, "reference_current": 4.57e-6,
+                  "vbn": 0.6930, "vbp": 0.3956, "vgn": 0.7941, "vgp": 0.2170},
+    "fast_hot": {"supply_current": 233.1e-6, "reference_current": 5.11e-6,
+                 "vbn": 0.6099, "vbp": 0.9575, "vgn": 0.7970, "vgp": 0.7057},
 }
 
-# windows about the operating point. They leave room for the extracted core against the schematic,
-# and a reference stuck at zero or in its second state (74 nA) misses them by far.
-CURRENT_WINDOW = 0.10
-LINE_WINDOW = 20e-3
+# Windows about the operating point. The schematic, which the planted fault runs, sits 8 % below the
+# extraction in supply and reference current and 14 mV off in vgn at tt, because Magic counts the MIM
+# overlap of Cs_ref as wiring. A reference stuck at zero or in its second state (74 nA) misses them by far.
+CURRENT_WINDOW = 0.15
+LINE_WINDOW = 30e-3
 # vcm is the midpoint of two equal poly legs; the output CM is held to the cm_error limit
 VCM_WINDOW = 10e-3
 OUTPUT_CM_WINDOW = 40e-3
 
-# The starts must end at one operating point. At trtol 7 the ramp runs draw 1 to 2 % more supply
-# current than the enable run with the same reference current, and at slow_cold the output CM still
-# creeps by about 1 mV a microsecond at the end of each run and ends 6 mV apart.
-AGREEMENT = {"supply_current": 0.03, "reference_current": 0.005}
+# The starts must end at one operating point. At trtol 7 the supply current of a run reads up to 3 % off
+# its value at trtol 3, and the ramp runs end 1 to 3.4 % above the enable run with the same reference
+# current and lines. At slow_cold the output CM still creeps by about 1 mV a microsecond at the end of
+# each run.
+AGREEMENT = {"supply_current": 0.05, "reference_current": 0.005}
 VOLTAGE_AGREEMENT = 2e-3
 OUTPUT_CM_AGREEMENT = 10e-3
 

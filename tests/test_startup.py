@@ -86,7 +86,7 @@ def test_flat_start_fails():
 
 
 @pytest.mark.parametrize("change, named", [({"reference": 74e-9}, "reference_current"),
-                                           ({"reference": 11.5e-6}, "reference_current"),
+                                           ({"reference": 12e-6}, "reference_current"),
                                            ({"vbn": 0.60}, "vbn"),
                                            ({"vbn": 0.67}, "vbn")])
 def test_start_settled_at_a_wrong_value_fails(change, named):
@@ -138,7 +138,7 @@ def test_starts_that_end_apart_fail_in_either_order(order):
         startup.check_agreement(runs)
 
 
-@pytest.mark.parametrize("signal, low, high", [("supply_current", 300e-6, 312e-6), ("output_cm", 0.9, 0.912),
+@pytest.mark.parametrize("signal, low, high", [("supply_current", 300e-6, 318e-6), ("output_cm", 0.9, 0.912),
                                                ("vcm", 0.9, 0.9025)])
 def test_each_agreement_tolerance(signal, low, high):
     with pytest.raises(MeasureError, match=signal):
