@@ -72,7 +72,7 @@ signoff: rtl
 
 # benches that no row of the limits reads, kept as records of the design review at every corner;
 # their results are copied into the README, failures too
-RECORDS := gatebias gm_op gm_noise nmos_noise phases trim_law twotone steps
+RECORDS := gatebias gm_op gm_noise nmos_noise phases trim_law twotone steps ripple
 
 records: rtl
 	@mkdir -p build/records
