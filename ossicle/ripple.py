@@ -27,12 +27,22 @@ LOW_AT = BASELINE_AT + WINDOW
 LOW_READ_AT = LOW_AT + SETTLE
 HIGH_AT = LOW_READ_AT + WINDOW
 # the loop is far too slow to ring at 16 MHz, so a shorter wait serves there
-HIGH_READ_AT = HIGH_AT + 0.5e-6
-STOP = HIGH_READ_AT + WINDOW + 20e-9
+HIGH_WAIT = 0.5e-6
+HIGH_READ_AT = HIGH_AT + HIGH_WAIT
+
+# Ripple at the rotation rate is sampled by the refresh at the same phase every cycle, so it moves the
+# output common mode by a steady amount that depends on that phase. A second part a quarter period later
+# gives the quadrature, and the two give the shift at the worst phase.
+HIGH_PERIOD = 1 / 16e6
+HIGH_STOP = HIGH_READ_AT + WINDOW
+QUADRATURE_AT = HIGH_STOP + 0.25 * HIGH_PERIOD
+QUADRATURE_READ_AT = QUADRATURE_AT + HIGH_WAIT
+STOP = QUADRATURE_READ_AT + WINDOW + 20e-9
 HOLDS = [(0, 1), (RELEASE_AT, 0)]
 
 # label, frequency, start, stop (None to the end), read start
-RIPPLES = [("1mhz", 1e6, LOW_AT, HIGH_AT, LOW_READ_AT), ("16mhz", 16e6, HIGH_AT, None, HIGH_READ_AT)]
+RIPPLES = [("1mhz", 1e6, LOW_AT, HIGH_AT, LOW_READ_AT), ("16mhz", 16e6, HIGH_AT, HIGH_STOP, HIGH_READ_AT),
+           ("16mhz_quadrature", 16e6, QUADRATURE_AT, None, QUADRATURE_READ_AT)]
 
 VCMC = "v(xfilter.xcore.vcmc)"
 SAVES = ["v(outp)", "v(outn)", "v(vcm)", "v(vdd)", VCMC]
@@ -45,12 +55,12 @@ def ripple_sources():
     node = "0"
     count = 0
     for _, frequency, start, stop, _ in RIPPLES:
-        shapes = [f"sin(0 {RIPPLE_PEAK:.6g} {frequency:.6g} {start:.6g})"]
+        shapes = [f"sin(0 {RIPPLE_PEAK:.6g} {frequency:.6g} {start:.9g})"]
         if stop is not None:
             periods = (stop - start) * frequency
             if abs(periods - round(periods)) > 1e-6:
                 raise MeasureError(f"the {frequency:.6g} Hz ripple must stop after whole periods")
-            shapes.append(f"sin(0 {-RIPPLE_PEAK:.6g} {frequency:.6g} {stop:.6g})")
+            shapes.append(f"sin(0 {-RIPPLE_PEAK:.6g} {frequency:.6g} {stop:.9g})")
         for shape in shapes:
             top = f"ripple_{count}"
             lines.append(f"vripple_{count} {top} {node} {shape}")
@@ -121,6 +131,7 @@ def figures(table):
     result = {"output_mvpp": 2e3 * tone}
 
     baseline_cm = window_mean(time, output_cm - table["v(vcm)"], BASELINE_AT)
+    shifts = {}
     for label, frequency, _, _, read_at in RIPPLES:
         ripple, _ = ripple_amplitude(time, table["v(vdd)"], frequency, read_at)
         if not 0.8 < ripple / RIPPLE_PEAK < 1.2:
@@ -128,6 +139,7 @@ def figures(table):
                                f"{RIPPLE_PEAK * 1e3:.3g} mV was applied")
         cm, cm_baseline = ripple_amplitude(time, output_cm, frequency, read_at)
         shift = window_mean(time, output_cm - table["v(vcm)"], read_at) - baseline_cm
+        shifts[label] = shift
         result.update({
             f"supply_{label}_mv": ripple * 1e3,
             f"cm_{label}_mv": cm * 1e3,
@@ -137,6 +149,7 @@ def figures(table):
             f"vcm_{label}_mv": ripple_amplitude(time, table["v(vcm)"], frequency, read_at)[0] * 1e3,
             f"vcmc_gate_source_{label}_mv": ripple_amplitude(time, gate_source, frequency, read_at)[0] * 1e3,
         })
+    result["cm_shift_16mhz_worst_phase_mv"] = 1e3 * float(np.hypot(shifts["16mhz"], shifts["16mhz_quadrature"]))
     return result
 
 

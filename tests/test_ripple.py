@@ -19,9 +19,11 @@ def record(cm_low=3e-3, cm_high=0.8e-3, supply_peak=ripple.RIPPLE_PEAK, tone_pea
     time = np.concatenate([[0.0], np.cumsum(steps)])
     time = time[time <= ripple.STOP + 10e-9]
     low = dict(start=ripple.LOW_AT, stop=ripple.HIGH_AT)
-    high = dict(start=ripple.HIGH_AT)
+    high = dict(start=ripple.HIGH_AT, stop=ripple.HIGH_STOP)
+    quadrature = dict(start=ripple.QUADRATURE_AT)
 
-    vdd = 1.8 + sine(time, supply_peak, 1e6, **low) + sine(time, supply_peak, 16e6, **high)
+    vdd = (1.8 + sine(time, supply_peak, 1e6, **low) + sine(time, supply_peak, 16e6, **high)
+           + sine(time, supply_peak, 16e6, **quadrature))
     vcm = 0.9 + sine(time, 1.8e-3, 1e6, 0.2, **low) + sine(time, 0.1e-3, 16e6, 0.3, **high)
 
     # the tone and parts locked to it or to the clock are there with or without ripple
@@ -29,7 +31,9 @@ def record(cm_low=3e-3, cm_high=0.8e-3, supply_peak=ripple.RIPPLE_PEAK, tone_pea
     common = (0.9 + 2e-3 * np.sin(2 * math.pi * 250e3 * time) + 1e-3 * np.sin(2 * math.pi * 1e6 * time + 0.7)
               + 1.5e-3 * np.sin(2 * math.pi * 16e6 * time + 0.4))
     common += sine(time, cm_low, 1e6, 1.1, **low) + sine(time, cm_high, 16e6, -0.5, **high)
-    common += np.where(time >= ripple.HIGH_AT, 2e-3, 0.0)
+    common += sine(time, 1.2e-3, 16e6, 0.6, **quadrature)
+    common += np.where((time >= ripple.HIGH_AT) & (time < ripple.HIGH_STOP), 2e-3, 0.0)
+    common += np.where(time >= ripple.QUADRATURE_AT, -1.5e-3, 0.0)
     differential = tone + sine(time, 7e-6, 1e6, **low) + sine(time, 20e-6, 16e6, **high)
 
     vcmc = vdd - 0.8 - sine(time, 1.25e-3, 1e6, 2.0, **low) - sine(time, 0.6e-3, 16e6, **high)
@@ -54,6 +58,9 @@ def test_known_parts_at_each_ripple_frequency_beside_the_tone():
     assert figures["vcmc_gate_source_16mhz_mv"] == pytest.approx(0.6, rel=0.03)
     assert figures["cm_shift_1mhz_mv"] == pytest.approx(0.0, abs=0.01)
     assert figures["cm_shift_16mhz_mv"] == pytest.approx(2.0, rel=0.02)
+    assert figures["cm_16mhz_quadrature_mv"] == pytest.approx(1.2, rel=0.03)
+    assert figures["cm_shift_16mhz_quadrature_mv"] == pytest.approx(1.5, rel=0.02)
+    assert figures["cm_shift_16mhz_worst_phase_mv"] == pytest.approx(2.5, rel=0.02)
 
 
 def test_twice_the_part_reads_twice():
@@ -122,14 +129,18 @@ def test_window_needs_whole_periods():
 def test_parts_follow_each_other():
     assert ripple.BASELINE_AT + ripple.WINDOW <= ripple.LOW_AT
     assert ripple.LOW_READ_AT + ripple.WINDOW <= ripple.HIGH_AT
-    assert ripple.HIGH_READ_AT + ripple.WINDOW <= ripple.STOP
+    assert ripple.HIGH_READ_AT + ripple.WINDOW <= ripple.HIGH_STOP
+    assert ripple.QUADRATURE_READ_AT + ripple.WINDOW <= ripple.STOP
+    # the second 16 MHz part lags the first by a quarter period against the clock
+    lag = (ripple.QUADRATURE_AT - ripple.HIGH_AT) * 16e6
+    assert lag - math.floor(lag) == pytest.approx(0.25, abs=1e-6)
     assert ((ripple.HIGH_AT - ripple.LOW_AT) * 1e6) == pytest.approx(round((ripple.HIGH_AT - ripple.LOW_AT) * 1e6))
 
 
 def test_supply_goes_through_ripple_sources_and_one_ohm():
     text = ripple.with_ripple("title\nvsupply vdd 0 {vdd}\n.end\n")
-    assert "vsupply supply_source ripple_2 {vdd}" in text
+    assert "vsupply supply_source ripple_4 {vdd}" in text
     assert "rsupply supply_source vdd 1" in text
-    assert text.count("sin(") == 3
+    assert text.count("sin(") == 5
     with pytest.raises(MeasureError):
         ripple.with_ripple("title\nvsupply vdd 0 1.8\n.end\n")
