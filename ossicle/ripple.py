@@ -140,10 +140,12 @@ def figures(table):
         cm, cm_baseline = ripple_amplitude(time, output_cm, frequency, read_at)
         shift = window_mean(time, output_cm - table["v(vcm)"], read_at) - baseline_cm
         shifts[label] = shift
+        distance, _ = ripple_amplitude(time, output_cm - table["v(vcm)"], frequency, read_at)
         result.update({
             f"supply_{label}_mv": ripple * 1e3,
             f"cm_{label}_mv": cm * 1e3,
             f"cm_{label}_baseline_mv": cm_baseline * 1e3,
+            f"cm_from_vcm_{label}_mv": distance * 1e3,
             f"cm_shift_{label}_mv": abs(shift) * 1e3,
             f"differential_{label}_mv": ripple_amplitude(time, output, frequency, read_at)[0] * 1e3,
             f"vcm_{label}_mv": ripple_amplitude(time, table["v(vcm)"], frequency, read_at)[0] * 1e3,

@@ -53,6 +53,8 @@ def test_known_parts_at_each_ripple_frequency_beside_the_tone():
     assert figures["differential_1mhz_mv"] == pytest.approx(0.007, rel=0.05)
     assert figures["differential_16mhz_mv"] == pytest.approx(0.020, rel=0.05)
     assert figures["vcm_1mhz_mv"] == pytest.approx(1.8, rel=0.02)
+    from_vcm = abs(3e-3 * np.exp(1j * 1.1) - 1.8e-3 * np.exp(0.2j)) * 1e3
+    assert figures["cm_from_vcm_1mhz_mv"] == pytest.approx(from_vcm, rel=0.02)
     assert figures["vcm_16mhz_mv"] == pytest.approx(0.1, rel=0.05)
     assert figures["vcmc_gate_source_1mhz_mv"] == pytest.approx(1.25, rel=0.02)
     assert figures["vcmc_gate_source_16mhz_mv"] == pytest.approx(0.6, rel=0.03)
