@@ -1,5 +1,6 @@
 """Supply ripple at 1 MHz and then 16 MHz at code 8 with a 250 kHz tone passing, in one run."""
 
+import math
 import sys
 from pathlib import Path
 
@@ -26,23 +27,31 @@ BASELINE_AT = READY_AT
 LOW_AT = BASELINE_AT + WINDOW
 LOW_READ_AT = LOW_AT + SETTLE
 HIGH_AT = LOW_READ_AT + WINDOW
-# the loop is far too slow to ring at 16 MHz, so a shorter wait serves there
-HIGH_WAIT = 0.5e-6
-HIGH_READ_AT = HIGH_AT + HIGH_WAIT
 
 # Ripple at the rotation rate is sampled by the refresh at the same phase every cycle, so it moves the
-# output common mode by a steady amount that depends on that phase. A second part a quarter period later
-# gives the quadrature, and the two give the shift at the worst phase.
+# output common mode by a steady amount that depends on that phase. Three parts, each a quarter period
+# later against the clock than the one before, give the part of the shift that follows the phase and the
+# part that does not. The shift settles with the refresh, so each part waits 1 us before its read.
 HIGH_PERIOD = 1 / 16e6
-HIGH_STOP = HIGH_READ_AT + WINDOW
-QUADRATURE_AT = HIGH_STOP + 0.25 * HIGH_PERIOD
-QUADRATURE_READ_AT = QUADRATURE_AT + HIGH_WAIT
-STOP = QUADRATURE_READ_AT + WINDOW + 20e-9
-HOLDS = [(0, 1), (RELEASE_AT, 0)]
+HIGH_WAIT = 1.0e-6
+LAGS = [0, 90, 180]
+
+
+def high_parts():
+    parts = []
+    start = HIGH_AT
+    for index, lag in enumerate(LAGS):
+        stop = start + HIGH_WAIT + WINDOW
+        last = index == len(LAGS) - 1
+        parts.append((f"16mhz_{lag}", 16e6, start, None if last else stop, start + HIGH_WAIT))
+        start = stop + 0.25 * HIGH_PERIOD
+    return parts
+
 
 # label, frequency, start, stop (None to the end), read start
-RIPPLES = [("1mhz", 1e6, LOW_AT, HIGH_AT, LOW_READ_AT), ("16mhz", 16e6, HIGH_AT, HIGH_STOP, HIGH_READ_AT),
-           ("16mhz_quadrature", 16e6, QUADRATURE_AT, None, QUADRATURE_READ_AT)]
+RIPPLES = [("1mhz", 1e6, LOW_AT, HIGH_AT, LOW_READ_AT)] + high_parts()
+STOP = RIPPLES[-1][4] + WINDOW + 20e-9
+HOLDS = [(0, 1), (RELEASE_AT, 0)]
 
 VCMC = "v(xfilter.xcore.vcmc)"
 SAVES = ["v(outp)", "v(outn)", "v(vcm)", "v(vdd)", VCMC]
@@ -151,8 +160,20 @@ def figures(table):
             f"vcm_{label}_mv": ripple_amplitude(time, table["v(vcm)"], frequency, read_at)[0] * 1e3,
             f"vcmc_gate_source_{label}_mv": ripple_amplitude(time, gate_source, frequency, read_at)[0] * 1e3,
         })
-    result["cm_shift_16mhz_worst_phase_mv"] = 1e3 * float(np.hypot(shifts["16mhz"], shifts["16mhz_quadrature"]))
+    result.update(phase_figures(*(shifts[f"16mhz_{lag}"] for lag in LAGS)))
     return result
+
+
+def phase_figures(lag_0, lag_90, lag_180):
+    """Steady shifts at three phases a quarter period apart, split into a part that follows the phase and
+    one that does not; the worst phase adds the two."""
+    fixed = 0.5 * (lag_0 + lag_180)
+    following = math.hypot(0.5 * (lag_0 - lag_180), lag_90 - fixed)
+    return {
+        "cm_shift_16mhz_fixed_mv": abs(fixed) * 1e3,
+        "cm_shift_16mhz_phase_mv": following * 1e3,
+        "cm_shift_16mhz_worst_phase_mv": (abs(fixed) + following) * 1e3,
+    }
 
 
 def main():
