@@ -90,6 +90,26 @@ Gate lines slewing the held gates
    of that bench ended, so the balance loop behind vcmc_nom had not either. Both lines now run at twice the
    replica current.
 
+Supply ripple on the output common mode
+   10 mV peak of 1 MHz ripple on vdd put 7.47 mV of 1 MHz on the output common mode at tt, in phase with
+   the supply (``ripple`` at tt on revision 414b737), while vcmc followed vdd to within 0.33 mV. The CM pMOS
+   thus keeps its gate-source voltage, and the outputs move instead. Between refreshes the sense capacitors
+   keep their charge, so the loop holds the outputs at vcmc plus that charge's voltage, and only the
+   refresh, with its time constant of about 0.5 us, brings them back to vcm. Copies of that run's deck, each
+   changed in one place, separated the paths. With the sources and wells of the CM pMOS on a quiet supply
+   the 1 MHz part fell to 4.25 mV, and with 1.6 pF of MIM from vcmc to vdd it fell to 4.88 mV. With
+   phase_clock and charge_share on a quiet supply (a copy of the deck of revision d492789) it stayed at
+   7.36 mV. Extra capacitance on vcmc cannot tie the outputs to vcm, because the ratio of the sense
+   capacitance to the whole of vcmc scales the loop's correction as much as the disturbance, so it only
+   lowers the loop's unity-gain frequency. It also left 16 MHz as it was (3.35 mV and a steady shift of
+   8.06 mV, against 3.55 mV and 7.67 mV), so it was not kept. At 16 MHz, the rotation rate, the ripple
+   shifts the output common mode by a steady amount that follows its phase against the clock: -8.07,
+   -14.43 and +7.25 mV at three phases a quarter period apart (``ripple`` at tt on revision d92d63b), which
+   is 0.41 mV that does not depend on the phase and 16.0 mV that does. The quiet CM pMOS supply halved the
+   shift at the first phase (3.82 mV against 7.67 mV), and the quiet phase_clock and charge_share did not
+   reduce it (8.33 and 15.10 mV at the first two phases, against 7.67 and 14.22 mV). Where the ripple is
+   sampled was not isolated further. No fix is adopted, and the datasheet states the tolerated ripple.
+
 Bias generator
 --------------
 

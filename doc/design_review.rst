@@ -5,7 +5,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
 worked concrete cases through it. Each fault below is fixed in the plan that the circuits follow. The last
 column names the bench or run that covers the fault, or the step that will bring it where it does not exist
 yet. Benches named here are in ``signoff/channel.toml``. Those that a row of the limits reads run in
-``signoff run`` at every corner. The others (gatebias, gm_op, gm_noise, nmos_noise, phases, trim_law, twotone, steps) are
+``signoff run`` at every corner. The others (gatebias, gm_op, gm_noise, nmos_noise, phases, trim_law, twotone, steps, ripple) are
 records, which ``make records`` runs at every corner through ``signoff sim``, outside ``make test``. The
 cm_mismatch bench is a record of its own, run by ``make cm-mismatch``.
 
