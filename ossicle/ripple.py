@@ -118,9 +118,9 @@ def ripple_amplitude(time, value, frequency, start, baseline_at=BASELINE_AT):
 
     Both are phasors against absolute time, so a part locked to the clock or the tone cancels in the
     difference whatever its phase."""
-    with_ripple = window_phasor(time, value, frequency, start)
+    rippled = window_phasor(time, value, frequency, start)
     without = window_phasor(time, value, frequency, baseline_at)
-    return abs(with_ripple - without), abs(without)
+    return abs(rippled - without), abs(without)
 
 
 def window_mean(time, value, start):
