@@ -247,6 +247,95 @@ the ``twotone`` record at tt (two tones of 100 mVpp each at the output, ``signof
 and IM2 at -78.4 dBc, while a release with the tones on left 73 mV of offset, with IM3 at -56.7 dBc and IM2
 at -48.9 dBc.
 
+Supply ripple
+-------------
+
+Ripple on ``vdd`` reaches the output common mode, and the differential output only by microvolts. The figures
+below are those of the ``ripple`` record (``signoff sim`` on revision d92d63b): one filter run at code 8 in
+the 1 MHz range with a 250 kHz tone of about 100 mVpp at the output, started with ``hold`` released and the
+input at zero, then 10 mV peak of ripple on the supply source, which feeds ``vdd`` through 1 Ohm. The ripple
+runs first at 1 MHz and then at 16 MHz in three parts, each a quarter period later against the clock than the
+one before. The clock and control inputs stay at the nominal 1.8 V. Every amplitude is read over one tone
+period, which holds whole periods of the ripple, less the same reading over a tone period before the ripple
+starts. The steady shift is the change of the mean output common mode from vcm over the same period.
+
+.. list-table::
+   :header-rows: 1
+
+   * - 10 mV peak of ripple on vdd
+     - figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - 1 MHz
+     - output CM (mV)
+     - 7.47
+     - 7.46
+     - 7.06
+   * -
+     - output CM from vcm (mV)
+     - 6.95
+     - 7.10
+     - 6.19
+   * -
+     - vcm (mV)
+     - 1.76
+     - 1.62
+     - 2.03
+   * -
+     - differential output (uV)
+     - 1.2
+     - 0.4
+     - 4.0
+   * - 16 MHz, largest of three phases
+     - output CM (mV)
+     - 3.56
+     - 4.12
+     - 3.23
+   * -
+     - differential output (uV)
+     - 0.8
+     - 0.6
+     - 1.2
+   * - 16 MHz, worst phase
+     - steady output CM shift (mV)
+     - 16.4
+     - 15.8
+     - 16.8
+
+The CM pMOS keeps its gate-source voltage under ripple (vcmc followed ``vdd`` to within 0.33 mV at 1 MHz
+and tt), because the loop moves the outputs instead: between refreshes the sense capacitors keep their
+charge, so the output common mode follows ``vdd``, and only the refresh pulls it back to vcm. Ripple at
+16 MHz, the rotation rate of the four phases, is met by the switched circuits at the same point of every
+cycle, so it shifts the output common mode by a steady amount that depends on its phase against the clock.
+At the three phases of the record the shift is a part of 0.8 mV or less that does not depend on the phase
+and a part of up to 16 mV that does. Ripple close to 16 MHz but not locked to the clock is expected to
+turn this shift into a wander of the output common mode at the difference frequency. The 16 MHz component
+itself averages out over a clock cycle of four phases, which is how the CM row reads the output, but it
+reaches the next stage.
+
+The tolerated ripple below keeps the output common mode within the specification's 40 mV of vcm, with
+the corner's output CM distance from vcm in the passband (table above) taken off the 40 mV. It assumes that
+the figures scale with the ripple amplitude. A copy of the tt run with 30 mV peak of ripple read 21.15 mV
+from vcm at 1 MHz and a shift of 49.05 mV at the worst phase at 16 MHz, within 2 % of three times the
+figures at 10 mV. Ripple at frequencies other than 1 MHz and 16 MHz has not been run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - tolerated ripple on vdd (mV peak)
+     - tt
+     - slow_cold
+     - fast_hot
+   * - 1 MHz
+     - 56
+     - 54
+     - 63
+   * - 16 MHz, any phase against the clock
+     - 24
+     - 24
+     - 23
+
 Figures not yet produced
 ------------------------
 
