@@ -308,7 +308,7 @@ and tt), because the loop moves the outputs instead: between refreshes the sense
 charge, so the output common mode follows ``vdd``, and only the refresh pulls it back to vcm. Ripple at
 16 MHz, the rotation rate of the four phases, is met by the switched circuits at the same point of every
 cycle, so it shifts the output common mode by a steady amount that depends on its phase against the clock.
-At the three phases of the record the shift is a part of 0.8 mV or less that does not depend on the phase
+At the three phases of the record the shift is a part of under 1 mV that does not depend on the phase
 and a part of up to 16 mV that does. Ripple close to 16 MHz but not locked to the clock is expected to
 turn this shift into a wander of the output common mode at the difference frequency. The 16 MHz component
 itself averages out over a clock cycle of four phases, which is how the CM row reads the output, but it
