@@ -390,3 +390,63 @@ tt on ``gm_op`` with the lvt units (design notes); TR8 to TR12 are as the table 
      - Not a fault
      - The tails and lines add common-mode noise only, under 0.05 nV/rtHz with 2 % gm imbalance; power 0.317 mW at tt.
      - The noise row; ``function``.
+
+Review of the drawn core
+------------------------
+
+A reading of the circuits, benches and sign-off set-up as built with the drawn core, and held-out runs of the
+filter at tt, gave the findings below. Each names the run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 27 32
+
+   * - Fault
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR20
+     - The start-up row cannot fail: a run that never settles read the length of its record, a signal that
+       never moves read 0 us, and no final value was compared with an operating point.
+     - Blocker
+     - Each start fails the startup bench with its reason when a signal still moves in its final 0.5 us,
+       when its final values lie outside windows about the corner's operating point, or when more than 20 %
+       of the kick is left after 1 us, and the starts fail together when they end apart. The planted
+       reference fault is caught by the fast-ramp start at tt.
+     - Unit tests of an unsettled, a flat, a ringing and a wrongly settled start, each failing, and a good
+       start passing. ``startup`` at every corner and the planted fault, in the sign-off run of revision
+       REV.
+   * - DR21
+     - Supply ripple above the CM refresh rate reaches the output common mode (7.5 mV of output CM for
+       10 mV peak of 1 MHz ripple at tt).
+     - Major
+     - The CM pMOS gate follows vdd within 0.33 mV of 10 mV, and the output CM moves because the CM loop
+       moves the outputs to hold that gate-source voltage. A capacitor from vcmc to vdd lowered the 1 MHz
+       figure by a third and left the 16 MHz shift as it was, so it was not kept. The datasheet states the
+       tolerated ripple: about 54 mV peak at 1 MHz and 23 mV peak at 16 MHz.
+     - ``ripple`` record at every corner, ``signoff sim`` on revision d92d63b (schematic).
+   * - DR22
+     - The HD3 tone was sized from the gain that the trim predicts at 27 C, so at slow_cold HD3 was read at
+       194.7 mVpp.
+     - Minor
+     - The tones run pauses after its 1 MHz part, reads the corner's own 250 kHz gain, sizes the HD3 tone
+       for 202 mVpp and resumes. The bench fails below 200 mVpp.
+     - ``hd3_output_mvpp`` at every corner, in the sign-off run of revision REV.
+   * - DR23
+     - The flat extraction doubles the cost of every filter transient.
+     - Blocker for the CI budget
+     - ``ossicle/reduce.py`` merges the flat extraction's parallel units into grouped instances, and the
+       ``extracted`` key of each drawn cell gives it to signoff. A 4.5 us filter transient at tt took 236
+       CPU s on it against 472 s on the flat extraction and 213 s on the schematic, with the differential
+       output of the flat one within 10 nV (revision 19226ab).
+     - Every channel bench on the extracted core; CI's CPU minutes in the README, from the ``.ci/run`` of
+       revision REV.
+   * - DR24
+     - Records outside CI are stale or never run, the CM mismatch target used an old corner figure by
+       default, and a unit test skipped when ngspice was missing.
+     - Minor
+     - ``make cm-mismatch`` takes the corner figure from the last sign-off report or the command line and
+       fails without one. The simulation tests fail without ngspice. Records not run on the present
+       circuits stand in ``signoff/pending``.
+     - The README's record tables; ``signoff/pending``.
