@@ -107,9 +107,19 @@ change of the tone's gain. On the cell without tails (revision 390ff8f at tt) it
 after the input step and 357 mV and -1.05 dB after the supply step. The clock and control sources stay at
 1.8 V after the supply step.
 
-`make trim-law` runs `trim_law` at 27 C and 1.8 V of tt, ss, ff, sf and fs. On the schematic of revision
-a56baad, before the tails, the span was 2.739 to 2.741 dB below code 8 and 2.217 to 2.220 dB above, the
-largest step 0.3616 to 0.3618 dB, and the law monotonic at all five. It was not run again on the tailed cell.
+`make trim-law` runs `trim_law` at 27 C and 1.8 V of tt, ss, ff, sf and fs. On the extracted core of
+revision ee1d016 it read:
+
+| process | span below code 8 (dB) | span above code 8 (dB) | largest step (dB) | monotonic |
+|---|---|---|---|---|
+| tt | 2.582 | 2.093 | 0.3411 | yes |
+| ss | 2.581 | 2.091 | 0.3410 | yes |
+| ff | 2.584 | 2.095 | 0.3413 | yes |
+| sf | 2.583 | 2.094 | 0.3412 | yes |
+| fs | 2.581 | 2.092 | 0.3410 | yes |
+
+On the schematic of revision a56baad, before the tails, the span was 2.74 dB below code 8 and 2.22 dB above,
+with a largest step of 0.362 dB.
 
 `twotone` (a command bench that no row reads) sends two tones of 100 mVpp each at the output (375 kHz and
 500 kHz, code 8, 1 MHz range), releases hold once with the tones starting at the release and once with them
