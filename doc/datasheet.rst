@@ -65,7 +65,7 @@ from the same unit as :math:`C_R`, so the untrimmed gain depends on the MOS spre
 Production trim
 ---------------
 
-At 27 C and 1.8 V, in the 1 MHz range, a 250 kHz tone of 10 mVpp differential is applied at code 8 from the
+At 27 C and 1.8 V, in the 1 MHz range, a 250 kHz tone of 20 mVpp differential is applied at code 8 from the
 release of ``hold``, and the gain is measured as the fundamental of the differential output over a whole
 period after the ready time.
 The trim law then predicts the code that gives 24.1 dB. That code is measured too, and its neighbour toward

@@ -154,14 +154,24 @@ in the `.ci/run` on revision 6466f46 it ended SIGNOFF PASS with:
 | cmfb | 2247 | 0, 0 | match, 48 devices after merging | 119 |
 | replica_bias | 75794 | 0, 0 | match, 109 devices after merging | 4749 |
 
-The core's offset row runs on the extracted gm_cell (0.65 mV sigma over 30 samples at tt). Magic's extraction adds the metal4 top
-plate over the metal3 bottom plate of every MIM unit as wiring capacitance, about 4 % of each MIM array,
-although the MIM layer lies between them, and it puts a whole tap ring's diffusion on one device as junction
-area. The layout fault `tests/faults/input_unit_on_inn_side.patch` draws one input unit of the inp side as an
-inn unit, which LVS of gm_cell catches. The channel benches still simulate the schematic of the core with
-estimated wire loads: signoff's extraction is flat, with every unit and dummy its own device (gm_cell 72
-MOSFETs against 32 instances of the schematic, replica_bias 307 against 100), which would about double the
-device evaluations of every filter transient (pending list).
+Every channel bench simulates the extraction of the core. `make reduced` takes Magic's flat netlist of each
+drawn block through `signoff extract layout/extract.toml` (a configuration of the drawn blocks without an
+extraction of their own) into `build/flat/`, and `ossicle/reduce.py` merges its parallel units of equal model,
+size and nets into one instance with m and mult set to their count, keeping every net's junction area and all
+907 wiring capacitors and dropping the devices with every terminal on one net (the dummies). That leaves 36,
+48 and 109 instances, the counts that netgen reports after merging, and the `extracted` key of each drawn cell
+gives the result to signoff, which checks it against the schematic. The drawn blocks carry no estimated wire
+loads any more. A 4.5 us filter transient at tt (revision 19226ab, two runs side by side at a time) took 236
+CPU s on the reduced extraction, 472 s on the flat one and 213 s on the schematic with estimated wire loads,
+and the reduced and flat extractions gave the same differential output within 10 nV.
+
+Magic's extraction adds the metal4 top plate over the metal3 bottom plate of every MIM unit as wiring
+capacitance, about 4 % of each MIM array, although the MIM layer lies between them. Beside Cs_ref that raises
+the reference current by about 7 %, and across the coupling capacitors it raises the coupling divider, so the
+extracted gain reads about 0.38 dB above what the same circuit without the overlap gives (design notes), and
+the trim takes code 7 at tt where the schematic takes code 8. The capacitors are kept, because they cannot be
+told apart from real wiring between the same nets. The layout fault `tests/faults/input_unit_on_inn_side.patch`
+draws one input unit of the inp side as an inn unit, which LVS of gm_cell catches.
 
 ![gm_cell](doc/gm_cell_layout.png)
 
