@@ -166,8 +166,9 @@ CPU s on the reduced extraction, 472 s on the flat one and 213 s on the schemati
 and the reduced and flat extractions gave the same differential output within 10 nV.
 
 Magic's extraction adds the metal4 top plate over the metal3 bottom plate of every MIM unit as wiring
-capacitance, about 4 % of each MIM array, although the MIM layer lies between them. Beside Cs_ref that raises
-the reference current by about 7 %, and across the coupling capacitors it raises the coupling divider, so the
+capacitance, about 4 % of each MIM array, although the MIM layer lies between them. Its 296 fF beside the 5.2 pF of Cs_ref is most of
+the 8 % by which the extracted reference current exceeds the schematic's at tt, and across the coupling
+capacitors it raises the coupling divider, so the
 extracted gain reads about 0.38 dB above what the same circuit without the overlap gives (design notes), and
 the trim takes code 7 at tt where the schematic takes code 8. The capacitors are kept, because they cannot be
 told apart from real wiring between the same nets. The layout fault `tests/faults/input_unit_on_inn_side.patch`
