@@ -60,10 +60,11 @@ the trim conditions (27 C and 1.8 V of the ss process) to slow_cold, and rises b
 supply step of 50 mV moves the gain by about 0.1 dB (records below), mostly through the reference current's
 own dependence on the supply (design review TR5).
 
-The output CM error over mismatch (`make cm-mismatch`) was last run on revision 9a8503c, before the tails,
-and not again: 30 whole-filter samples at tt, read 0.5 us after hold release, gave a mean of -3.79 mV and a
-sigma of 4.27 mV, so that the magnitude of the mean plus 3 sigma, with the worst corner's passband figure
-then, came to 22.5 mV against 40 mV.
+The output CM error over mismatch (`make cm-mismatch`, on the extracted core of revision 1ea6329): 30
+whole-filter samples at tt, read 0.5 us after hold release, gave a mean of -0.53 mV and a sigma of 4.31 mV
+(worst sample -9.78 mV). The magnitude of the mean plus 3 sigma is 13.5 mV, and with the 1.94 mV that the
+passband read at slow_cold on the schematic of revision 85a15a1 it comes to 15.4 mV against 40 mV. Before the
+tails (revision 9a8503c) the same target read a mean of -3.79 mV and a sigma of 4.27 mV.
 
 Each pair of the transconductor now has a common-source tail, so input common-mode and supply steps no
 longer reach the output common mode at full gain. The `steps` record below gives the tolerated steps, and
@@ -238,7 +239,7 @@ failed is on the list in `signoff/pending`, which CI prints.
 | `make layout` | draws gm_cell, cmfb and replica_bias from their Magic scripts into `build/gds/` |
 | `make layout-plot` | the pictures of the drawn blocks in `doc/`, with the klayout module of `$PYTHON_EXE` |
 | `make records` | the record benches at every corner, with a line per bench and corner |
-| `make cm-mismatch` | the output CM error over 30 whole-filter mismatch samples at tt, against 40 mV |
+| `make cm-mismatch` | the output CM error over 30 whole-filter mismatch samples at tt plus the worst corner's passband figure (`CM_CORNER_MV`, or the report of the last sign-off run), against 40 mV; it fails before simulating when it has neither |
 | `make trim-law` | the trim law over all codes at 27 C and 1.8 V of tt, ss, ff, sf and fs |
 | `make crossings` | the shortest bench of each block and the passband at the crossed corners of `corners/crossings.toml` |
 
