@@ -89,6 +89,8 @@ run. No record failed.
 | input nMOS of one side at 500 kHz, thermal, flicker part (nV/rtHz) | 10.13, 5.60, 8.44 | 7.98, 4.80, 6.38 | 11.95, 6.27, 10.18 | nmos_noise |
 | input CM step +20 mV: output CM error (mV), gain shift (dB) | 6.9, 0.010 | 10.2, 0.013 | 8.5, 0.008 | steps |
 | supply step -50 mV: output CM error (mV), gain shift (dB) | 29.9, -0.092 | 34.6, -0.130 | 28.2, -0.086 | steps |
+| 10 mV peak of 1 MHz supply ripple: output CM, from vcm, vcm (mV), differential (uV) | 7.47, 6.95, 1.76, 1.2 | 7.46, 7.10, 1.62, 0.4 | 7.06, 6.19, 2.03, 4.0 | ripple |
+| 10 mV peak of 16 MHz supply ripple: output CM (mV), steady CM shift at the worst phase (mV) | 3.56, 16.4 | 4.12, 15.8 | 3.23, 16.8 | ripple |
 
 `gm_noise` is the differential .noise of gm_cell alone (both sides, coupling divider, gate-bias elements,
 tails and CM pMOS, outputs held at mid-supply, bias lines from copies of the replica stacks), referred to the
@@ -107,6 +109,18 @@ resistance of each input, then a second hold, a release, and a supply step of -5
 change of the tone's gain. On the cell without tails (revision 390ff8f at tt) it read 540 mV and +0.64 dB
 after the input step and 357 mV and -1.05 dB after the supply step. The clock and control sources stay at
 1.8 V after the supply step.
+
+`ripple` (revision d92d63b, on the schematic with the estimated wire loads of its time) is one filter run at
+code 8 in the 1 MHz range with the 250 kHz tone of `steps`, started with hold released and the input at zero.
+After a tone period without ripple, which serves as the baseline, 10 mV peak of ripple is put on the supply
+source, which feeds vdd through 1 Ohm, first at 1 MHz and then at 16 MHz in three parts, each a quarter period
+later against the clock. The clock and control sources stay at 1.8 V. Each amplitude is the phasor over one
+tone period less the same phasor over the baseline, because 1 MHz is the tone's fourth harmonic and 16 MHz the
+rotation rate of the four phases. The CM pMOS gate follows vdd (within 0.33 mV of 10 mV at 1 MHz and tt), so
+the output CM moves because the CM loop moves the outputs to hold that gate-source voltage. A capacitor from
+vcmc to vdd lowered the 1 MHz figure by a third and left the 16 MHz shift as it was, so it was not kept. The
+datasheet states the tolerated ripple, about 54 mV peak at 1 MHz and 23 mV peak at 16 MHz. The record has
+not been run on the extracted core.
 
 `make trim-law` runs `trim_law` at 27 C and 1.8 V of tt, ss, ff, sf and fs. On the extracted core of
 revision ee1d016 it read:
