@@ -243,10 +243,10 @@ mode inside the specification's 40 mV.
 The coupling capacitors also keep the input of the instant of hold release as a differential offset at the
 gates, which decays at the input high-pass corner, so the differential input must be quiet (under about
 0.3 mV) when ``hold`` is released. The production trim and the benches start their tones at the release. In
-the ``twotone`` record at tt (two tones of 100 mVpp each at the output, ``signoff sim`` on the schematic of revision
-694a533, the resized transconductor before its tails were added), a release with the tones at zero left -0.01 mV of output offset, with IM3 at -74.0 dBc
-and IM2 at -78.4 dBc, while a release with the tones on left 73 mV of offset, with IM3 at -56.7 dBc and IM2
-at -48.9 dBc.
+the ``twotone`` record at tt (two tones of 100 mVpp each at the output, ``signoff sim`` on the extracted core
+of revision ee1d016), a release with the tones at zero left -0.63 mV of output offset, with IM3 at -70.0 dBc
+and IM2 at -84.0 dBc, while a release with the tones on left 71 mV of offset, with IM3 at -56.6 dBc and IM2
+at -47.5 dBc.
 
 Supply ripple
 -------------

@@ -138,13 +138,15 @@ with a largest step of 0.362 dB.
 
 `twotone` (a command bench that no row reads) sends two tones of 100 mVpp each at the output (375 kHz and
 500 kHz, code 8, 1 MHz range), releases hold once with the tones starting at the release and once with them
-on, and reads the products over 8 us. It was run at tt only, on the schematic of revision 694a533, the resized
-transconductor without tails, and not again on the present cell:
+on, and reads the products over 8 us. It was run at tt only, on the extracted core of revision ee1d016:
 
 | release | output (mVpp) | IM3 (dBc) | IM2 (dBc) | output offset (mV) |
 |---|---|---|---|---|
-| input at zero | 203.5 | -74.0 | -78.4 | -0.01 |
-| tones on (at 202.5 and 270 degrees) | 203.3 | -56.7 | -48.9 | 73.1 |
+| input at zero | 200.9 | -70.0 | -84.0 | -0.63 |
+| tones on | 200.5 | -56.6 | -47.5 | 71.1 |
+
+On the schematic of revision 694a533, the resized transconductor without tails, it had read -74.0 and -56.7 dBc
+of IM3 and -78.4 and -48.9 dBc of IM2.
 
 `make crossings` runs the shortest bench of each block and the passband at the 15 crossed corners of
 `corners/crossings.toml` (ss at 85 C and 1.62 V, ff at 85 C and 1.62 V and at -40 C and 1.98 V, sf and fs
