@@ -253,6 +253,7 @@ failed is on the list in `signoff/pending`, which CI prints.
 | `make test` | the unit tests, then `signoff run` on `signoff/channel.toml` and on `signoff/core.toml`, then the pending list |
 | `make bench BENCH=passband CORNER=slow_cold` | one bench at one corner while designing |
 | `make layout` | draws gm_cell, cmfb and replica_bias from their Magic scripts into `build/gds/` |
+| `make reduced` | Magic's flat netlist of each drawn block (`build/flat/`) and the same netlist with its parallel units merged (`build/reduced/`), which the configurations simulate |
 | `make layout-plot` | the pictures of the drawn blocks in `doc/`, with the klayout module of `$PYTHON_EXE` |
 | `make records` | the record benches at every corner, with a line per bench and corner |
 | `make cm-mismatch` | the output CM error over 30 whole-filter mismatch samples at tt plus the worst corner's passband figure (`CM_CORNER_MV`, or the report of the last sign-off run), against 40 mV; it fails before simulating when it has neither |
@@ -280,11 +281,11 @@ and prints its wall time and the CPU time of all its children.
 
 | path | contents |
 |---|---|
-| `layout/` | one Magic Tcl script per drawn block, on the kit's device generators, and the picture script |
-| `spice/` | one block a file (gm_cell, cmfb, replica_bias, charge_share, phase_clock), the levels core, filter and channel, and estimated wire loads per block |
+| `layout/` | one Magic Tcl script per drawn block, on the kit's device generators, the picture script, and `extract.toml`, the drawn blocks without an extraction of their own, for `signoff extract` |
+| `spice/` | one block a file (gm_cell, cmfb, replica_bias, charge_share, phase_clock), the levels core, filter and channel, and the estimated wire loads of charge_share and phase_clock, the blocks not drawn |
 | `rtl/` | channel_ctrl in SystemVerilog; Yosys maps it onto sky130_fd_sc_hd, `ossicle/netlist.py` writes the gate netlist as SPICE, and `make rtl` compiles it in Icarus for the function bench |
 | `benches/` | ngspice decks of the benches, and the d_cosim wrapper of channel_ctrl |
-| `ossicle/` | measurement scripts of the benches, the production trim, and the function, passband, startup and reference runs |
+| `ossicle/` | measurement scripts of the benches, the production trim, the function, passband, startup, steps, ripple and two-tone runs, and the reduction of the extracted netlists |
 | `tests/` | unit tests of the measurement scripts; `tests/faults/` holds the planted faults |
 | `signoff/` | the sign-off configurations of the channel and of the drawn core, their locked limits and the pending list |
 | `corners/` | configurations of the process and crossed-corner records, which CI does not run |
