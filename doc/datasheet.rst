@@ -3,10 +3,10 @@ ossicle-channel datasheet
 
 ossicle-channel is the I path of the receive IF channel filter of a Bluetooth Low Energy radio on SKY130 at
 1.8 V. It is a first-order charge-sharing IIR low-pass filter clocked at 64 MHz with 24 dB of gain, a 1 MHz or
-2 MHz bandwidth selected by ``range_2m``, and a 4-bit gain trim. The figures on this page come from the
-transistor-level schematic with junction areas and estimated wire loads, except the transconductor's
-offset, which comes from the extracted layout of gm_cell. The core (gm_cell, cmfb and replica_bias) is drawn,
-but the whole-filter figures do not come from its extraction yet, and the error-and-noise model is not built
+2 MHz bandwidth selected by ``range_2m``, and a 4-bit gain trim. The figures on this page come from
+transistor-level runs in which the core (gm_cell, cmfb and replica_bias) is its drawn layout's extraction,
+with its parallel units merged, and charge_share and phase_clock are schematics with junction areas and
+estimated wire loads, except where a figure names another source. The error-and-noise model is not built
 yet.
 
 Operation
@@ -342,5 +342,5 @@ Figures not yet produced
 
 Input-referred noise comes from the error-and-noise model, which is not built yet. The ``gm_noise`` record
 gives the transconductor's part, and ``nmos_noise`` that of the input nMOS of one side. The model's
-agreement with the transistors, the control logic's Icarus bench and its OpenROAD flow, and the whole-filter
-figures on the extracted core are not built yet. Each of these stands in ``signoff/pending``.
+agreement with the transistors, the control logic's Icarus bench and its OpenROAD flow, and the crossed
+corners are not produced yet. Each of these stands in ``signoff/pending``.
