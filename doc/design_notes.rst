@@ -571,16 +571,18 @@ HD3 swing at slow_cold
    "condition met" line followed by that report and "run simulation interrupted" as one expected pause, and
    fails on any other stop or error.
 
-Trim reading at tt
-   At tt the trim conditions are the corner's own, so the trim runs repeated the 1 MHz part of a tones run.
+Trim reading at tt not taken from the tones
+   At tt the trim conditions are the corner's own, so the trim runs repeat the 1 MHz part of a tones run.
    A first cut took the 250 kHz gain of a tones run at code 8 as the trim reading, and ran the tones again at
-   any other code that the trim picked. At tt the 10 mV trim tone alone, released at 3.1 us, read 24.212 dB
-   (revision fb941cb), and the 1.5 mV tone among five, released at 4.1 us, read 24.231 dB (85a15a1), so the
-   trim reading rose by 0.019 dB and the code stayed 8. Every other passband figure at tt was unchanged to
-   the printed digits except the HD3 pair above, and the bench took 934 CPU s on 12a3a60 against 1445 CPU s
-   on fb941cb, run side by side with other simulations on the machine (load 7 to 11). On the extracted core,
-   however, the trim at tt reads 24.53 dB at code 8 and takes code 7, and that cut then made two tones runs
-   of 20.1 us where the trim runs and one tones run had taken 36.3 us. The bench now reads code 8 in a trim
-   run of 8.1 us everywhere, and at the trim's own conditions the tones run at the predicted code is the
-   reading at that code and, where the trim keeps it, the tones run of the corner. At tt that is 28.2 us at
-   any kept code, against 36.3 us before off code 8.
+   any other code that the trim picked. On the schematic at tt the 10 mV trim tone alone, released at
+   3.1 us, read 24.212 dB (revision fb941cb), and the 1.5 mV tone among five, released at 4.1 us, read
+   24.231 dB (85a15a1), and the bench took 934 CPU s on 12a3a60 against 1445 CPU s on fb941cb, run side by
+   side with other simulations on the machine. On the extracted core the trim at tt reads 24.53 dB at code 8
+   and predicts code 7, which that cut measured with another tones run of 20.1 us. A second cut kept the
+   trim run at code 8 and measured the predicted code with the tones run at that code. In the ``.ci/run`` of
+   revision f732507 the tones run at code 7 read its gain high enough for the trim to take code 6, where
+   the trim run at code 7 keeps code 7 (passband at tt on revision 19226ab), and the third tones run made
+   the bench cost 2418 CPU s at tt. The two tones read the gain apart by a few hundredths of a decibel,
+   enough to move the code where the gain sits near the boundary between two codes, so the trim reading
+   moved the trimmed gain at tt by a code. Both cuts were dropped, and the trim reads every code in a trim
+   run of its own, as the production trim does.

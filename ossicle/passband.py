@@ -152,11 +152,6 @@ def tones_run(folder, code, name):
     return table
 
 
-def at_trim_conditions():
-    """Whether the corner runs at the trim's temperature and supply, so that a tones run can serve the trim."""
-    return simulate.header() == simulate.header(temp=TRIM_TEMP, vdd=TRIM_VDD)
-
-
 def vcm_at_release(table):
     time = table["time"]
     window = bench.period_means(time, table["v(vcm)"], READY_AT, READY_AT + WINDOW)
@@ -164,38 +159,21 @@ def vcm_at_release(table):
     return abs(released - float(window.mean()))
 
 
-def trimmed_tones(folder, own):
-    """Production trim, then the tones run at the chosen code: (trim figures, table of that run).
-
-    The trim reads code 8 in a trim run. At the trim's own conditions the 250 kHz gain of a tones run's
-    1 MHz part is the trim reading, so the tones run at the predicted code serves as its reading and, where
-    the trim keeps that code, as the tones run of the corner.
-    """
-    runs = {}
-
-    def tones_at(code):
-        if code not in runs:
-            runs[code] = tones_run(folder, code, "tones" if not runs else f"tones_code{code}")
-        return runs[code]
-
+def trimmed_tones(folder):
+    """Production trim, then the tones run at the chosen code: (trim figures, table of that run)."""
     nominal = trim_gain(folder, f"trim_code{trim.NOMINAL_CODE}", trim.NOMINAL_CODE)
     predicted = trim.predict(nominal)
-    if predicted == trim.NOMINAL_CODE:
-        measured = nominal
-    elif own:
-        measured = tone_gain(tones_at(predicted), bench.TONE_HZ, READY_AT)
-    else:
-        measured = trim_gain(folder, f"trim_code{predicted}", predicted)
+    measured = nominal if predicted == trim.NOMINAL_CODE else trim_gain(folder, f"trim_code{predicted}", predicted)
     code, expected = trim.choose(predicted, measured)
     figures = {"trim_gain_code8_db": nominal, "trim_predicted_code": predicted, "trim_gain_predicted_db": measured,
                "trim_code": code, "trim_expected_db": expected}
-    return figures, tones_at(code)
+    return figures, tones_run(folder, code, "tones")
 
 
 def main():
     try:
         folder = Path(simulate.environment("SIGNOFF_DIR"))
-        figures, table = trimmed_tones(folder, at_trim_conditions())
+        figures, table = trimmed_tones(folder)
 
         # tones at the corner
         for label, tones, start in (("1m", TONES_1M, READY_AT), ("2m", TONES_2M, TONES_2M_AT)):

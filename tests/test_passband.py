@@ -228,18 +228,6 @@ def test_hd3_tone_command_writes_no_script_on_a_bad_part(tmp_path):
     assert not script.exists()
 
 
-HEADER = ".lib models tt\n.temp {temp}\n.param vdd={vdd}\n"
-
-
-@pytest.mark.parametrize("temp, vdd, own", [(27, 1.8, True), (-40, 1.8, False), (27, 1.62, False),
-                                            (85, 1.98, False)])
-def test_tones_serve_the_trim_only_at_its_own_conditions(tmp_path, monkeypatch, temp, vdd, own):
-    header = tmp_path / "header.spice"
-    header.write_text(HEADER.format(temp=temp, vdd=vdd))
-    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
-    assert passband.at_trim_conditions() is own
-
-
 def test_alters_give_the_sources_of_a_deck_built_at_the_new_size():
     from ossicle import decks
     before = [(1e6, 1e-3, 2e-6, None), (250e3, 0.0, 1e-6, 6e-6)]
@@ -285,50 +273,8 @@ def fake_runs(monkeypatch, gain_at_code8):
     return calls
 
 
-def test_at_its_own_conditions_code_8_takes_one_trim_run_and_one_tones_run(monkeypatch, tmp_path):
-    calls = fake_runs(monkeypatch, 24.2)
-    figures, table = passband.trimmed_tones(tmp_path, own=True)
-    assert calls == [("trim", 8, "trim_code8"), ("tones", 8, "tones")]
-    assert figures["trim_code"] == 8
-    assert figures["trim_gain_code8_db"] == pytest.approx(24.2, abs=0.02)
-    assert passband.tone_gain(table, 250e3) == pytest.approx(24.2, abs=0.02)
-
-
-@pytest.mark.parametrize("gain, code", [(24.5, 7), (23.75, 9)])
-def test_own_conditions_read_the_predicted_code_from_its_tones_run(monkeypatch, tmp_path, gain, code):
-    calls = fake_runs(monkeypatch, gain)
-    figures, table = passband.trimmed_tones(tmp_path, own=True)
-    assert figures["trim_predicted_code"] == figures["trim_code"] == code
-    assert calls == [("trim", 8, "trim_code8"), ("tones", code, "tones")]
-    assert figures["trim_gain_predicted_db"] == pytest.approx(gain + trim_law(code), abs=0.02)
-    assert passband.tone_gain(table, 250e3) == pytest.approx(figures["trim_expected_db"], abs=0.02)
-
-
-def test_own_conditions_run_the_tones_again_where_the_trim_takes_the_neighbour(monkeypatch, tmp_path):
-    from ossicle import trim
-    calls = fake_runs(monkeypatch, 24.6)
-    # the predicted code reads 0.35 dB high, so the trim takes the code below it
-    monkeypatch.setattr(passband, "tone_gain", lambda table, frequency, start=None: table["gain"])
-    original = passband.tones_run
-
-    def tones_run(folder, code, name):
-        original(folder, code, name)
-        return {"gain": 24.6 + trim.LAW_DB[code] + (0.35 if code == 6 else 0.0)}
-
-    monkeypatch.setattr(passband, "tones_run", tones_run)
-    figures, table = passband.trimmed_tones(tmp_path, own=True)
-    assert (figures["trim_predicted_code"], figures["trim_code"]) == (6, 5)
-    assert calls == [("trim", 8, "trim_code8"), ("tones", 6, "tones"), ("tones", 5, "tones_code5")]
-    assert table["gain"] == pytest.approx(24.6 + trim.LAW_DB[5])
-
-
-def trim_law(code):
-    from ossicle import trim
-    return trim.LAW_DB[code]
-
-
 @pytest.mark.parametrize("gain, codes", [(24.2, [8]), (24.6, [8, 6]), (23.6, [8, 10])])
-def test_elsewhere_the_trim_runs_first_and_the_tones_once(monkeypatch, tmp_path, gain, codes):
+def test_the_trim_runs_first_and_the_tones_once(monkeypatch, tmp_path, gain, codes):
     calls = fake_runs(monkeypatch, gain)
-    figures, _ = passband.trimmed_tones(tmp_path, own=False)
+    figures, _ = passband.trimmed_tones(tmp_path)
     assert calls == [("trim", code, f"trim_code{code}") for code in codes] + [("tones", figures["trim_code"], "tones")]
