@@ -73,10 +73,11 @@ the datasheet states them. The input must still be quiet when hold is released.
 ## Records
 
 Benches that no row reads are records, run by `make records` at every corner through `signoff sim` and kept
-out of `make test`. `make records` was not run whole on the present revision. The figures below were run
-one bench at a time through `signoff sim` on the schematic of revision 2bc6c1c, whose circuits the later
-revisions keep (nmos_noise on 84c00ff, after its units became lvt), except where the table names another
-run. No record failed.
+out of `make test`. `make records` was not run whole on the present revision, and the table below was not
+run on the extracted core. Its figures were run one bench at a time through `signoff sim` on the schematic
+with estimated wire loads of revision 2bc6c1c, whose circuits the later revisions keep (nmos_noise on
+84c00ff, after its units became lvt, and ripple on d92d63b), except where the text names another run. No
+record failed.
 
 | figure | tt | slow_cold | fast_hot | bench |
 |---|---|---|---|---|
