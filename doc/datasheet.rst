@@ -18,8 +18,8 @@ periods (4 us), during which every transconductor gate is tied to its bias line 
 to each other. ``ready`` is asserted 64 periods (1 us) after ``hold`` is released. While ``en`` and ``hold``
 are both asserted, a tenth-scale copy of the vcm divider drives vcm through an nMOS switch, and after
 release the 100 kOhm divider alone holds it. The times from ``en`` below are those of the ``startup``
-bench's run from ``en`` in the sign-off run on revision 6466f46, read on 250 ns means. That bench drives
-``hold`` itself and releases it 4.5 us after ``en``, half a microsecond before ``channel_ctrl`` would, so the
+bench's run from ``en`` in the sign-off run on revision f824e7d, read on 250 ns means. That bench drives
+``hold`` itself and releases it 3.5 us after ``en``, half a microsecond before ``channel_ctrl`` would, so the
 output common mode settles after that release. At slow_cold vcm is last outside 1 mV of its final value
 after the release in that bench, which runs at ngspice's default truncation tolerance; at the filter's
 tolerance of 3 vcm moves by 0.6 mV at the release. ``en`` must rise
@@ -35,21 +35,25 @@ high-pass corner.
      - slow_cold
      - fast_hot
    * - vcm to 1 mV
+     - 1.25
+     - 4.50
      - 1.75
-     - 5.25
-     - 1.0
-   * - vbn, vbp, vgn and vgp to 1 mV
+   * - vbn to 1 mV
+     - 1.50
      - 2.25
      - 2.25
+   * - vgn to 1 mV
+     - 1.75
      - 2.25
+     - 2.50
    * - supply current to 2 %
-     - 4.75
-     - 4.75
-     - 4.75
+     - 3.75
+     - 3.75
+     - 3.75
    * - output CM to 2 mV
-     - 5.25
-     - 5.0
-     - 5.5
+     - 2.50
+     - 4.75
+     - 4.25
 
 The gain at 250 kHz is
 
@@ -100,14 +104,15 @@ on revision 2bc6c1c):
 Results
 -------
 
-Figures of the sign-off run ``signoff run signoff/channel.toml`` in ``.ci/run`` on revision 6466f46, on the
-schematic, after the production trim at each corner's process. Corners are tt (1.8 V, 27 C), slow_cold (ss,
-1.62 V, -40 C, high resistors and capacitors) and fast_hot (ff, 1.98 V, 85 C, low resistors and capacitors).
-Every transient of the filter ran at trtol 3 with KLU. The power includes an upper bound of 0.018 mW for
-channel_ctrl from a transistor-level run of its gate netlist. The noise line is the record ``gm_noise``
-(differential .noise of gm_cell alone, ``signoff sim`` on revision 2bc6c1c), not the specification's noise
-figure, which the error-and-noise model will give with kT/C added. The offset is that of the schematic; on
-the extracted gm_cell of ``signoff/core.toml`` it read 0.65 mV in the same run.
+Figures of the sign-off run ``signoff run signoff/channel.toml`` in ``.ci/run`` on revision f824e7d, with the
+core extracted, after the production trim at each corner's process. Corners are tt (1.8 V, 27 C), slow_cold
+(ss, 1.62 V, -40 C, high resistors and capacitors) and fast_hot (ff, 1.98 V, 85 C, low resistors and
+capacitors). Every transient of the filter ran at trtol 3 with KLU. The power includes an upper bound of
+0.018 mW for channel_ctrl from a transistor-level run of its gate netlist. The noise line is the record
+``gm_noise`` (differential .noise of gm_cell alone, ``signoff sim`` on the schematic of revision 2bc6c1c), not
+the specification's noise figure, which the error-and-noise model will give with kT/C added. The offset is
+that of the extracted gm_cell. The extracted gain reads about 0.38 dB high, because Magic counts the MIM
+overlap of Cs_ref and of the coupling capacitors as wiring (design notes).
 
 .. list-table::
    :header-rows: 1
@@ -119,67 +124,72 @@ the extracted gm_cell of ``signoff/core.toml`` it read 0.65 mV in the same run.
      - fast_hot
    * - gain at 250 kHz, 1 MHz range (dB)
      - 23 to 25
-     - 24.23
-     - 23.73
-     - 24.44
+     - 24.28
+     - 24.00
+     - 24.53
    * - gain at 250 kHz, 2 MHz range (dB)
      - 23 to 25
-     - 24.18
-     - 23.63
-     - 24.42
+     - 24.24
+     - 23.92
+     - 24.52
    * - -3 dB bandwidth, 1 MHz range (MHz)
      - 0.85 to 1.15
-     - 0.996
-     - 1.043
-     - 0.947
+     - 0.987
+     - 1.042
+     - 0.936
    * - -3 dB bandwidth, 2 MHz range (MHz)
      - 1.7 to 2.3
-     - 1.976
-     - 2.154
-     - 1.842
+     - 1.925
+     - 2.124
+     - 1.794
    * - trim code
      -
-     - 8
-     - 8
      - 7
+     - 8
+     - 6
    * - untrimmed gain at code 8, whole channel (dB)
      - 21 to 27
-     - 24.31
-     - 23.90
-     - 24.80
+     - 24.65
+     - 24.12
+     - 25.16
    * - output CM distance from vcm (mV)
      - 40
-     - 1.2
-     - 1.9
-     - 1.1
+     - 0.7
+     - 1.3
+     - 1.0
    * - HD3 at 200 mVpp differential output (dBc)
      - -40
-     - -73.9
-     - -69.4
-     - -74.5
+     - -69.0
+     - -65.5
+     - -72.7
+   * - output swing of the HD3 tone (mVpp)
+     - at least 200
+     - 201.5
+     - 202.1
+     - 201.5
    * - CM step overshoot (%)
      - 20
-     - 6.8
-     - 6.0
-     - 7.3
+     - 5.6
+     - 5.1
+     - 5.6
    * - CM step settling to 1 mV (us)
      - 5
-     - 1.22
      - 1.03
-     - 1.41
+     - 0.91
+     - 1.16
    * - start-up settling (us)
      - 20
-     - 14.75
-     - 15.5
-     - 15.5
+     - 14.25
+     - 14.50
+     - 14.25
    * - power at 64 MHz (mW)
      - 1.1
-     - 0.442
+     - 0.466
      -
      -
    * - input-referred offset sigma, 30 samples (mV)
      - 4
-     - 0.67
+     - 0.59
      -
      -
    * - gm_cell input noise at 500 kHz, source excluded, without kT/C (nV/rtHz)

@@ -472,6 +472,16 @@ Simulations sharing the cores
    223.7 CPU minutes with other simulations on the machine and 189.3 CPU minutes with none, still too
    close to the budget of 200.
 
+CI over its budget with the extracted core
+   With every channel bench on the extracted core, the clean-clone ``.ci/run`` of revision f732507 took
+   227.0 CPU minutes on an otherwise idle machine, against 192.0 on revision fb941cb with the schematic,
+   although ``signoff run`` now takes at most four cores, which cut the CPU of cmstep at tt from 757 s to
+   561 s and of function from about 840 s to 550 s a corner. The extraction costs about 11 % more a
+   simulated microsecond, and passband alone took 111 CPU minutes, because the trim runs a second trim at
+   every corner where the law predicts another code than 8 (tt and fast_hot on the extraction) and because
+   that run's tt passband made a third tones run. The shorter hold saves a microsecond of every run from en.
+   The budget of 200 CPU minutes is not met yet.
+
 Hold not shortened by the fast start of vcm
    The fast start brings vcm within 1 mV in 0.3 to 0.5 us of en, but runs from en with hold kept asserted
    showed the sense-capacitor precharge of the CMFB and the output CM settling to 2 mV only 4.5 us after en

@@ -22,43 +22,55 @@ en, range_2m, trim --> channel_ctrl --> hold, ready, registered range and trim
 
 ## Results
 
-The figures below come from the transistor-level schematic, with junction areas on every MOSFET and
-estimated wire loads, in the sign-off run of `.ci/run` on revision 6466f46 in a fresh clone (`signoff run
-signoff/channel.toml`; table and values in `build/signoff/channel/spec/`). The core is drawn (below), but
-the channel benches do not simulate its extraction yet, and the error-and-noise model is not built. The
-passband rows are after the production trim at each corner's process. Every transient of the filter runs
-with KLU at a truncation tolerance (trtol) of 3, where ngspice's default of 7 read the gain about 0.2 dB
-low (design notes). The start-up runs keep the default, because they judge bias settling only.
+The figures below come from the sign-off run of `.ci/run` on revision f824e7d in a fresh clone with an empty
+HOME (`signoff run signoff/channel.toml`; table and values in `build/signoff/channel/spec/`). In every
+channel bench the core (gm_cell, cmfb and replica_bias) is the reduced extraction of its drawn layout, and
+charge_share and phase_clock are schematics with junction areas and estimated wire loads. Beside them stand
+the figures of the sign-off run on revision 6466f46, in which the whole filter was the schematic with
+estimated wire loads and the hold lasted 320 clocks. The passband rows are after the production trim at each
+corner's process. Every transient of the filter runs with KLU at a truncation tolerance (trtol) of 3, where
+ngspice's default of 7 read the gain about 0.2 dB low (design notes). The start-up runs keep the default,
+because they judge bias settling only. The error-and-noise model is not built.
 
-| figure | limit | tt | slow_cold | fast_hot | bench |
-|---|---|---|---|---|---|
-| gain at code 8, whole channel from en (dB) | 23 to 25 at tt, 21 to 27 | 24.31 | 23.90 | 24.80 | function |
-| power at 64 MHz, whole circuit (mW) | 1.1 | 0.442 | | | function |
-| of which channel_ctrl, upper bound (mW) | | 0.018 | | | function |
-| trim code chosen | | 8 | 8 | 7 | passband |
-| gain at 250 kHz after trim, 1 MHz range (dB) | 23 to 25 | 24.23 | 23.73 | 24.44 | passband |
-| gain at 250 kHz after trim, 2 MHz range (dB) | 23 to 25 | 24.18 | 23.63 | 24.42 | passband |
-| -3 dB bandwidth, 1 MHz range (MHz) | 0.85 to 1.15 | 0.996 | 1.043 | 0.947 | passband |
-| -3 dB bandwidth, 2 MHz range (MHz) | 1.7 to 2.3 | 1.976 | 2.154 | 1.842 | passband |
-| output CM distance from vcm (mV) | 40 | 1.2 | 1.9 | 1.1 | passband |
-| HD3 at 200 mVpp differential output (dBc) | -40 (stretch -50) | -73.9 | -69.4 | -74.5 | passband |
-| CM step overshoot (%) | 20 | 6.8 | 6.0 | 7.3 | cmstep |
-| CM step settling to 1 mV (us) | 5 | 1.22 | 1.03 | 1.41 | cmstep |
-| start-up settling, worst of ramps and en (us) | 20 | 14.75 | 15.5 | 15.5 | startup |
-| input-referred offset sigma, 30 samples (mV) | 4 | 0.67 | | | offset |
-| input-referred noise at 500 kHz (nV/rtHz) | 25 (stretch 15) | not built | | | model |
-| model against transistors (dB) | 0.5 | not built | | | model |
+| figure | limit | tt, schematic | tt, extracted | slow_cold, schematic | slow_cold, extracted | fast_hot, schematic | fast_hot, extracted | bench |
+|---|---|---|---|---|---|---|---|---|
+| gain at code 8, whole channel from en (dB) | 23 to 25 at tt, 21 to 27 | 24.31 | 24.65 | 23.90 | 24.12 | 24.80 | 25.16 | function |
+| power at 64 MHz, whole circuit (mW) | 1.1 | 0.442 | 0.466 | | | | | function |
+| of which channel_ctrl, upper bound (mW) | | 0.018 | 0.018 | | | | | function |
+| trim code chosen | | 8 | 7 | 8 | 8 | 7 | 6 | passband |
+| gain at 250 kHz after trim, 1 MHz range (dB) | 23 to 25 | 24.23 | 24.28 | 23.73 | 24.00 | 24.44 | 24.53 | passband |
+| gain at 250 kHz after trim, 2 MHz range (dB) | 23 to 25 | 24.18 | 24.24 | 23.63 | 23.92 | 24.42 | 24.52 | passband |
+| -3 dB bandwidth, 1 MHz range (MHz) | 0.85 to 1.15 | 0.996 | 0.987 | 1.043 | 1.042 | 0.947 | 0.936 | passband |
+| -3 dB bandwidth, 2 MHz range (MHz) | 1.7 to 2.3 | 1.976 | 1.925 | 2.154 | 2.124 | 1.842 | 1.794 | passband |
+| output CM distance from vcm (mV) | 40 | 1.2 | 0.7 | 1.9 | 1.3 | 1.1 | 1.0 | passband |
+| HD3 (dBc) | -40 (stretch -50) | -73.9 | -69.0 | -69.4 | -65.5 | -74.5 | -72.7 | passband |
+| output swing of the HD3 tone (mVpp) | 200 | not read | 201.5 | 194.7 | 202.1 | not read | 201.5 | passband |
+| CM step overshoot (%) | 20 | 6.8 | 5.6 | 6.0 | 5.1 | 7.3 | 5.6 | cmstep |
+| CM step settling to 1 mV (us) | 5 | 1.22 | 1.03 | 1.03 | 0.91 | 1.41 | 1.16 | cmstep |
+| start-up settling, worst of ramps and en (us) | 20 | 14.75 | 14.25 | 15.5 | 14.50 | 15.5 | 14.25 | startup |
+| input-referred offset sigma, 30 samples (mV) | 4 | 0.67 | 0.59 | | | | | offset |
+| input-referred noise at 500 kHz (nV/rtHz) | 25 (stretch 15) | not built | | | | | | model |
+| model against transistors (dB) | 0.5 | not built | | | | | | model |
 
 The power of channel_ctrl comes from a short transistor-level run of its gate netlist clocked at 64 MHz
 with its counter running, which bounds its part after ready from above; the main run has the logic in
-Icarus. The offset row is also the one row of `signoff/core.toml`, where it runs on the extracted gm_cell
-and read a sigma of 0.65 mV in the same `.ci/run`. The power has risen from 0.31 mW with the gate lines of the tailed pairs, which run at twice
-the replica current each so that they settle within the hold.
+Icarus. The offset row is also the one row of `signoff/core.toml`, on the same extracted gm_cell, where it
+read the same 0.59 mV in the same `.ci/run`. The power rose from 0.442 mW to 0.466 mW with the extraction,
+which raises the reference current by about 8 % (below).
 
-The trim takes code 8 at tt and slow_cold and code 7 at fast_hot. The trimmed gain falls by 0.24 dB from
-the trim conditions (27 C and 1.8 V of the ss process) to slow_cold, and rises by 0.32 dB to fast_hot. A
-supply step of 50 mV moves the gain by about 0.1 dB (records below), mostly through the reference current's
+The trim takes code 7 at tt, 8 at slow_cold and 6 at fast_hot. On the extracted core the code-8 gain at the
+trim conditions reads 24.53 dB at tt, about 0.3 dB above the schematic's, mostly from Magic's MIM overlap
+capacitance (drawn core, below). The trimmed gain falls by 0.21 dB from the trim conditions (27 C and 1.8 V
+of the ss process) to slow_cold, and rises by 0.33 dB to fast_hot. The HD3 tone is sized in each run from the
+corner's own 250 kHz gain, read while the run pauses after its 1 MHz part, and the bench fails below 200 mVpp.
+A supply step of 50 mV moves the gain by about 0.1 dB (records below), mostly through the reference current's
 own dependence on the supply (design review TR5).
+
+The startup bench fails any start that still moves in its final 0.5 us, ends outside windows about the
+corner's operating point (15 % of the supply and reference current, 30 mV of the bias lines, 10 mV of vcm
+about half the supply, 40 mV of output CM about vcm), ends apart from the other starts, or keeps more than
+20 % of a kick of the reference after 1 us. channel_ctrl now holds for 256 clocks (4 us), and the startup
+bench releases hold 3.5 us after en or the end of a ramp.
 
 The output CM error over mismatch (`make cm-mismatch`, on the extracted core of revision 1ea6329): 30
 whole-filter samples at tt, read 0.5 us after hold release, gave a mean of -0.53 mV and a sigma of 4.31 mV
