@@ -480,7 +480,9 @@ CI over its budget with the extracted core
    simulated microsecond, and passband alone took 111 CPU minutes, because the trim runs a second trim at
    every corner where the law predicts another code than 8 (tt and fast_hot on the extraction) and because
    that run's tt passband made a third tones run. The shorter hold saves a microsecond of every run from en.
-   The budget of 200 CPU minutes is not met yet.
+   The same run on revision f824e7d, where the trim reads every code in a trim run again, took 194.1 CPU
+   minutes, inside the budget of 200 but over the 170 that leave room for the model, the logic bench and
+   the flow.
 
 Hold not shortened by the fast start of vcm
    The fast start brings vcm within 1 mV in 0.3 to 0.5 us of en, but runs from en with hold kept asserted

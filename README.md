@@ -176,7 +176,7 @@ elements it drives. The coupling capacitors of each side are a column of MIM uni
 inside a ring of dummy units. In replica_bias the input and output arrays of the trim DAC share four rows
 about one centre, and the replicas of each cell device are interleaved. Guard rings surround the analog
 devices, and every port is labelled on metal in the top cell. `signoff run signoff/core.toml` checks them;
-in the `.ci/run` on revision 6466f46 it ended SIGNOFF PASS with:
+in the `.ci/run` on revision f824e7d it ended SIGNOFF PASS with:
 
 | block | area (um2) | DRC (KLayout, Magic) | LVS (netgen) | wiring capacitance (fF) |
 |---|---|---|---|---|
@@ -221,36 +221,37 @@ committed were made from the sign-off run of the first cut and were not made aga
 
 ## Simulation cost
 
-The whole of `.ci/run` on revision 6466f46, in a fresh clone with an empty HOME and `shared/` beside it,
-took 3554 s (59 minutes) of wall time and 244.1 CPU minutes on 8 cores. The machine ran up to four other
-simulations beside it, and its load average stayed between 10 and 12, which raises the CPU time of every
-simulation well above an idle run's. The CPU time of each simulation, sampled from the process table every
-5 s, was:
+The whole of `.ci/run` on revision f824e7d, in a fresh clone with an empty HOME and `shared/` beside it, took
+3593 s (60 minutes) of wall time and 194.1 CPU minutes on 8 cores, with `signoff run` taking at
+most four cores. For its first 12 minutes it ran beside the end of the same run on revision f732507, which
+took 4082 s and 227.0 CPU minutes on the machine otherwise idle, and whose passband at tt made a third tones
+run of 20.1 us (design notes). The CPU time of each simulation, sampled from the process table every 5 s,
+was:
 
 | bench | simulated per corner | CPU s at tt, slow_cold, fast_hot | CPU s per simulated us at tt | CPU minutes, all corners |
 |---|---|---|---|---|
-| passband | 8.1 us of trim at code 8 (and 8.1 us more where the law picks another code, at fast_hot only), 20.1 us of tones in three parts | 1831, 1893, 2234 | 65 | 99.3 |
-| startup | 16.5 us slow ramp, 7.5 us fast ramp, 8 us from en with the kick | 1015, 1036, 1006 | 32 | 51.0 |
-| function | 10.6 us of the channel with the logic in Icarus, 0.41 us of the logic at transistor level | 838, 864, 805 | 79 | 41.8 |
-| cmstep | 12 us | 820, 850, 752 | 68 | 40.4 |
+| passband | 8.1 us of trim at code 8, 8.1 us more where the law predicts another code (tt and fast_hot), 20.1 us of tones in three parts | 1985, 1578, 1814 | 55 | 89.6 |
+| startup | 15.5 us slow ramp, 6.5 us fast ramp, 7 us from en with the kick | 622, 551, 535 | 21 | 28.5 |
+| function | 9.6 us of the channel with the logic in Icarus, 0.41 us of the logic at transistor level | 665, 697, 661 | 69 | 33.7 |
+| cmstep | 12 us | 628, 622, 537 | 52 | 29.8 |
 
-The rest (synthesis, the drawing and checks of the core, the planted faults, the unit tests and the core's
-offset) took about 12 CPU minutes.
+The rest (synthesis, the drawing, extraction and checks of the core, the planted faults, the unit tests and
+the core's offset) took about 13 CPU minutes.
 
-Every group of parallel units in the schematics is one instance with m and mult set to its count, which a
-4.5 us filter transient at tt ran in 181 s of CPU against 262 s with one instance per unit, the two run side
-by side, with the same waveforms to 0.3 nV (design notes). The tails and gate lines add about 10 % per
-simulated microsecond (the 7 us gm_op transient at tt, side by side: 280 s against 255 s). The resized
-transconductor without grouping, on revision 694a533, had taken 250.2 CPU minutes with the machine nearly
-idle. The budget of 200 CPU minutes, which must also hold the channel benches on the extracted core, the
-model, the logic bench and flow and their faults, is not shown to be met: this run was loaded, and an idle
-run of the present revision has not been made. A run on 2 cores has not been made.
+Against the run on revision 6466f46 (244.1 CPU minutes with up to four other simulations beside it, and
+192.0 on revision fb941cb with the machine idle), the extracted core costs about 11 % more per simulated
+microsecond (design notes), and the shorter hold and the four cores of `signoff run` save more than that in
+function and cmstep. With eight to twelve simulations on 8 cores, the same cmstep at tt had taken 757 s
+against 628 s now. The whole run is inside the budget of 200 CPU minutes, but over the 170 that leave room
+for the model, the logic bench, the flow and their faults, and passband is nearly half of it. A run on 2
+cores has not been made; at this CPU time it would take about 100 minutes, near CI's 120.
 
-Levers measured and not kept: cmstep at the default trtol of 7 saved about 40 % of its CPU but read its
+Levers measured and not kept: the trim reading at tt taken from a tones run (it moved the trim at tt by a
+code on the extracted core); cmstep at the default trtol of 7 saved about 40 % of its CPU but read its
 settling time 0.9 us long; gear integration at trtol 7 cost about as much as the trapezoidal rule at trtol 3
 and moved the trim reading by 0.013 dB; least-squares reads of the trim tone over part of a period were
 0.05 to 0.07 dB off the whole-period read; ngspice's device bypass moved the differential output by up to
-14 mV of 176 mV.
+14 mV of 176 mV; larger precharge capacitors in the CMFB did not shorten the hold.
 
 ## Using the repository
 
