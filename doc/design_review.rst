@@ -416,7 +416,7 @@ filter at tt, gave the findings below. Each names the run that now covers it.
        reference fault is caught by the fast-ramp start at tt.
      - Unit tests of an unsettled, a flat, a ringing and a wrongly settled start, each failing, and a good
        start passing. ``startup`` at every corner and the planted fault, in the sign-off run of revision
-       REV.
+       f824e7d.
    * - DR21
      - Supply ripple above the CM refresh rate reaches the output common mode (7.5 mV of output CM for
        10 mV peak of 1 MHz ripple at tt).
@@ -432,7 +432,7 @@ filter at tt, gave the findings below. Each names the run that now covers it.
      - Minor
      - The tones run pauses after its 1 MHz part, reads the corner's own 250 kHz gain, sizes the HD3 tone
        for 202 mVpp and resumes. The bench fails below 200 mVpp.
-     - ``hd3_output_mvpp`` at every corner, in the sign-off run of revision REV.
+     - ``hd3_output_mvpp`` at every corner, in the sign-off run of revision f824e7d.
    * - DR23
      - The flat extraction doubles the cost of every filter transient.
      - Blocker for the CI budget
@@ -441,7 +441,7 @@ filter at tt, gave the findings below. Each names the run that now covers it.
        CPU s on it against 472 s on the flat extraction and 213 s on the schematic, with the differential
        output of the flat one within 10 nV (revision 19226ab).
      - Every channel bench on the extracted core; CI's CPU minutes in the README, from the ``.ci/run`` of
-       revision REV.
+       revision f824e7d.
    * - DR24
      - Records outside CI are stale or never run, the CM mismatch target used an old corner figure by
        default, and a unit test skipped when ngspice was missing.
