@@ -262,7 +262,8 @@ Supply ripple
 -------------
 
 Ripple on ``vdd`` reaches the output common mode, and the differential output only by microvolts. The figures
-below are those of the ``ripple`` record (``signoff sim`` on revision d92d63b): one filter run at code 8 in
+below are those of the ``ripple`` record (``signoff sim`` on the schematic with estimated wire loads of
+revision d92d63b, not yet on the extracted core): one filter run at code 8 in
 the 1 MHz range with a 250 kHz tone of about 100 mVpp at the output, started with ``hold`` released and the
 input at zero, then 10 mV peak of ripple on the supply source, which feeds ``vdd`` through 1 Ohm. The ripple
 runs first at 1 MHz and then at 16 MHz in three parts, each a quarter period later against the clock than the

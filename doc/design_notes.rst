@@ -484,6 +484,17 @@ CI over its budget with the extracted core
    minutes, inside the budget of 200 but over the 170 that leave room for the model, the logic bench and
    the flow.
 
+Function bench after the shorter hold
+   The first function run with the 256-clock hold stopped before simulating, because Yosys mapped the new
+   count decode onto sky130_fd_sc_hd__nor2b_1 and nor4b_1, which the bench's cell list in
+   ``signoff/channel.toml`` did not name. The list now names exactly the cells of the gate netlist, and the
+   run read 24.32 dB and 0.442 mW at tt on the schematic (revision dbfe30e).
+
+Output CM error read as a figure without its prefix
+   On the extracted core ``signoff sim ... passband --corner tt`` marked cm_error as not measured, because
+   its 0.67 mV against the 40 mV limit looked to signoff like a figure without its prefix. The figure is
+   printed in mV as named, so the passband bench lists it in ``as_printed``.
+
 Hold not shortened by the fast start of vcm
    The fast start brings vcm within 1 mV in 0.3 to 0.5 us of en, but runs from en with hold kept asserted
    showed the sense-capacitor precharge of the CMFB and the output CM settling to 2 mV only 4.5 us after en

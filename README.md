@@ -201,7 +201,8 @@ the 8 % by which the extracted reference current exceeds the schematic's at tt, 
 capacitors it raises the coupling divider, so the
 extracted gain reads about 0.38 dB above what the same circuit without the overlap gives (design notes), and
 the trim takes code 7 at tt where the schematic takes code 8. The capacitors are kept, because they cannot be
-told apart from real wiring between the same nets. The layout fault `tests/faults/input_unit_on_inn_side.patch`
+told apart from real wiring between the same nets. The core has no drawn top level, so the wires between
+the three blocks carry neither an extraction nor an estimated load (pending list). The layout fault `tests/faults/input_unit_on_inn_side.patch`
 draws one input unit of the inp side as an inn unit, which LVS of gm_cell catches.
 
 ![gm_cell](doc/gm_cell_layout.png)
