@@ -37,6 +37,12 @@ TRIM_READY_AT = TRIM_RELEASE_AT + SETTLE
 TRIM_STOP = TRIM_READY_AT + WINDOW + 20e-9
 TRIM_TEMP = 27
 TRIM_VDD = 1.8
+
+# cold end of the temperature range at the top of the supply range, held at the corner's trim code: the
+# 250 kHz gain and output CM of the 2 MHz range after the hold of the tones run
+COLD_TEMP = -40
+COLD_VDD = 1.98
+COLD_STOP = READY_AT + WINDOW + 20e-9
 TRIM_PEAK = 10e-3
 TONE_PEAK = 1.5e-3
 TONES_1M = [250e3, 750e3, 1.0e6, 1.25e6, 1.5e6]
@@ -59,6 +65,18 @@ def trim_deck(name, code):
         stop=TRIM_STOP, enable_at=ENABLE_AT, hold=[(0, 1), (TRIM_RELEASE_AT, 0)], codes=[(0, code)],
         range_2m=False, tones=[(bench.TONE_HZ, TRIM_PEAK, TRIM_RELEASE_AT, None)], saves=SAVES, table=name,
         temp=TRIM_TEMP, vdd=TRIM_VDD)
+
+
+def cold_deck(code):
+    return decks.filter_deck(
+        "ossicle-channel passband cold", stop=COLD_STOP, enable_at=ENABLE_AT, hold=[(0, 1), (RELEASE_AT, 0)],
+        codes=[(0, code)], range_2m=True, tones=[(bench.TONE_HZ, TONE_PEAK, RELEASE_AT, None)], saves=SAVES,
+        table="cold", temp=COLD_TEMP, vdd=COLD_VDD)
+
+
+def cold_figures(table):
+    return {"gain_cold_db": tone_gain(table, bench.TONE_HZ, READY_AT),
+            "cm_error_cold_mv": 1e3 * bench.cm_error(table, READY_AT, READY_AT + WINDOW)}
 
 
 def tone_list(hd3_peak):
@@ -170,7 +188,7 @@ def trimmed_tones(folder):
     return figures, tones_run(folder, code, "tones")
 
 
-def main():
+def main(cold=False):
     try:
         folder = Path(simulate.environment("SIGNOFF_DIR"))
         figures, table = trimmed_tones(folder)
@@ -185,6 +203,10 @@ def main():
         figures["vcm_release_mv"] = 1e3 * vcm_at_release(table)
         bench.print_figures(figures)
         check_hd3_swing(figures)
+
+        if cold:
+            table = simulate.run(cold_deck(figures["trim_code"]), folder, "cold", SAVES)
+            bench.print_figures(cold_figures(table))
     except (MeasureError, WaveformError, TrimError, OSError) as error:
         print(f"passband: {error}", file=sys.stderr)
         return 1
@@ -205,7 +227,7 @@ def hd3_tone(part, script):
 if __name__ == "__main__":
     if sys.argv[1:2] == ["hd3-tone"] and len(sys.argv) == 4:
         sys.exit(hd3_tone(*sys.argv[2:]))
-    if len(sys.argv) > 1:
-        print("usage: python3 -m ossicle.passband [hd3-tone PART SCRIPT]", file=sys.stderr)
+    if sys.argv[1:] not in ([], ["--cold"]):
+        print("usage: python3 -m ossicle.passband [--cold | hd3-tone PART SCRIPT]", file=sys.stderr)
         sys.exit(2)
-    sys.exit(main())
+    sys.exit(main(cold=sys.argv[1:] == ["--cold"]))

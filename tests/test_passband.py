@@ -278,3 +278,68 @@ def test_the_trim_runs_first_and_the_tones_once(monkeypatch, tmp_path, gain, cod
     calls = fake_runs(monkeypatch, gain)
     figures, _ = passband.trimmed_tones(tmp_path)
     assert calls == [("trim", code, f"trim_code{code}") for code in codes] + [("tones", figures["trim_code"], "tones")]
+
+
+def cold_table(gain, cm_offset):
+    time = np.linspace(0, passband.COLD_STOP, int(passband.COLD_STOP / 2e-9) + 1)
+    vin = 1.5e-3 * np.sin(2 * math.pi * 250e3 * time)
+    vout = 1.5e-3 * 10 ** (gain / 20) * np.sin(2 * math.pi * 250e3 * time + 0.4)
+    vcm = np.full_like(time, 0.99)
+    common = vcm + np.where(time > passband.RELEASE_AT, cm_offset, 0.3)
+    return {"time": time, "v(inp)": 0.99 + vin / 2, "v(inn)": 0.99 - vin / 2,
+            "v(outp)": common + vout / 2, "v(outn)": common - vout / 2, "v(vcm)": vcm}
+
+
+@pytest.mark.parametrize("gain, offset", [(26.2, 0.068), (24.0, -0.0234)])
+def test_cold_figures_known_answer(gain, offset):
+    figures = passband.cold_figures(cold_table(gain, offset))
+    assert figures["gain_cold_db"] == pytest.approx(gain, abs=0.01)
+    assert figures["cm_error_cold_mv"] == pytest.approx(abs(offset) * 1e3, rel=1e-3)
+
+
+def test_cold_figures_without_a_whole_window_fail():
+    table = cold_table(24.0, 0.0)
+    short = table["time"] < passband.READY_AT + 0.5 * passband.WINDOW
+    with pytest.raises(MeasureError):
+        passband.cold_figures({name: values[short] for name, values in table.items()})
+
+
+def test_cold_deck_runs_cold_at_the_top_of_the_supply_in_the_2m_range(monkeypatch):
+    from ossicle import simulate
+    asked = {}
+    monkeypatch.setattr(simulate, "header", lambda **conditions: asked.update(conditions) or "")
+    monkeypatch.setattr(simulate, "netlist", lambda: "")
+    monkeypatch.setattr(simulate, "levels", lambda: "")
+    deck = passband.cold_deck(6)
+    assert asked == {"temp": -40, "vdd": 1.98}
+    assert "vrange range_source 0 pwl(0 {vdd})" in deck
+    assert "vhold hold_source 0 pwl(0 {vdd} 4.1e-06 {vdd} 4.1001e-06 0)" in deck
+    assert "vtrim0 trim0_source 0 pwl(0 0)" in deck and "vtrim1 trim1_source 0 pwl(0 {vdd})" in deck
+    assert "vtrim2 trim2_source 0 pwl(0 {vdd})" in deck and "vtrim3 trim3_source 0 pwl(0 0)" in deck
+    assert f".tran 2n {passband.COLD_STOP:.6g}" in deck
+
+
+@pytest.mark.parametrize("arguments, runs", [({}, ["tones"]), ({"cold": True}, ["tones", "cold"])])
+def test_cold_run_takes_the_trim_code_only_when_asked(monkeypatch, tmp_path, capsys, arguments, runs):
+    from ossicle import simulate
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    calls = fake_runs(monkeypatch, 24.6)
+    monkeypatch.setattr(passband, "hd3_figures", lambda table: {"hd3_output_mvpp": 201.0, "hd3_dbc": -70.0})
+    monkeypatch.setattr(passband.measure, "bandwidth_first_order", lambda tones, gains: 1e6)
+    decks = []
+
+    def run(deck, folder, name, required=(), pauses=0):
+        decks.append(deck)
+        calls.append(("cold", None, name))
+        return cold_table(26.2, 0.068)
+
+    monkeypatch.setattr(passband, "cold_deck", lambda code: f"cold at code {code}")
+    monkeypatch.setattr(simulate, "run", run)
+    assert passband.main(**arguments) == 0
+    assert [name for _, _, name in calls if not name.startswith("trim")] == runs
+    printed = capsys.readouterr().out
+    if "cold" in runs:
+        assert decks == ["cold at code 6"]
+        assert "gain_cold_db = 26.2" in printed and "cm_error_cold_mv = 68" in printed
+    else:
+        assert "cold" not in printed

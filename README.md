@@ -161,10 +161,14 @@ on, and reads the products over 8 us. It was run at tt only, on the extracted co
 On the schematic of revision 694a533, the resized transconductor without tails, it had read -74.0 and -56.7 dBc
 of IM3 and -78.4 and -48.9 dBc of IM2.
 
-`make crossings` runs the shortest bench of each block and the passband at the 15 crossed corners of
-`corners/crossings.toml` (ss at 85 C and 1.62 V, ff at 85 C and 1.62 V and at -40 C and 1.98 V, sf and fs
-at both ends of supply and temperature, tt with resistors and capacitors high and low, ss with them low and
-ff with them high). It has not been run yet, so there is no table of it.
+`make crossings` runs the shortest bench of each block and the passband at the 17 crossed corners of
+`corners/crossings.toml` (ss at 85 C and 1.62 V, ff at 85 C and 1.62 V, tt, ss and ff at -40 C and 1.98 V,
+sf and fs at both ends of supply and temperature, tt with resistors and capacitors high and low, ss with them
+low and ff with them high). It has not been run yet, so there is no table of it. At -40 C and 1.98 V the bias
+oscillates, because the start-up sense device of replica_bias cannot hold its node low and the kick stays on,
+and the gain and output CM rows fail there: the passband's run at -40 C and 1.98 V with the trim of each
+process (rows `gain_cold` and `cm_error_cold`) read 26.61, 25.48 and 27.51 dB and 44.3, 15.8 and 34.1 mV at
+tt, ss and ff on the extracted core (`signoff sim signoff/channel.toml passband`).
 
 ## Drawn core
 
