@@ -114,8 +114,8 @@ Bias generator
 --------------
 
 Start-up load model fault
-   A pMOS load of W = 0.42 um and L = 20 um fails at ss and -40 C with the same model fault as above. It is
-   now two devices of L = 6 um in series.
+   A pMOS load of W = 0.42 um and L = 20 um fails at ss and -40 C with the same model fault as above. The
+   load is made of devices of L = 6 um in series instead.
 
 Start-up stuck at slow_cold
    A strong kick device from the mirror node to the reference gate made a second equilibrium at 74 nA, too
@@ -125,6 +125,33 @@ Oscillation without compensation
    Without the mirror-gate capacitor the reference does not settle at tt (period-averaged current between
    3.4 and 8.4 uA), as the design review predicted. 6.3 pF puts the mirror pole 6.6 times below the loop
    limit at every corner. A planted fault removes it and the reference bench must fail.
+
+Start-up kick left on when cold at a high supply
+   The locked corners pair -40 C with 1.62 V and 1.98 V with 85 C, and no bench ran cold at a high supply.
+   There the bias did not settle. With the trim of 27 C and 1.8 V held, the passband's run at -40 C and
+   1.98 V in the 2 MHz range read 26.61, 25.48 and 27.51 dB at 250 kHz and an output CM up to 44.3, 15.8 and
+   34.1 mV from vcm at tt, ss and ff, against 23 to 25 dB and 40 mV (``signoff sim signoff/channel.toml
+   passband`` on the extracted core of revision 2445fc2). In a copy of the reference deck with a 6 uA, 10 ns
+   kick of the mirror added 2.75 us after en, run on the schematic at tt, ss, ff, sf and fs at -40, 27 and
+   85 C and 1.62, 1.8 and 1.98 V, the start-up node ended above 0.3 V at 11 of the 45 conditions, all at
+   -40 C or with fs at 1.98 V, and at five of them (ff, fs, ss and tt at -40 C and 1.98 V, fs at -40 C and
+   1.8 V) vcmc_nom swung by 13 to 24 mV in 62.5 ns means, in a relaxation cycle of about 190 ns with the
+   start node and the kick.
+
+   The sense device (W = 2 um, L = 0.5 um) sat on the gate of the reference diode (L = 4 um). At the same
+   gate voltage it passes about 0.3 of a diode unit's current at 27 C and 0.2 at -40 C, so at -40 C it
+   sank about 0.8 uA, while its load of two long pMOS with the supply across them passes 0.95 uA at 1.8 V
+   and 1.44 uA at 1.98 V (1.6 uA at ff). The start node then rose, and the kick device fed the mirror.
+
+   The sense device is now a unit of the reference diode (W = 12 um, L = 4 um), drawn in the reference's
+   row in place of its left dummy, so it sinks the reference current itself, 3.6 to 5.5 uA over the same
+   45 conditions. The load has a third pMOS of L = 6 um in series and passes at most 1.07 uA. In the same
+   copy of the deck the start node then ended at 4 to 15 mV at all 45 conditions, and the kick left 6 to
+   13 % of its peak after 1 us. On the extracted core with this repair the run at -40 C and 1.98 V read
+   24.61, 24.66 and 24.60 dB and 1.24, 1.00 and 0.52 mV at tt, ss and ff. At the three corners the other
+   passband figures moved by 0.012 dB or less in gain, 2.1 kHz or less in bandwidth and 0.02 mV or less in
+   output CM, and HD3 by up to 1.3 dB (-72.7 to -74.0 dBc at fast_hot), all with the trim codes of before
+   (``signoff sim signoff/channel.toml passband``). ``startup`` at slow_cold read 14.5 us, as before.
 
 Trim step
    A DAC law of (27 + k) / (43 - k) gave a 0.41 dB step at tt. It is now (31 + k) / (47 - k), 0.36 dB.
@@ -282,11 +309,11 @@ Extracted core in the channel benches
    Magic's extraction of the drawn blocks is flat, with every unit and dummy its own device (126 devices in
    gm_cell, 66 in cmfb and 431 in replica_bias). ``make reduced`` takes it from ``signoff extract``, and
    ``ossicle/reduce.py`` merges the units of equal model, size and nets into one instance with m and mult
-   set to their count. That gives 36, 48 and 109 instances, the counts that netgen reports after merging.
+   set to their count. That gives 36, 48 and 110 instances, the counts that netgen reports after merging.
    The kit's MOSFET subcircuits take ad, as, pd and ps per unit and m repeats them, so each group carries
    the mean of its units' areas and every net keeps the junction area of the flat netlist. Devices with
    every terminal on one net are dropped, which removes the dummy units, the MIM units of the dummy rings
-   and the tap-ring diffusion that Magic puts on them. All 907 wiring capacitors are kept. Where exactly
+   and the tap-ring diffusion that Magic puts on them. All wiring capacitors are kept. Where exactly
    one schematic instance has a group's model, size and nets, the group takes its name, so that probes
    such as those of ``trim_law`` still reach the replicas. The drawn blocks no longer carry estimated wire
    loads. The inputs of gm_cell now carry 1.06 pF each, mostly the metal3 bottom plates of the coupling

@@ -124,7 +124,7 @@ set code_well {16 23.9 56 31.8}
 set tail_well {-45 86.2 5 100.7}
 set mirror_well {-83.6 102.6 49.1 112.5}
 set cm_well {-82.8 114.4 40.3 124.3}
-set switch_well {-72 135.6 10 156.1}
+set switch_well {-79.2 135.6 10 156.1}
 set replica_well {-58.2 69.8 -21.8 84.3}
 set balance_well {-16 69.8 6 84.3}
 
@@ -154,7 +154,7 @@ foreach {name y} {
     i.vss 33.8 i.sense_tail 34.6 i.vgn 35.4 i.sense_load 36.2 i.vcmc_nom 37.0
     ig.balance 38.4 ig.vcm 39.0
     g.vss 41.0 g.replica_n_tail 42.3 g.sink_p_tail 43.6 g.balance_tail_n 44.9 g.sense_tail 46.2 g.vgp 47.5
-    g.source 48.8 g.mirror 50.1 g.gate_ref 51.4
+    g.source 48.8 g.mirror 50.1 g.gate_ref 51.4 g.start 52.05
     gv.vbn 53.5
     h.vss 55.5 h.replica_n_tail 57.2 h.vbn 58.9 h.sink_p_tail 60.6 h.vbp 62.3 h.balance_tail_n 64.0
     h.balance 65.7
@@ -165,7 +165,7 @@ foreach {name y} {
     ev.vbp 99.9
     c.vdd 103.5 c.gate_ref 104.7 c.dac_in 105.9 c.vbn 107.1 c.vgn 108.3 c.dac_out 109.5 c.mirror 110.7
     d.vdd 115.6 d.balance 117.4 d.vgp 119.2 d.sense_load 121.0 d.vcmc_nom 122.6
-    jb.en_b 125.9 jb.en 126.5 jb.gate_ref 127.1 jb.hold 127.1 jb.start 127.7 jb.vcm_fast_b 127.7
+    jb.en_b 125.9 jb.en 126.5 jb.hold 127.1 jb.start 127.7 jb.vcm_fast_b 127.7
     jb.phia 128.3 jb.vcm_fast 128.3 jb.phib 128.9
     j.vss 135.3 j.sample 135.9 j.source 136.5 j.gate_ref 137.1 j.dac_in 137.7 j.vbn 138.3 j.vgn 138.9
     j.vcm_fast 138.9 j.vcm 139.5 j.start 140.1 j.vcm_bottom 140.7 j.fast_bottom 141.3 j.fast_mid 141.9
@@ -224,7 +224,7 @@ foreach {name generator parameters} [list \
 set switches {
     replica_bias_switch_n {n 0.42 0.15} replica_bias_switch_p {p 0.42 0.15}
     replica_bias_inverter_p {p 0.84 0.15} replica_bias_nand {n 0.84 0.15}
-    replica_bias_wide_n {n 2 0.15} replica_bias_start_sense {n 2 0.5} replica_bias_start_kick {n 0.42 1}
+    replica_bias_wide_n {n 2 0.15} replica_bias_start_kick {n 0.42 1}
     replica_bias_start_load {p 0.42 6} replica_bias_vcm_on_p {p 4 0.15} replica_bias_fast_on_n {n 5 0.15}
     replica_bias_fast_on_p {p 5 0.15} replica_bias_fast_share {lvt 3 0.15}
 }
@@ -318,14 +318,15 @@ row i replica_bias_sense DABD 3.4 18.4 [expr {$sense_y + 0.75}] $sense_shape \
 
 # nMOS tails at vbn, beside the reference
 # r replica_n, s sink_p, b balance_tail_n, t sense_tail, v sink_vgp. The reference's diode R sits between
-# its four wide units W.
+# its four wide units W, and the start-up sense S, a unit of that diode, takes the place of the left dummy.
 row g replica_bias_tail [mirrored rsvbvtvbvsr ""] 5.2 -24.8 $tail_y $unit_n_shape {
     r {vss replica_n_tail gv.vbn} s {vss sink_p_tail gv.vbn} b {vss balance_tail_n gv.vbn}
     t {vss sense_tail gv.vbn} v {vss vgp gv.vbn}
 } vss
-row g replica_bias_tail DWWRWWD 5.2 56.6 $tail_y $unit_n_shape {
-    R {vss gate_ref gate_ref} W {source mirror gate_ref}
+row g replica_bias_tail SWWRWWD 5.2 56.6 $tail_y $unit_n_shape {
+    R {vss gate_ref gate_ref} W {source mirror gate_ref} S {vss start gate_ref}
 } vss
+riser 43.145 {g.start j.start}
 
 # lvt copies of the input unit at vgn
 row h replica_bias_input [mirrored RSBBSR ""] 5.2 -24.8 $top_y $unit_n_shape {
@@ -365,7 +366,8 @@ row d replica_bias_cm [mirrored cldc ""] 5.2 12.8 $cm_y $cm_shape {
 set n $switch_n_top
 set p $switch_p_bottom
 foreach {cell x edge left right gate} [list \
-    replica_bias_start_load -66.0 $p j.vdd "" jt.en_b \
+    replica_bias_start_load -73.4 $p j.vdd "" jt.en_b \
+    replica_bias_start_load -66.0 $p "" "" jt.en_b \
     replica_bias_start_load -58.6 $p "" j.start jt.en_b \
     replica_bias_switch_n -53.0 $n j.gate_ref j.vss jb.en_b \
     replica_bias_switch_p -51.6 $p j.mirror j.vdd jt.en \
@@ -379,7 +381,6 @@ foreach {cell x edge left right gate} [list \
     replica_bias_switch_p -40.4 $p j.vcmc_nom j.vdd jt.en \
     replica_bias_switch_n -39.0 $n j.vcm j.vss jb.en_b \
     replica_bias_switch_n -36.2 $n j.start j.vss jb.en_b \
-    replica_bias_start_sense -33.4 $n j.start j.vss jb.gate_ref \
     replica_bias_start_kick -30.6 $n j.mirror j.vss jb.start \
     replica_bias_wide_n -27.8 $n j.source j.sample jb.phia \
     replica_bias_wide_n -25.0 $n j.sample j.vss jb.phib \
@@ -409,6 +410,7 @@ foreach {cell x edge left right gate} [list \
 }
 
 # series joints of the start loads and of the NAND's nMOS
+hwire metal1 -70.37 -69.03 [expr {$p + 0.21}] 0.42
 hwire metal1 -62.97 -61.63 [expr {$p + 0.21}] 0.42
 hwire metal1 -21.895 -20.705 [expr {$n - 0.21}] 0.42
 

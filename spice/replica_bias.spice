@@ -38,11 +38,12 @@ xsmooth source vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=16 mult=16
 xcomp mirror vdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=5 mult=5
 
 * start-up
-* two in series under a microamp, because the l = 20 bin fails at ss and -40 c
-xstart_load0 start_mid en_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xstart_load1 start en_b start_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* sinks far more than the load once the reference runs
-xstart_sense start gate_ref vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* three in series keep the load near 1 ua at 1.98 v, because the l = 20 bin fails at ss and -40 c
+xstart_load0 start_mid0 en_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xstart_load1 start_mid1 en_b start_mid0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xstart_load2 start en_b start_mid1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* a unit of the reference diode, so it sinks the reference current, over three times the load, at every corner
+xstart_sense start gate_ref vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * pulls the mirror down, limited to tens of microamps
 xstart_kick mirror start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * minimum size

@@ -164,11 +164,7 @@ of IM3 and -78.4 and -48.9 dBc of IM2.
 `make crossings` runs the shortest bench of each block and the passband at the 17 crossed corners of
 `corners/crossings.toml` (ss at 85 C and 1.62 V, ff at 85 C and 1.62 V, tt, ss and ff at -40 C and 1.98 V,
 sf and fs at both ends of supply and temperature, tt with resistors and capacitors high and low, ss with them
-low and ff with them high). It has not been run yet, so there is no table of it. At -40 C and 1.98 V the bias
-oscillates, because the start-up sense device of replica_bias cannot hold its node low and the kick stays on,
-and the gain and output CM rows fail there: the passband's run at -40 C and 1.98 V with the trim of each
-process (rows `gain_cold` and `cm_error_cold`) read 26.61, 25.48 and 27.51 dB and 44.3, 15.8 and 34.1 mV at
-tt, ss and ff on the extracted core (`signoff sim signoff/channel.toml passband`).
+low and ff with them high). It has not been run yet, so there is no table of it.
 
 ## Drawn core
 
@@ -186,14 +182,14 @@ in the `.ci/run` on revision f824e7d it ended SIGNOFF PASS with:
 |---|---|---|---|---|
 | gm_cell | 71510 | 0, 0 | match, 36 devices after merging | 2957 |
 | cmfb | 2247 | 0, 0 | match, 48 devices after merging | 119 |
-| replica_bias | 75794 | 0, 0 | match, 109 devices after merging | 4749 |
+| replica_bias | 75794 | 0, 0 | match, 110 devices after merging | 4782 |
 
 Every channel bench simulates the extraction of the core. `make reduced` takes Magic's flat netlist of each
 drawn block through `signoff extract layout/extract.toml` (a configuration of the drawn blocks without an
 extraction of their own) into `build/flat/`, and `ossicle/reduce.py` merges its parallel units of equal model,
 size and nets into one instance with m and mult set to their count, keeping every net's junction area and all
-907 wiring capacitors and dropping the devices with every terminal on one net (the dummies). That leaves 36,
-48 and 109 instances, the counts that netgen reports after merging, and the `extracted` key of each drawn cell
+913 wiring capacitors and dropping the devices with every terminal on one net (the dummies). That leaves 36,
+48 and 110 instances, the counts that netgen reports after merging, and the `extracted` key of each drawn cell
 gives the result to signoff, which checks it against the schematic. The drawn blocks carry no estimated wire
 loads any more. A 4.5 us filter transient at tt (revision 19226ab, two runs side by side at a time) took 236
 CPU s on the reduced extraction, 472 s on the flat one and 213 s on the schematic with estimated wire loads,
