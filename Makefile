@@ -9,7 +9,7 @@ CORNER   ?= tt
 
 export TMPDIR := /tmp
 
-.PHONY: all rtl layout reduced layout-plot function bench unit records cm-mismatch trim-law crossings test signoff plots clean
+.PHONY: all rtl layout reduced layout-plot function bench unit records cm-mismatch trim-law crossings bias-grid test signoff plots clean
 
 all: function
 
@@ -141,6 +141,15 @@ crossings: rtl
 	    > build/crossings/$$bench.log 2>&1 || status=1; \
 	  grep -E "^($$bench [a-z_]+:|row )" build/crossings/$$bench.log; \
 	done; exit $$status
+
+# the reference bench from en over the supply and temperature ranges at each process, a record kept in the
+# README
+bias-grid:
+	@mkdir -p build/records
+	@status=0; signoff sim corners/bias_grid.toml reference -j $(JOBS) --out build/records/bias_grid \
+	    > build/records/bias_grid.log 2>&1 || status=1; \
+	  grep -E "^(reference [a-z_]+|row )" build/records/bias_grid.log; \
+	  ! grep -qE "^row .*(missed|not measured)" build/records/bias_grid.log && exit $$status
 
 # At most four simulations at once: with 8 to 12 sharing 8 cores, a filter transient took about half
 # as much CPU again as on a machine running four.

@@ -47,12 +47,12 @@ cphase2_b phi2_b 0 60f
 cphase3_b phi3_b 0 80f
 cphase4_b phi4_b 0 60f
 
-.save v(vbn) v(vbp) v(vgn) v(vgp) v(vcmc_nom) v(vcm) i(vreference)
+.save v(vbn) v(vbp) v(vgn) v(vgp) v(vcmc_nom) v(vcm) i(vreference) v(xbias.start)
 .tran 2n 4u
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata reference.txt v(vbn) v(vbp) v(vgn) v(vgp) v(vcmc_nom) v(vcm) i(vreference)
+wrdata reference.txt v(vbn) v(vbp) v(vgn) v(vgp) v(vcmc_nom) v(vcm) i(vreference) v(xbias.start)
 .endc
 .end

@@ -147,7 +147,7 @@ Start-up kick left on when cold at a high supply
    row in place of its left dummy, so it sinks the reference current itself, 3.6 to 5.5 uA over the same
    45 conditions. The load has a third pMOS of L = 6 um in series and passes at most 1.07 uA. In the same
    copy of the deck the start node then ended at 4 to 15 mV at all 45 conditions, and the kick left 6 to
-   13 % of its peak after 1 us. On the extracted core with this repair the run at -40 C and 1.98 V read
+   13 % of its peak after 1 us. On the extracted core of revision efa56ac the run at -40 C and 1.98 V read
    24.61, 24.66 and 24.60 dB and 1.24, 1.00 and 0.52 mV at tt, ss and ff. At the three corners the other
    passband figures moved by 0.012 dB or less in gain, 2.1 kHz or less in bandwidth and 0.02 mV or less in
    output CM, and HD3 by up to 1.3 dB (-72.7 to -74.0 dBc at fast_hot), all with the trim codes of before
@@ -634,5 +634,18 @@ Trim reading at tt not taken from the tones
    the trim run at code 7 keeps code 7 (passband at tt on revision 19226ab), and the third tones run made
    the bench cost 2418 CPU s at tt. The two tones read the gain apart by a few hundredths of a decibel,
    enough to move the code where the gain sits near the boundary between two codes, so the trim reading
-   moved the trimmed gain at tt by a code. Both cuts were dropped, and the trim reads every code in a trim
-   run of its own, as the production trim does.
+   moved the trimmed gain at tt by a code. Both cuts were dropped, and the trim reads its codes with its own
+   tone in the trim run, as the production trim does.
+
+Cold run against the CI budget
+   The passband's run at -40 C and 1.98 V takes 9.1 us of filter transient a corner, and at ff its CPU per
+   simulated microsecond was about a third above the tones run's beside it (runs of revisions 2445fc2 and
+   efa56ac, six to eight simulations on 8 cores). At the three corners it would add about 27 CPU minutes
+   to the 194 of the ``.ci/run`` of revision f824e7d. CI therefore reads it at tt alone (``cold`` in the
+   ``[vars]`` of ``signoff/channel.toml``), and ss and ff at -40 C and 1.98 V stand as crossed corners. The
+   trim also reads both codes in one run now, as the plan has it: code 8 from 4.1 to 8.1 us, then a pause
+   that writes the code the law predicts onto the trim sources under a 0.5 us hold, and the second code
+   from 9.6 us. Where the law keeps code 8 the run ends at the pause. That replaces the second trim run's
+   8.1 us with 5.5 us at tt and fast_hot. On revision efa56ac's circuits it read the second code at
+   24.2461 dB at tt and 24.1950 dB at fast_hot, against 24.2473 and 24.1964 dB in a run of its own, with
+   code 8 the same to the last digit.

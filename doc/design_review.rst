@@ -85,14 +85,14 @@ cm_mismatch bench is a record of its own, run by ``make cm-mismatch``.
      - Minor
      - Make targets for sf, fs, ff at -40 C and ss at 85 C.
      - ``make crossings`` runs the shortest bench of each block (offset, reference, phases, cmstep) and
-       ``passband`` at the 15 crossed corners of ``corners/crossings.toml``. It has not been run yet.
+       ``passband`` at the 17 crossed corners of ``corners/crossings.toml``. It has not been run yet.
    * - DR10
      - Switched-capacitor reference oscillates with its smoothing capacitor.
      - Blocker
      - 6.3 pF on the mirror gate puts the mirror pole 6.6 times below the loop limit at every corner.
      - ``startup`` from both ramps and from en at every corner, with a kick of the mirror node after
-       settling whose decay is printed. The planted fault removes the capacitor, and the ``reference``
-       bench then fails at tt.
+       settling whose decay is printed. The planted fault removes the capacitor, and the fast-ramp start of
+       ``startup`` then fails at tt.
    * - DR11
      - Gate-bias element does not hold the gate at its bias line.
      - Major
@@ -108,9 +108,9 @@ cm_mismatch bench is a record of its own, run by ``make cm-mismatch``.
      - Bench list needed about three CPU hours.
      - Major
      - One trim per corner at 27 C and 1.8 V, both cmstep codes in one run, the fault aimed at the
-       ``reference`` bench at tt.
-       The trim measures code 8 and the predicted code in two short runs, each 9 us from en, rather than
-       in one run with the code changed under a short hold.
+       fast-ramp start of ``startup`` at tt.
+       The trim measures code 8 and the predicted code in one run, with the code changed under a short
+       hold.
      - CI prints its wall time; CPU per simulated microsecond is in the README. The offset samples are
        operating points of gm_cell alone with replica bias lines. The cm_mismatch samples start the
        reference from en through its start-up branch, not from .nodeset, because the switched source node
@@ -450,3 +450,9 @@ filter at tt, gave the findings below. Each names the run that now covers it.
        fails without one. The simulation tests fail without ngspice. Records not run on the present
        circuits stand in ``signoff/pending``.
      - The README's record tables; ``signoff/pending``.
+   * - DR25
+     - Cold at 1.98 V the start-up sense device could not hold its node low, the kick stayed on and the
+       bias oscillated.
+     - Major
+     - Sense device a unit of the reference diode; load of three pMOS.
+     - ``gain_cold``, ``cm_error_cold`` at tt; ``make bias-grid``.

@@ -30,6 +30,17 @@ def code_sources(segments):
     return "".join(lines)
 
 
+def code_alters(segments, vdd):
+    """ngspice alter commands that give the trim bit sources the levels of (time, code) segments."""
+    lines = []
+    for bit in range(4):
+        values = [0.0, vdd * ((segments[0][1] >> bit) & 1)]
+        for (time, new), (_, old) in zip(segments[1:], segments[:-1]):
+            values += [time, vdd * ((old >> bit) & 1), time + EDGE, vdd * ((new >> bit) & 1)]
+        lines.append(f"alter @vtrim{bit}[pwl] = [ {_numbers(values)} ]")
+    return lines
+
+
 def tone_elements(tones):
     """Sources of the differential tones, as (tone index, name, nodes, kind, values) a side.
 
@@ -102,10 +113,13 @@ def tone_alters(tones, index):
 
 
 def pause_commands(pause):
+    """Commands of a pause (time, commands), or (time, commands, vector) where the run resumes only while
+    the vector the commands set is non-zero."""
     if pause is None:
         return []
-    time, commands = pause
-    return [f"stop when time = {time:.6g}", "run", *commands, "resume"]
+    time, commands, *condition = pause
+    resume = [f"if {condition[0]}", "resume", "end"] if condition else ["resume"]
+    return [f"stop when time = {time:.6g}", "run", *commands, *resume]
 
 
 def filter_deck(title, *, stop, enable_at, hold, codes, range_2m, tones, saves, table, extra="", nodeset="",

@@ -30,20 +30,27 @@ HOLDS = [(0, 1), (RELEASE_AT, 0), (READY_AT + WINDOW, 1), (HD3_RELEASE_AT, 0), (
          (TONES_2M_RELEASE_AT, 0)]
 WINDOWS = [(READY_AT, READY_AT + WINDOW), (HD3_AT, HD3_AT + WINDOW), (TONES_2M_AT, TONES_2M_AT + WINDOW)]
 
-# the trim runs at 27 C, where the bias and the sense-capacitor precharge settle within 2.5 us of en at
-# tt (4.5 us only at -40 C), so their hold is a microsecond shorter
+# The trim runs at 27 C, where the bias and the sense-capacitor precharge settle within 2.5 us of en at
+# tt (4.5 us only at -40 C), so its hold is a microsecond shorter. It pauses after reading code 8, sets the
+# code that the law predicts under a short hold and reads it, as a tester does on one power-up, and ends
+# at the pause when the law keeps code 8.
 TRIM_RELEASE_AT = 3.1e-6
 TRIM_READY_AT = TRIM_RELEASE_AT + SETTLE
-TRIM_STOP = TRIM_READY_AT + WINDOW + 20e-9
+TRIM_PAUSE_AT = TRIM_READY_AT + WINDOW
+TRIM_SECOND_RELEASE_AT = TRIM_PAUSE_AT + REHOLD
+TRIM_SECOND_AT = TRIM_SECOND_RELEASE_AT + SETTLE
+TRIM_STOP = TRIM_SECOND_AT + WINDOW + 20e-9
 TRIM_TEMP = 27
 TRIM_VDD = 1.8
+TRIM_PEAK = 10e-3
+CODE_LINE = re.compile(r"^\* code = (.*)$", re.MULTILINE)
 
 # cold end of the temperature range at the top of the supply range, held at the corner's trim code: the
 # 250 kHz gain and output CM of the 2 MHz range after the hold of the tones run
 COLD_TEMP = -40
 COLD_VDD = 1.98
 COLD_STOP = READY_AT + WINDOW + 20e-9
-TRIM_PEAK = 10e-3
+
 TONE_PEAK = 1.5e-3
 TONES_1M = [250e3, 750e3, 1.0e6, 1.25e6, 1.5e6]
 TONES_2M = [250e3, 1.5e6, 2.0e6, 2.5e6, 3.0e6]
@@ -59,12 +66,49 @@ GAIN_LINE = re.compile(r"^\* gain_db = (.*)$", re.MULTILINE)
 SHELL_UNSAFE = re.compile(r"[^\w./+-]")
 
 
-def trim_deck(name, code):
+def shell_python(name):
+    """The interpreter for an ngspice shell line, which strips quotes and takes & as its own."""
+    python = sys.executable
+    if not python or SHELL_UNSAFE.search(python) or SHELL_UNSAFE.search(name):
+        raise MeasureError(f"{python!r} or {name!r} can't be passed on an ngspice shell line")
+    return python
+
+
+def trim_deck(name="trim"):
+    """The trim run; its pause writes the script that sets the predicted code and says whether to go on."""
+    python = shell_python(name)
+    pause = (TRIM_PAUSE_AT, [f"wrdata {name}_part.txt " + " ".join(SAVES),
+                             f"shell {python} -m ossicle.passband trim-code {name}_part.txt {name}_code.cir",
+                             f"source {name}_code.cir"], "second")
+    hold = [(0, 1), (TRIM_RELEASE_AT, 0), (TRIM_PAUSE_AT, 1), (TRIM_SECOND_RELEASE_AT, 0)]
+    tones = [(bench.TONE_HZ, TRIM_PEAK, TRIM_RELEASE_AT, TRIM_PAUSE_AT),
+             (bench.TONE_HZ, TRIM_PEAK, TRIM_SECOND_RELEASE_AT, None)]
     return decks.filter_deck(
-        f"ossicle-channel passband {name}",
-        stop=TRIM_STOP, enable_at=ENABLE_AT, hold=[(0, 1), (TRIM_RELEASE_AT, 0)], codes=[(0, code)],
-        range_2m=False, tones=[(bench.TONE_HZ, TRIM_PEAK, TRIM_RELEASE_AT, None)], saves=SAVES, table=name,
-        temp=TRIM_TEMP, vdd=TRIM_VDD)
+        f"ossicle-channel passband {name}", stop=TRIM_STOP, enable_at=ENABLE_AT, hold=hold,
+        codes=[(0, trim.NOMINAL_CODE)], range_2m=False, tones=tones, saves=SAVES, table=name, temp=TRIM_TEMP,
+        vdd=TRIM_VDD, pause=pause)
+
+
+def trim_code_script(table):
+    """ngspice script that sets the code the law predicts from code 8's gain, and whether the run goes on."""
+    predicted = trim.predict(tone_gain(table, bench.TONE_HZ, TRIM_READY_AT))
+    second = int(predicted != trim.NOMINAL_CODE)
+    lines = ["*ng_script", f"* code = {predicted}", f"let second = {second}"]
+    if second:
+        segments = [(0, trim.NOMINAL_CODE), (TRIM_PAUSE_AT, predicted)]
+        lines += decks.code_alters(segments, TRIM_VDD)
+    return "\n".join(lines) + "\n"
+
+
+def stated_code(path):
+    """The code that a trim run's pause set, as its script states it."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file, so the trim run set no code")
+    found = CODE_LINE.findall(path.read_text())
+    if len(found) != 1 or not found[0].isdigit():
+        raise MeasureError(f"{path}: {found!r} where one code was written")
+    return int(found[0])
 
 
 def cold_deck(code):
@@ -90,10 +134,7 @@ def tones_deck(code, name="tones", hd3_peak=None):
     """The tones at the corner; without hd3_peak the HD3 tone starts at zero and is sized at the pause."""
     pause = None
     if hd3_peak is None:
-        # ngspice strips quotes from a shell line and takes & as its own, so the line holds plain words only
-        python = sys.executable
-        if not python or SHELL_UNSAFE.search(python) or SHELL_UNSAFE.search(name):
-            raise MeasureError(f"{python!r} or {name!r} can't be passed on an ngspice shell line")
+        python = shell_python(name)
         pause = (PAUSE_AT, [f"wrdata {name}_part.txt " + " ".join(SAVES),
                             f"shell {python} -m ossicle.passband hd3-tone {name}_part.txt {name}_hd3.cir",
                             f"source {name}_hd3.cir"])
@@ -153,9 +194,19 @@ def check_hd3_swing(figures):
         raise MeasureError(f"HD3 read at {figures['hd3_output_mvpp']:.4g} mVpp, below {HD3_MIN_MVPP:g} mVpp")
 
 
-def trim_gain(folder, name, code):
-    table = simulate.run(trim_deck(name, code), folder, name, SAVES)
-    return tone_gain(table, bench.TONE_HZ, start=TRIM_READY_AT)
+def trim_run(folder, name="trim"):
+    """Gain at code 8, the predicted code and its gain, from one trim run."""
+    for stale in (folder / f"{name}_part.txt", folder / f"{name}_code.cir"):
+        stale.unlink(missing_ok=True)
+    table = simulate.run(trim_deck(name), folder, name, SAVES, pauses=1)
+    nominal = tone_gain(table, bench.TONE_HZ, TRIM_READY_AT)
+    predicted = trim.predict(nominal)
+    stated = stated_code(folder / f"{name}_code.cir")
+    if stated != predicted:
+        raise MeasureError(f"{name}: the pause set code {stated} where the run predicts {predicted}")
+    if predicted == trim.NOMINAL_CODE:
+        return nominal, predicted, nominal
+    return nominal, predicted, tone_gain(table, bench.TONE_HZ, TRIM_SECOND_AT)
 
 
 def tones_run(folder, code, name):
@@ -179,18 +230,18 @@ def vcm_at_release(table):
 
 def trimmed_tones(folder):
     """Production trim, then the tones run at the chosen code: (trim figures, table of that run)."""
-    nominal = trim_gain(folder, f"trim_code{trim.NOMINAL_CODE}", trim.NOMINAL_CODE)
-    predicted = trim.predict(nominal)
-    measured = nominal if predicted == trim.NOMINAL_CODE else trim_gain(folder, f"trim_code{predicted}", predicted)
+    nominal, predicted, measured = trim_run(folder)
     code, expected = trim.choose(predicted, measured)
     figures = {"trim_gain_code8_db": nominal, "trim_predicted_code": predicted, "trim_gain_predicted_db": measured,
                "trim_code": code, "trim_expected_db": expected}
     return figures, tones_run(folder, code, "tones")
 
 
-def main(cold=False):
+def main(cold_corners=()):
+    """The passband at the corner, and the trimmed channel at -40 C and 1.98 V where the corner is listed."""
     try:
         folder = Path(simulate.environment("SIGNOFF_DIR"))
+        cold = simulate.environment("SIGNOFF_CORNER") in cold_corners
         figures, table = trimmed_tones(folder)
 
         # tones at the corner
@@ -213,6 +264,17 @@ def main(cold=False):
     return 0
 
 
+def trim_code(part, script):
+    """Called by a paused trim run: writes the script that sets the predicted code; no script on failure."""
+    try:
+        text = trim_code_script(read_table(part, required=SAVES))
+    except (MeasureError, WaveformError, TrimError, OSError) as error:
+        print(f"passband trim-code: {error}", file=sys.stderr)
+        return 1
+    Path(script).write_text(text)
+    return 0
+
+
 def hd3_tone(part, script):
     """Called by a paused tones run: writes the script that sizes its HD3 tone; no script on failure."""
     try:
@@ -227,7 +289,10 @@ def hd3_tone(part, script):
 if __name__ == "__main__":
     if sys.argv[1:2] == ["hd3-tone"] and len(sys.argv) == 4:
         sys.exit(hd3_tone(*sys.argv[2:]))
-    if sys.argv[1:] not in ([], ["--cold"]):
-        print("usage: python3 -m ossicle.passband [--cold | hd3-tone PART SCRIPT]", file=sys.stderr)
+    if sys.argv[1:2] == ["trim-code"] and len(sys.argv) == 4:
+        sys.exit(trim_code(*sys.argv[2:]))
+    if sys.argv[1:2] not in ([], ["--cold"]):
+        print("usage: python3 -m ossicle.passband [--cold CORNER ... | hd3-tone PART SCRIPT | trim-code PART SCRIPT]",
+              file=sys.stderr)
         sys.exit(2)
-    sys.exit(main(cold=sys.argv[1:] == ["--cold"]))
+    sys.exit(main(cold_corners=sys.argv[2:]))

@@ -24,6 +24,7 @@ SIGNALS = [
     ("v(vcmc_nom)", "vcmc_nom", VOLTAGE_TOLERANCE, False),
     ("v(vcm)", "vcm", VOLTAGE_TOLERANCE, False),
 ]
+START = "v(xbias.start)"
 
 
 def settling_times(table, start, stop, final=FINAL, span=AVERAGE):
@@ -53,13 +54,22 @@ def settling_times(table, start, stop, final=FINAL, span=AVERAGE):
     return times
 
 
+def start_node(table, stop, final=FINAL):
+    """Mean of the start-up node over the final window, which is near zero once the kick is off."""
+    if START not in table:
+        raise MeasureError(f"no column {START}")
+    return float(np.mean(measure.uniform(table["time"], table[START], stop - final, stop, 256)[1]))
+
+
 def main():
     try:
         folder = bench.run_folder()
-        table = read_table(folder / "reference.txt", required=["time"] + [column for column, *_ in SIGNALS])
-        times = settling_times(table, ENABLE_AT, float(table["time"][-1]))
+        table = read_table(folder / "reference.txt", required=["time", START] + [column for column, *_ in SIGNALS])
+        stop = float(table["time"][-1])
+        times = settling_times(table, ENABLE_AT, stop)
         figures = {f"settle_{name}_us": value * 1e6 for name, value in times.items()}
         figures["settle_us"] = max(times.values()) * 1e6
+        figures["start_mv"] = start_node(table, stop) * 1e3
         bench.print_figures(figures)
     except (MeasureError, WaveformError) as error:
         print(f"reference: {error}")

@@ -264,20 +264,128 @@ def fake_runs(monkeypatch, gain_at_code8):
         calls.append(("tones", code, name))
         return tone_table({frequency: gain(code) for frequency in passband.TONES_1M})
 
-    def trim_gain(folder, name, code):
-        calls.append(("trim", code, name))
-        return gain(code)
+    def trim_run(folder):
+        predicted = trim.predict(gain(trim.NOMINAL_CODE))
+        calls.append(("trim", predicted, "trim"))
+        return gain(trim.NOMINAL_CODE), predicted, gain(predicted)
 
     monkeypatch.setattr(passband, "tones_run", tones_run)
-    monkeypatch.setattr(passband, "trim_gain", trim_gain)
+    monkeypatch.setattr(passband, "trim_run", trim_run)
     return calls
 
 
-@pytest.mark.parametrize("gain, codes", [(24.2, [8]), (24.6, [8, 6]), (23.6, [8, 10])])
-def test_the_trim_runs_first_and_the_tones_once(monkeypatch, tmp_path, gain, codes):
+@pytest.mark.parametrize("gain, code", [(24.2, 8), (24.6, 6), (23.6, 10)])
+def test_the_trim_runs_first_and_the_tones_once(monkeypatch, tmp_path, gain, code):
     calls = fake_runs(monkeypatch, gain)
     figures, _ = passband.trimmed_tones(tmp_path)
-    assert calls == [("trim", code, f"trim_code{code}") for code in codes] + [("tones", figures["trim_code"], "tones")]
+    assert calls == [("trim", code, "trim"), ("tones", figures["trim_code"], "tones")]
+    assert figures["trim_predicted_code"] == code
+
+
+def trim_table(gain_code8, gain_second, stop=None):
+    """A trim run with code 8's gain in its first window and the second code's after the short hold."""
+    stop = passband.TRIM_STOP if stop is None else stop
+    time = np.linspace(0, stop, int(stop / 2e-9) + 1)
+    vin = 10e-3 * np.sin(2 * math.pi * 250e3 * (time - passband.TRIM_RELEASE_AT))
+    vin = np.where(time < passband.TRIM_RELEASE_AT, 0.0, vin)
+    gain = np.where(time < passband.TRIM_PAUSE_AT, 10 ** (gain_code8 / 20), 10 ** (gain_second / 20))
+    vout = gain * vin
+    return {"time": time, "v(inp)": 0.9 + vin / 2, "v(inn)": 0.9 - vin / 2, "v(outp)": 0.9 + vout / 2,
+            "v(outn)": 0.9 - vout / 2, "v(vcm)": np.full_like(time, 0.9)}
+
+
+def test_trim_deck_resumes_only_for_a_second_code(monkeypatch):
+    from ossicle import simulate
+    for name in ("header", "netlist", "levels"):
+        monkeypatch.setattr(simulate, name, lambda **_: "")
+    lines = passband.trim_deck().splitlines()
+    control = lines[lines.index(".control") + 1:lines.index(".endc")]
+    assert control[2:4] == ["stop when time = 8.1e-06", "run"]
+    assert control[4].startswith("wrdata trim_part.txt")
+    assert control[5].endswith("-m ossicle.passband trim-code trim_part.txt trim_code.cir")
+    assert control[6:] == ["source trim_code.cir", "if second", "resume", "end",
+                           "wrdata trim.txt " + " ".join(passband.SAVES)]
+    assert "vhold hold_source 0 pwl(0 {vdd} 3.1e-06 {vdd} 3.1001e-06 0 8.1e-06 0 8.1001e-06 {vdd} " \
+           "8.6e-06 {vdd} 8.6001e-06 0)" in lines
+    assert passband.TRIM_SECOND_AT - passband.TRIM_PAUSE_AT == pytest.approx(1.5e-6)
+
+
+def alter_levels(line):
+    values = [float(value) for value in line.split("= [")[1].rstrip("] ").split()]
+    return values[1::2]
+
+
+@pytest.mark.parametrize("gain, code", [(24.55, 7), (23.7, 9)])
+def test_trim_code_script_sets_the_predicted_code_under_the_hold(gain, code):
+    text = passband.trim_code_script(trim_table(gain, 0.0))
+    lines = text.splitlines()
+    assert lines[:3] == ["*ng_script", f"* code = {code}", "let second = 1"]
+    for bit, line in enumerate(lines[3:]):
+        assert line.startswith(f"alter @vtrim{bit}[pwl] = [ 0 ")
+        before = 1.8 * ((8 >> bit) & 1)
+        after = 1.8 * ((code >> bit) & 1)
+        assert alter_levels(line) == pytest.approx([before, before, after])
+        assert f" {passband.TRIM_PAUSE_AT:.6g} " in line
+    assert len(lines) == 7
+
+
+def test_trim_code_script_at_code_8_ends_the_run():
+    assert passband.trim_code_script(trim_table(24.1, 0.0)) == "*ng_script\n* code = 8\nlet second = 0\n"
+
+
+def test_trim_code_script_without_code_8_window_fails():
+    table = trim_table(24.1, 0.0)
+    short = table["time"] < passband.TRIM_READY_AT + 0.5 * passband.WINDOW
+    with pytest.raises(MeasureError):
+        passband.trim_code_script({name: values[short] for name, values in table.items()})
+
+
+def fake_trim_run(monkeypatch, tmp_path, table, script):
+    from ossicle import simulate
+
+    def run(deck, folder, name, required=(), pauses=0):
+        assert pauses == 1
+        if script is not None:
+            (folder / f"{name}_code.cir").write_text(script)
+        return table
+
+    monkeypatch.setattr(simulate, "run", run)
+    monkeypatch.setattr(passband, "trim_deck", lambda name="trim": "")
+
+
+def test_trim_run_reads_both_codes_in_their_windows(monkeypatch, tmp_path):
+    table = trim_table(24.55, 24.25)
+    fake_trim_run(monkeypatch, tmp_path, table, passband.trim_code_script(table))
+    nominal, predicted, measured = passband.trim_run(tmp_path)
+    assert (predicted, nominal, measured) == (7, pytest.approx(24.55, abs=0.01), pytest.approx(24.25, abs=0.01))
+
+
+def test_trim_run_that_keeps_code_8_ends_at_the_pause(monkeypatch, tmp_path):
+    table = trim_table(24.2, 0.0, stop=passband.TRIM_PAUSE_AT)
+    fake_trim_run(monkeypatch, tmp_path, table, passband.trim_code_script(table))
+    assert passband.trim_run(tmp_path) == (pytest.approx(24.2, abs=0.01), 8, pytest.approx(24.2, abs=0.01))
+
+
+@pytest.mark.parametrize("script", [None, "*ng_script\n* code = 6\nlet second = 1\n", "* code = seven\n"])
+def test_trim_run_fails_on_a_missing_wrong_or_garbled_code(monkeypatch, tmp_path, script):
+    fake_trim_run(monkeypatch, tmp_path, trim_table(24.55, 24.25), script)
+    with pytest.raises(MeasureError):
+        passband.trim_run(tmp_path)
+
+
+def test_trim_run_without_its_second_window_fails(monkeypatch, tmp_path):
+    table = trim_table(24.55, 24.25, stop=passband.TRIM_PAUSE_AT)
+    fake_trim_run(monkeypatch, tmp_path, table, passband.trim_code_script(table))
+    with pytest.raises(MeasureError):
+        passband.trim_run(tmp_path)
+
+
+def test_trim_code_command_writes_no_script_on_a_bad_part(tmp_path):
+    part = tmp_path / "trim_part.txt"
+    part.write_text("time v(inp)\n0 0.9\n")
+    script = tmp_path / "trim_code.cir"
+    assert passband.trim_code(part, script) == 1
+    assert not script.exists()
 
 
 def cold_table(gain, cm_offset):
@@ -319,10 +427,12 @@ def test_cold_deck_runs_cold_at_the_top_of_the_supply_in_the_2m_range(monkeypatc
     assert f".tran 2n {passband.COLD_STOP:.6g}" in deck
 
 
-@pytest.mark.parametrize("arguments, runs", [({}, ["tones"]), ({"cold": True}, ["tones", "cold"])])
-def test_cold_run_takes_the_trim_code_only_when_asked(monkeypatch, tmp_path, capsys, arguments, runs):
+@pytest.mark.parametrize("arguments, runs", [({}, ["tones"]), ({"cold_corners": ["fast_hot"]}, ["tones"]),
+                                             ({"cold_corners": ["fast_hot", "tt"]}, ["tones", "cold"])])
+def test_cold_run_takes_the_trim_code_only_at_a_listed_corner(monkeypatch, tmp_path, capsys, arguments, runs):
     from ossicle import simulate
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
     calls = fake_runs(monkeypatch, 24.6)
     monkeypatch.setattr(passband, "hd3_figures", lambda table: {"hd3_output_mvpp": 201.0, "hd3_dbc": -70.0})
     monkeypatch.setattr(passband.measure, "bandwidth_first_order", lambda tones, gains: 1e6)

@@ -23,6 +23,7 @@ def reference_table(vbn_tau=0.3e-6, vcm_tau=0.1e-6, wobble=0.0, stop=4e-6):
         "v(vgp)": 1.8 - 1.33 * rise(vbn_tau),
         "v(vcmc_nom)": 1.8 - 1.14 * rise(vbn_tau),
         "v(vcm)": 0.9 * rise(vcm_tau),
+        "v(xbias.start)": 1.8 * np.exp(-since / 0.2e-6) + 0.012 + 0.3 * (time > stop - 1e-6),
     }
 
 
@@ -57,3 +58,16 @@ def test_missing_column_fails():
 def test_short_record_fails():
     with pytest.raises(MeasureError):
         reference.settling_times(reference_table(stop=0.8e-6), reference.ENABLE_AT, 0.8e-6)
+
+
+def test_start_node_is_its_mean_over_the_final_window():
+    table = reference_table()
+    assert reference.start_node(table, 4e-6) == pytest.approx(0.312, abs=1e-3)
+    assert reference.start_node(table, 4e-6, final=2e-6) == pytest.approx(0.012 + 0.15, abs=2e-3)
+
+
+def test_start_node_without_its_column_fails():
+    table = reference_table()
+    del table["v(xbias.start)"]
+    with pytest.raises(MeasureError, match="start"):
+        reference.start_node(table, 4e-6)

@@ -274,6 +274,7 @@ failed is on the list in `signoff/pending`, which CI prints.
 | `make cm-mismatch` | the output CM error over 30 whole-filter mismatch samples at tt plus the worst corner's passband figure (`CM_CORNER_MV`, or the report of the last sign-off run), against 40 mV; it fails before simulating when it has neither |
 | `make trim-law` | the trim law over all codes at 27 C and 1.8 V of tt, ss, ff, sf and fs |
 | `make crossings` | the shortest bench of each block and the passband at the crossed corners of `corners/crossings.toml` |
+| `make bias-grid` | the reference bench from en at tt, ss, ff, sf and fs, each at -40, 27 and 85 C and 1.62, 1.8 and 1.98 V (`corners/bias_grid.toml`) |
 
 `.ci/run` checks the tools above, installs the Python packages that the tests import, calls `make test`
 and prints its wall time and the CPU time of all its children.
