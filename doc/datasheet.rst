@@ -18,7 +18,7 @@ periods (4 us), during which every transconductor gate is tied to its bias line 
 to each other. ``ready`` is asserted 64 periods (1 us) after ``hold`` is released. While ``en`` and ``hold``
 are both asserted, a tenth-scale copy of the vcm divider drives vcm through an nMOS switch, and after
 release the 100 kOhm divider alone holds it. The times from ``en`` below are those of the ``startup``
-bench's run from ``en`` in the sign-off run on revision f824e7d, read on 250 ns means. That bench drives
+bench's run from ``en`` in the sign-off run on revision f46d098, read on 250 ns means. That bench drives
 ``hold`` itself and releases it 3.5 us after ``en``, half a microsecond before ``channel_ctrl`` would, so the
 output common mode settles after that release. At slow_cold vcm is last outside 1 mV of its final value
 after the release in that bench, which runs at ngspice's default truncation tolerance; at the filter's
@@ -35,23 +35,23 @@ high-pass corner.
      - slow_cold
      - fast_hot
    * - vcm to 1 mV
-     - 1.25
+     - 2.25
      - 4.50
-     - 1.75
+     - 2.00
    * - vbn to 1 mV
-     - 1.50
-     - 2.25
-     - 2.25
-   * - vgn to 1 mV
-     - 1.75
-     - 2.25
      - 2.50
+     - 2.50
+     - 2.50
+   * - vgn to 1 mV
+     - 3.00
+     - 2.50
+     - 3.00
    * - supply current to 2 %
      - 3.75
      - 3.75
      - 3.75
    * - output CM to 2 mV
-     - 2.50
+     - 4.00
      - 4.75
      - 4.25
 
@@ -72,8 +72,9 @@ Production trim
 At 27 C and 1.8 V, in the 1 MHz range, a 250 kHz tone of 20 mVpp differential is applied at code 8 from the
 release of ``hold``, and the gain is measured as the fundamental of the differential output over a whole
 period after the ready time.
-The trim law then predicts the code that gives 24.1 dB. That code is measured too, and its neighbour toward
-24.1 dB is taken if the law puts it closer. The code is held over supply, temperature and both ranges. The
+The trim law then predicts the code that gives 24.1 dB. That code is written under a hold of 0.5 us without
+a new enable, the tone restarts at the release, and the gain is measured again 1 us later in the same way.
+Its neighbour toward 24.1 dB is taken if the law puts it closer. The code is held over supply, temperature and both ranges. The
 law is the replica transconductance against code at tt (bench ``trim_law`` on the schematic, ``signoff sim``
 on revision 2bc6c1c):
 
@@ -104,7 +105,7 @@ on revision 2bc6c1c):
 Results
 -------
 
-Figures of the sign-off run ``signoff run signoff/channel.toml`` in ``.ci/run`` on revision f824e7d, with the
+Figures of the sign-off run ``signoff run signoff/channel.toml`` in ``.ci/run`` on revision f46d098, with the
 core extracted, after the production trim at each corner's process. Corners are tt (1.8 V, 27 C), slow_cold
 (ss, 1.62 V, -40 C, high resistors and capacitors) and fast_hot (ff, 1.98 V, 85 C, low resistors and
 capacitors). Every transient of the filter ran at trtol 3 with KLU. The power includes an upper bound of
@@ -126,22 +127,22 @@ overlap of Cs_ref and of the coupling capacitors as wiring (design notes).
      - 23 to 25
      - 24.28
      - 24.00
-     - 24.53
+     - 24.51
    * - gain at 250 kHz, 2 MHz range (dB)
      - 23 to 25
-     - 24.24
-     - 23.92
-     - 24.52
+     - 24.23
+     - 23.91
+     - 24.51
    * - -3 dB bandwidth, 1 MHz range (MHz)
      - 0.85 to 1.15
      - 0.987
      - 1.042
-     - 0.936
+     - 0.939
    * - -3 dB bandwidth, 2 MHz range (MHz)
      - 1.7 to 2.3
      - 1.925
-     - 2.124
-     - 1.794
+     - 2.123
+     - 1.795
    * - trim code
      -
      - 7
@@ -149,8 +150,8 @@ overlap of Cs_ref and of the coupling capacitors as wiring (design notes).
      - 6
    * - untrimmed gain at code 8, whole channel (dB)
      - 21 to 27
-     - 24.65
-     - 24.12
+     - 24.64
+     - 24.11
      - 25.16
    * - output CM distance from vcm (mV)
      - 40
@@ -159,32 +160,32 @@ overlap of Cs_ref and of the coupling capacitors as wiring (design notes).
      - 1.0
    * - HD3 at 200 mVpp differential output (dBc)
      - -40
-     - -69.0
-     - -65.5
-     - -72.7
+     - -69.2
+     - -65.4
+     - -74.0
    * - output swing of the HD3 tone (mVpp)
      - at least 200
      - 201.5
      - 202.1
-     - 201.5
+     - 201.7
    * - CM step overshoot (%)
      - 20
-     - 5.6
-     - 5.1
-     - 5.6
+     - 6.1
+     - 5.3
+     - 6.2
    * - CM step settling to 1 mV (us)
      - 5
-     - 1.03
-     - 0.91
-     - 1.16
+     - 1.10
+     - 0.97
+     - 1.22
    * - start-up settling (us)
      - 20
      - 14.25
      - 14.50
-     - 14.25
+     - 14.50
    * - power at 64 MHz (mW)
      - 1.1
-     - 0.466
+     - 0.465
      -
      -
    * - input-referred offset sigma, 30 samples (mV)
@@ -197,6 +198,12 @@ overlap of Cs_ref and of the coupling capacitors as wiring (design notes).
      - 12.50
      - 9.84
      - 14.82
+
+The trim code is held over supply and temperature. At -40 C and 1.98 V, the corner of the ranges that the
+table's corners do not reach, the passband runs the filter once more from ``en`` at each process's trim code
+in the 2 MHz range. It read 24.61 dB at 250 kHz and 1.2 mV of output CM from vcm at tt in the same sign-off
+run, and 24.66 and 24.60 dB and 1.00 and 0.52 mV with ss and ff transistors on revision efa56ac, whose
+passband ran that part at every corner, against 23 to 25 dB and 40 mV.
 
 The bandwidth is the -3 dB point of the tones at 250 kHz and around the pole, against a low-frequency gain
 taken from the 250 kHz tone with a first-order correction.

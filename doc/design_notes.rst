@@ -153,6 +153,14 @@ Start-up kick left on when cold at a high supply
    output CM, and HD3 by up to 1.3 dB (-72.7 to -74.0 dBc at fast_hot), all with the trim codes of before
    (``signoff sim signoff/channel.toml passband``). ``startup`` at slow_cold read 14.5 us, as before.
 
+   In the copy of the reference deck at tt, 27 C and 1.8 V the old start node rose a second time, to 1.09 V
+   0.61 us after en, and kicked the mirror again, where the new one stays below 20 mV after its first
+   pulse, so the lines take longer to reach their final values. In the sign-off run of revision f46d098 the start from en at tt
+   settled vgn to 1 mV at 3.0 us against 1.75 us on revision f824e7d, vcm at 2.25 us against 1.25 us and
+   the output CM to 2 mV at 4.0 us against 2.5 us (``startup``, 250 ns means), and cmstep read 6.1, 5.3 and
+   6.2 % of overshoot against 5.6, 5.1 and 5.6 % at tt, slow_cold and fast_hot. ``make bias-grid`` on the
+   same revision had every line settled within 3.25 us of en at all 45 conditions, inside the 4 us hold.
+
 Trim step
    A DAC law of (27 + k) / (43 - k) gave a 0.41 dB step at tt. It is now (31 + k) / (47 - k), 0.36 dB.
 

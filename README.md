@@ -22,7 +22,7 @@ en, range_2m, trim --> channel_ctrl --> hold, ready, registered range and trim
 
 ## Results
 
-The figures below come from the sign-off run of `.ci/run` on revision f824e7d in a fresh clone with an empty
+The figures below come from the sign-off run of `.ci/run` on revision f46d098 in a fresh clone with an empty
 HOME (`signoff run signoff/channel.toml`; table and values in `build/signoff/channel/spec/`). In every
 channel bench the core (gm_cell, cmfb and replica_bias) is the reduced extraction of its drawn layout, and
 charge_share and phase_clock are schematics with junction areas and estimated wire loads. Beside them stand
@@ -34,20 +34,22 @@ because they judge bias settling only. The error-and-noise model is not built.
 
 | figure | limit | tt, schematic | tt, extracted | slow_cold, schematic | slow_cold, extracted | fast_hot, schematic | fast_hot, extracted | bench |
 |---|---|---|---|---|---|---|---|---|
-| gain at code 8, whole channel from en (dB) | 23 to 25 at tt, 21 to 27 | 24.31 | 24.65 | 23.90 | 24.12 | 24.80 | 25.16 | function |
-| power at 64 MHz, whole circuit (mW) | 1.1 | 0.442 | 0.466 | | | | | function |
+| gain at code 8, whole channel from en (dB) | 23 to 25 at tt, 21 to 27 | 24.31 | 24.64 | 23.90 | 24.11 | 24.80 | 25.16 | function |
+| power at 64 MHz, whole circuit (mW) | 1.1 | 0.442 | 0.465 | | | | | function |
 | of which channel_ctrl, upper bound (mW) | | 0.018 | 0.018 | | | | | function |
 | trim code chosen | | 8 | 7 | 8 | 8 | 7 | 6 | passband |
-| gain at 250 kHz after trim, 1 MHz range (dB) | 23 to 25 | 24.23 | 24.28 | 23.73 | 24.00 | 24.44 | 24.53 | passband |
-| gain at 250 kHz after trim, 2 MHz range (dB) | 23 to 25 | 24.18 | 24.24 | 23.63 | 23.92 | 24.42 | 24.52 | passband |
-| -3 dB bandwidth, 1 MHz range (MHz) | 0.85 to 1.15 | 0.996 | 0.987 | 1.043 | 1.042 | 0.947 | 0.936 | passband |
-| -3 dB bandwidth, 2 MHz range (MHz) | 1.7 to 2.3 | 1.976 | 1.925 | 2.154 | 2.124 | 1.842 | 1.794 | passband |
+| gain at 250 kHz after trim, 1 MHz range (dB) | 23 to 25 | 24.23 | 24.28 | 23.73 | 24.00 | 24.44 | 24.51 | passband |
+| gain at 250 kHz after trim, 2 MHz range (dB) | 23 to 25 | 24.18 | 24.23 | 23.63 | 23.91 | 24.42 | 24.51 | passband |
+| -3 dB bandwidth, 1 MHz range (MHz) | 0.85 to 1.15 | 0.996 | 0.987 | 1.043 | 1.042 | 0.947 | 0.939 | passband |
+| -3 dB bandwidth, 2 MHz range (MHz) | 1.7 to 2.3 | 1.976 | 1.925 | 2.154 | 2.123 | 1.842 | 1.795 | passband |
 | output CM distance from vcm (mV) | 40 | 1.2 | 0.7 | 1.9 | 1.3 | 1.1 | 1.0 | passband |
-| HD3 (dBc) | -40 (stretch -50) | -73.9 | -69.0 | -69.4 | -65.5 | -74.5 | -72.7 | passband |
-| output swing of the HD3 tone (mVpp) | 200 | not read | 201.5 | 194.7 | 202.1 | not read | 201.5 | passband |
-| CM step overshoot (%) | 20 | 6.8 | 5.6 | 6.0 | 5.1 | 7.3 | 5.6 | cmstep |
-| CM step settling to 1 mV (us) | 5 | 1.22 | 1.03 | 1.03 | 0.91 | 1.41 | 1.16 | cmstep |
-| start-up settling, worst of ramps and en (us) | 20 | 14.75 | 14.25 | 15.5 | 14.50 | 15.5 | 14.25 | startup |
+| HD3 (dBc) | -40 (stretch -50) | -73.9 | -69.2 | -69.4 | -65.4 | -74.5 | -74.0 | passband |
+| output swing of the HD3 tone (mVpp) | 200 | not read | 201.5 | 194.7 | 202.1 | not read | 201.7 | passband |
+| gain at 250 kHz after trim, 2 MHz range, at -40 C and 1.98 V (dB) | 23 to 25 | not run | 24.61 | | | | | passband |
+| output CM distance from vcm at -40 C and 1.98 V (mV) | 40 | not run | 1.2 | | | | | passband |
+| CM step overshoot (%) | 20 | 6.8 | 6.1 | 6.0 | 5.3 | 7.3 | 6.2 | cmstep |
+| CM step settling to 1 mV (us) | 5 | 1.22 | 1.10 | 1.03 | 0.97 | 1.41 | 1.22 | cmstep |
+| start-up settling, worst of ramps and en (us) | 20 | 14.75 | 14.25 | 15.5 | 14.50 | 15.5 | 14.50 | startup |
 | input-referred offset sigma, 30 samples (mV) | 4 | 0.67 | 0.59 | | | | | offset |
 | input-referred noise at 500 kHz (nV/rtHz) | 25 (stretch 15) | not built | | | | | | model |
 | model against transistors (dB) | 0.5 | not built | | | | | | model |
@@ -55,16 +57,37 @@ because they judge bias settling only. The error-and-noise model is not built.
 The power of channel_ctrl comes from a short transistor-level run of its gate netlist clocked at 64 MHz
 with its counter running, which bounds its part after ready from above; the main run has the logic in
 Icarus. The offset row is also the one row of `signoff/core.toml`, on the same extracted gm_cell, where it
-read the same 0.59 mV in the same `.ci/run`. The power rose from 0.442 mW to 0.466 mW with the extraction,
+read the same 0.59 mV in the same `.ci/run`. The power rose from 0.442 mW to 0.465 mW with the extraction,
 which raises the reference current by about 8 % (below).
 
 The trim takes code 7 at tt, 8 at slow_cold and 6 at fast_hot. On the extracted core the code-8 gain at the
 trim conditions reads 24.53 dB at tt, about 0.3 dB above the schematic's, mostly from Magic's MIM overlap
 capacitance (drawn core, below). The trimmed gain falls by 0.21 dB from the trim conditions (27 C and 1.8 V
-of the ss process) to slow_cold, and rises by 0.33 dB to fast_hot. The HD3 tone is sized in each run from the
+of the ss process) to slow_cold, and rises by 0.32 dB to fast_hot. The HD3 tone is sized in each run from the
 corner's own 250 kHz gain, read while the run pauses after its 1 MHz part, and the bench fails below 200 mVpp.
 A supply step of 50 mV moves the gain by about 0.1 dB (records below), mostly through the reference current's
 own dependence on the supply (design review TR5).
+
+The locked corners pair -40 C with 1.62 V and 1.98 V with 85 C. The rows `gain_cold` and `cm_error_cold`
+read the trimmed channel at -40 C and 1.98 V: after its tones, the passband runs the filter once more at that
+temperature and supply of the corner's process, at the code of its trim, releases hold 4 us after en and
+reads the 250 kHz gain in the 2 MHz range and the worst 62.5 ns mean of the output CM over the 4 us from 1 us
+after the release. CI reads them at tt alone, because the runs at ss and ff would take about 19 CPU minutes
+more. On revision efa56ac, whose passband ran that part at every corner, they read 24.61, 24.66 and 24.60 dB
+and 1.24, 1.00 and 0.52 mV at tt, ss and ff (`signoff sim signoff/channel.toml passband`, extracted core).
+Before its start-up branch was mended (revision 2445fc2) the bias oscillated there, and the same run read
+26.61, 25.48 and 27.51 dB and 44.3, 15.8 and 34.1 mV (design notes). `make bias-grid` starts the bias
+generator with the transconductor as its load (bench `reference`) at tt, ss, ff, sf and fs, each at -40,
+27 and 85 C and 1.62, 1.8 and 1.98 V. On revision f46d098 (extracted core) every one of the 45 runs settled
+before the 4 us hold ends, and the start-up node, the kick device's gate, ended far below its threshold:
+
+| process | settled from en (us) | start-up node (mV) |
+|---|---|---|
+| tt | 2.50 to 3.25 | 4.9 to 12.5 |
+| ss | 2.50 to 3.25 | 4.3 to 11.3 |
+| ff | 2.50 to 3.00 | 5.4 to 13.9 |
+| sf | 2.50 to 3.00 | 4.1 to 11.1 |
+| fs | 2.50 to 3.25 | 5.7 to 14.1 |
 
 The startup bench fails any start that still moves in its final 0.5 us, ends outside windows about the
 corner's operating point (15 % of the supply and reference current, 30 mV of the bias lines, 10 mV of vcm
@@ -176,7 +199,7 @@ elements it drives. The coupling capacitors of each side are a column of MIM uni
 inside a ring of dummy units. In replica_bias the input and output arrays of the trim DAC share four rows
 about one centre, and the replicas of each cell device are interleaved. Guard rings surround the analog
 devices, and every port is labelled on metal in the top cell. `signoff run signoff/core.toml` checks them;
-in the `.ci/run` on revision f824e7d it ended SIGNOFF PASS with:
+in the `.ci/run` on revision f46d098 it ended SIGNOFF PASS with:
 
 | block | area (um2) | DRC (KLayout, Magic) | LVS (netgen) | wiring capacitance (fF) |
 |---|---|---|---|---|
@@ -222,30 +245,31 @@ committed were made from the sign-off run of the first cut and were not made aga
 
 ## Simulation cost
 
-The whole of `.ci/run` on revision f824e7d, in a fresh clone with an empty HOME and `shared/` beside it, took
-3593 s (60 minutes) of wall time and 194.1 CPU minutes on 8 cores, with `signoff run` taking at
-most four cores. For its first 12 minutes it ran beside the end of the same run on revision f732507, which
-took 4082 s and 227.0 CPU minutes on the machine otherwise idle, and whose passband at tt made a third tones
-run of 20.1 us (design notes). The CPU time of each simulation, sampled from the process table every 5 s,
-was:
+The whole of `.ci/run` on revision f46d098, in a fresh clone with an empty HOME and `shared/` beside it, took
+4917 s (82 minutes) of wall time and 272.8 CPU minutes on 8 cores, with `signoff run` taking at most four
+cores and nothing else running on the machine. That is over the budget of 200 CPU minutes (pending list).
+The CPU time of each simulation, sampled from the process table every 5 s, was:
 
 | bench | simulated per corner | CPU s at tt, slow_cold, fast_hot | CPU s per simulated us at tt | CPU minutes, all corners |
 |---|---|---|---|---|
-| passband | 8.1 us of trim at code 8, 8.1 us more where the law predicts another code (tt and fast_hot), 20.1 us of tones in three parts | 1985, 1578, 1814 | 55 | 89.6 |
-| startup | 15.5 us slow ramp, 6.5 us fast ramp, 7 us from en with the kick | 622, 551, 535 | 21 | 28.5 |
-| function | 9.6 us of the channel with the logic in Icarus, 0.41 us of the logic at transistor level | 665, 697, 661 | 69 | 33.7 |
-| cmstep | 12 us | 628, 622, 537 | 52 | 29.8 |
+| passband | 8.1 us of trim at code 8 and 5.5 us more in the same run where the law predicts another code (tt and fast_hot), 20.1 us of tones in three parts, 9.1 us at -40 C and 1.98 V (tt) | 3115, 2155, 2422 | 73 | 128.2 |
+| startup | 15.5 us slow ramp, 6.5 us fast ramp, 7 us from en with the kick | 951, 958, 964 | 33 | 47.9 |
+| function | 9.6 us of the channel with the logic in Icarus, 0.41 us of the logic at transistor level | 745, 778, 726 | 78 | 37.5 |
+| cmstep | 12 us | 946, 868, 774 | 79 | 43.1 |
 
-The rest (synthesis, the drawing, extraction and checks of the core, the planted faults, the unit tests and
-the core's offset) took about 13 CPU minutes.
+The planted reference fault ran the fast-ramp start at tt twice (250 and 268 s), and the rest (synthesis,
+the drawing, extraction and checks of the core, the unit tests and the core's offset) took about 7 CPU
+minutes.
 
-Against the run on revision 6466f46 (244.1 CPU minutes with up to four other simulations beside it, and
-192.0 on revision fb941cb with the machine idle), the extracted core costs about 11 % more per simulated
-microsecond (design notes), and the shorter hold and the four cores of `signoff run` save more than that in
-function and cmstep. With eight to twelve simulations on 8 cores, the same cmstep at tt had taken 757 s
-against 628 s now. The whole run is inside the budget of 200 CPU minutes, but over the 170 that leave room
-for the model, the logic bench, the flow and their faults, and passband is nearly half of it. A run on 2
-cores has not been made; at this CPU time it would take about 100 minutes, near CI's 120.
+Every bench took more CPU per simulated microsecond than in the run of revision f824e7d (194.1 CPU minutes
+on 8 cores): function, which ran first, 1.11 times as much, passband 1.43, cmstep 1.45 and startup, which
+ran last, 1.68 times. After the run the same machine took 173.5 CPU s for the fast-ramp deck of startup at
+tt alone and 184 to 189 s for each of four copies side by side, against 290 s in the run, and 219 CPU s for a
+4.5 us filter transient at tt alone, against 236 s on revision 19226ab. The machine therefore ran its
+simulations slower during the run than alone, and the cause was not found. Against the run of f824e7d the
+change adds the 9.1 us run at -40 C and 1.98 V at tt and saves 2.6 us of trim at tt and at fast_hot, about
+4 CPU minutes more at that run's rates, an estimate that was not measured. A run on 2 cores has not been
+made.
 
 Levers measured and not kept: the trim reading at tt taken from a tones run (it moved the trim at tt by a
 code on the extracted core); cmstep at the default trtol of 7 saved about 40 % of its CPU but read its
