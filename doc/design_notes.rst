@@ -301,6 +301,12 @@ First DRC and LVS runs of gm_cell and replica_bias
    not tied to vdd, and DRC on a metal3 pad of the mirror net beside a capacitor plate and on metal4
    corners under the least width. Each was mended in its script.
 
+Riser of the start-up sense
+   The first drawing of the sense unit in the reference row put the metal3 riser of its drain 0.45 um right
+   of the drain's via1. The two metal2 pads and the short g.start line between them left a notch of 0.11 um,
+   which KLayout (m2.2) and Magic (met2.2) reported as metal2 spacing below 0.14 um. The riser now stands on
+   the via1 itself, so the pads are concentric, and DRC of replica_bias is clean in both.
+
 Schematic changed after the drawing
    The lvt units of gm_cell and the doubled gate lines of replica_bias went into the schematics after the
    first drawings, and LVS then failed on the device kinds of gm_cell and on four replica_bias groups at
@@ -657,3 +663,13 @@ Cold run against the CI budget
    8.1 us with 5.5 us at tt and fast_hot. On revision efa56ac's circuits it read the second code at
    24.2461 dB at tt and 24.1950 dB at fast_hot, against 24.2473 and 24.1964 dB in a run of its own, with
    code 8 the same to the last digit.
+
+CI slower than its decks alone
+   The ``.ci/run`` of revision f46d098 took 272.8 CPU minutes, over the budget of 200, where the run of
+   f824e7d took 194.1. Every bench took more CPU per simulated microsecond than in that run, 1.11 times for
+   function, which ran first, up to 1.68 times for startup, which ran last. The cold run and the one-run
+   trim come to about 4 CPU minutes at f824e7d's rates, an estimate not measured. After the run the fast-ramp
+   deck of startup at tt took 173.5 CPU s alone and 184 to 189 s for each of four copies side by side,
+   against 290 s in the run, so four simulations side by side do not explain it. The cause was not found,
+   and the budget stands in ``signoff/pending`` with these figures until a run on a quiet machine settles
+   it.

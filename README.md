@@ -78,7 +78,7 @@ and 1.24, 1.00 and 0.52 mV at tt, ss and ff (`signoff sim signoff/channel.toml p
 Before its start-up branch was mended (revision 2445fc2) the bias oscillated there, and the same run read
 26.61, 25.48 and 27.51 dB and 44.3, 15.8 and 34.1 mV (design notes). `make bias-grid` starts the bias
 generator with the transconductor as its load (bench `reference`) at tt, ss, ff, sf and fs, each at -40,
-27 and 85 C and 1.62, 1.8 and 1.98 V. On revision f46d098 (extracted core) every one of the 45 runs settled
+27 and 85 C and 1.62, 1.8 and 1.98 V, with nominal resistors and capacitors. On revision f46d098 (extracted core) every one of the 45 runs settled
 before the 4 us hold ends, and the start-up node, the kick device's gate, ended far below its threshold:
 
 | process | settled from en (us) | start-up node (mV) |
