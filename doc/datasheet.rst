@@ -72,8 +72,8 @@ Production trim
 At 27 C and 1.8 V, in the 1 MHz range, a 250 kHz tone of 20 mVpp differential is applied at code 8 from the
 release of ``hold``, and the gain is measured as the fundamental of the differential output over a whole
 period after the ready time.
-The trim law then predicts the code that gives 24.1 dB. That code is written under a hold of 0.5 us without
-a new enable, the tone restarts at the release, and the gain is measured again 1 us later in the same way.
+The trim law then predicts the code that gives 24.1 dB. That code is applied with a new enable, because
+``channel_ctrl`` takes ``trim0`` to ``trim3`` only when ``en`` rises, and its gain is measured in the same way.
 Its neighbour toward 24.1 dB is taken if the law puts it closer. The code is held over supply, temperature and both ranges. The
 law is the replica transconductance against code at tt (bench ``trim_law`` on the schematic, ``signoff sim``
 on revision 2bc6c1c):

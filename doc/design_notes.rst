@@ -662,7 +662,9 @@ Cold run against the CI budget
    from 9.6 us. Where the law keeps code 8 the run ends at the pause. That replaces the second trim run's
    8.1 us with 5.5 us at tt and fast_hot. On revision efa56ac's circuits it read the second code at
    24.2461 dB at tt and 24.1950 dB at fast_hot, against 24.2473 and 24.1964 dB in a run of its own, with
-   code 8 the same to the last digit.
+   code 8 the same to the last digit. The bench drives the filter's trim lines and ``hold`` below
+   ``channel_ctrl``. At the channel's pins the code is taken only when ``en`` rises, so the production
+   trim applies the second code with a new enable, which is the run of its own above.
 
 CI slower than its decks alone
    The ``.ci/run`` of revision f46d098 took 272.8 CPU minutes, over the budget of 200, where the run of

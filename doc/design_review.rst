@@ -456,3 +456,9 @@ filter at tt, gave the findings below. Each names the run that now covers it.
      - Major
      - Sense device a unit of the reference diode; load of three pMOS.
      - ``gain_cold``, ``cm_error_cold`` at tt; ``make bias-grid``.
+   * - DR26
+     - The datasheet's trim wrote its second code under a hold without a new enable, which the channel's
+       pins do not allow.
+     - Minor
+     - The production trim applies the second code with a new enable.
+     - The datasheet's production trim.

@@ -32,8 +32,8 @@ WINDOWS = [(READY_AT, READY_AT + WINDOW), (HD3_AT, HD3_AT + WINDOW), (TONES_2M_A
 
 # The trim runs at 27 C, where the bias and the sense-capacitor precharge settle within 2.5 us of en at
 # tt (4.5 us only at -40 C), so its hold is a microsecond shorter. It pauses after reading code 8, sets the
-# code that the law predicts under a short hold and reads it, as a tester does on one power-up, and ends
-# at the pause when the law keeps code 8.
+# code that the law predicts on the filter's trim lines under a short hold and reads it, and ends at the
+# pause when the law keeps code 8. At the channel's pins a new code needs a new enable (design notes).
 TRIM_RELEASE_AT = 3.1e-6
 TRIM_READY_AT = TRIM_RELEASE_AT + SETTLE
 TRIM_PAUSE_AT = TRIM_READY_AT + WINDOW
