@@ -131,16 +131,16 @@ trim-law:
 	    grep -qE '^trim_monotonic = 1$$' $$log 2>/dev/null || status=1; \
 	  done; exit $$status
 
-# each block's shortest bench and the passband at the crossed corners, a record kept in the README
-CROSSINGS := offset reference phases cmstep passband
+# each block's shortest bench and the passband at the crossed corners, a record kept in the README; one
+# call, so that the short benches fill the cores beside the long passband runs
+CROSSINGS := passband cmstep offset reference phases
+CROSSINGS_ALT := $(shell echo $(CROSSINGS) | tr ' ' '|')
 
-crossings: rtl
+crossings: rtl layout reduced
 	@mkdir -p build/crossings
-	@status=0; for bench in $(CROSSINGS); do \
-	  signoff sim corners/crossings.toml $$bench -j $(JOBS) --out build/crossings/$$bench \
-	    > build/crossings/$$bench.log 2>&1 || status=1; \
-	  grep -E "^($$bench [a-z_]+:|row )" build/crossings/$$bench.log; \
-	done; exit $$status
+	@status=0; signoff sim corners/crossings.toml $(CROSSINGS) -j $(JOBS) --out build/crossings/run \
+	    > build/crossings/run.log 2>&1 || status=1; \
+	  grep -E "^(($(CROSSINGS_ALT)) [a-z_]+|row )" build/crossings/run.log; exit $$status
 
 # the reference bench from en over the supply and temperature ranges at each process, a record kept in the
 # README
