@@ -673,5 +673,6 @@ CI slower than its decks alone
    trim come to about 4 CPU minutes at f824e7d's rates, an estimate not measured. After the run the fast-ramp
    deck of startup at tt took 173.5 CPU s alone and 184 to 189 s for each of four copies side by side,
    against 290 s in the run, so four simulations side by side do not explain it. The cause was not found,
-   and the budget stands in ``signoff/pending`` with these figures until a run on a quiet machine settles
-   it.
+   and the budget stood in ``signoff/pending`` with these figures until a run on a quiet machine settled
+   it: the ``.ci/run`` of revision 5e274d3, which changed documents and one comment only, in a fresh clone
+   with an empty HOME and nothing else running, took 3568 s and 190.5 CPU minutes on 8 cores.

@@ -85,7 +85,8 @@ cm_mismatch bench is a record of its own, run by ``make cm-mismatch``.
      - Minor
      - Make targets for sf, fs, ff at -40 C and ss at 85 C.
      - ``make crossings`` runs the shortest bench of each block (offset, reference, phases, cmstep) and
-       ``passband`` at the 17 crossed corners of ``corners/crossings.toml``. It has not been run yet.
+       ``passband`` at the 17 crossed corners of ``corners/crossings.toml``. Run on revision 430d953 with
+       the core extracted: every row met at every crossed corner (README, table of the crossed corners).
    * - DR10
      - Switched-capacitor reference oscillates with its smoothing capacitor.
      - Blocker

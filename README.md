@@ -184,10 +184,48 @@ on, and reads the products over 8 us. It was run at tt only, on the extracted co
 On the schematic of revision 694a533, the resized transconductor without tails, it had read -74.0 and -56.7 dBc
 of IM3 and -78.4 and -48.9 dBc of IM2.
 
-`make crossings` runs the shortest bench of each block and the passband at the 17 crossed corners of
-`corners/crossings.toml` (ss at 85 C and 1.62 V, ff at 85 C and 1.62 V, tt, ss and ff at -40 C and 1.98 V,
-sf and fs at both ends of supply and temperature, tt with resistors and capacitors high and low, ss with them
-low and ff with them high). It has not been run yet, so there is no table of it.
+`make crossings` runs the shortest bench of each block (offset, reference, phases, cmstep) and the passband
+at the 17 crossed corners of `corners/crossings.toml`, with the core extracted as in the sign-off run and the
+trim code of each passband chosen at 27 C and 1.8 V of the corner's process with its resistors and
+capacitors, then held. It was run once, `make crossings JOBS=8` in a fresh clone of revision 430d953 (the
+circuits and benches of f46d098), in 36 minutes of wall time and 282 CPU minutes on 8 cores. Every row of
+`corners/crossings.toml` was met at every crossed corner, and nothing failed, so nothing was mended:
+
+| corner | process, supply, temperature, R and C | code | gain 1M / 2M (dB) | bandwidth 1M / 2M (MHz) | HD3 (dBc) | CM from vcm (mV) | CM step overshoot (%) / settling (us) |
+|---|---|---|---|---|---|---|---|
+| ss_hot_low | ss, 1.62 V, 85 C | 7 | 23.71 / 23.65 | 1.013 / 2.021 | -73.9 | 0.6 | 6.7 / 1.16 |
+| ff_hot_low | ff, 1.62 V, 85 C | 6 | 23.84 / 23.79 | 0.998 / 1.971 | -69.0 | 2.2 | 5.8 / 1.03 |
+| tt_cold_high | tt, 1.98 V, -40 C | 7 | 24.65 / 24.63 | 0.982 / 1.901 | -86.0 | 1.5 | 5.3 / 1.03 |
+| ss_cold_high | ss, 1.98 V, -40 C, high | 8 | 24.73 / 24.66 | 1.018 / 2.008 | -73.0 | 1.0 | 5.4 / 0.91 |
+| ff_cold_high | ff, 1.98 V, -40 C | 6 | 24.52 / 24.49 | 0.966 / 1.868 | -72.3 | 1.3 | 5.9 / 1.03 |
+| sf_cold_low | sf, 1.62 V, -40 C | 6 | 23.83 / 23.78 | 0.979 / 1.947 | -68.0 | 5.0 | 4.8 / 0.97 |
+| sf_cold_high | sf, 1.98 V, -40 C | 6 | 24.65 / 24.58 | 0.941 / 1.849 | -52.3 | 3.6 | 5.6 / 1.03 |
+| sf_hot_low | sf, 1.62 V, 85 C | 6 | 23.79 / 23.75 | 0.994 / 1.974 | -76.7 | 3.3 | 5.6 / 1.03 |
+| sf_hot_high | sf, 1.98 V, 85 C | 6 | 24.36 / 24.33 | 0.969 / 1.885 | -72.0 | 1.9 | 5.5 / 1.03 |
+| fs_cold_low | fs, 1.62 V, -40 C | 7 | 23.76 / 23.70 | 1.026 / 2.056 | -62.9 | 1.2 | 6.3 / 1.16 |
+| fs_cold_high | fs, 1.98 V, -40 C | 7 | 24.55 / 24.50 | 0.997 / 1.928 | -66.6 | 0.4 | 5.6 / 1.03 |
+| fs_hot_low | fs, 1.62 V, 85 C | 7 | 23.69 / 23.63 | 1.028 / 2.046 | -86.4 | 1.2 | 6.3 / 1.16 |
+| fs_hot_high | fs, 1.98 V, 85 C | 7 | 24.37 / 24.32 | 0.999 / 1.934 | -71.8 | 0.3 | 6.1 / 1.10 |
+| tt_rc_high | tt, 1.8 V, 27 C, high | 7 | 24.14 / 24.08 | 1.014 / 2.016 | -70.9 | 0.5 | 5.7 / 0.97 |
+| tt_rc_low | tt, 1.8 V, 27 C, low | 6 | 24.10 / 24.09 | 0.953 / 1.825 | -68.8 | 1.0 | 6.4 / 1.28 |
+| ss_cold_low_rc_low | ss, 1.62 V, -40 C, low | 7 | 23.78 / 23.74 | 0.991 / 1.941 | -65.1 | 1.4 | 5.3 / 1.22 |
+| ff_hot_high_rc_high | ff, 1.98 V, 85 C, high | 7 | 24.44 / 24.39 | 1.011 / 1.999 | -82.4 | 0.7 | 5.2 / 0.85 |
+| limit | | | 23 to 25 | 0.85 to 1.15 / 1.7 to 2.3 | -40 (stretch -50) | 40 | 20 / 5 |
+
+R and C left blank are typical. The HD3 tone read 200.7 to 202.3 mVpp at the output. The bias generator
+(`reference`) settled within 3.25 us of en at every crossed corner, the four phases (`phases`) kept a gap of
+at least 0.36 ns between them, a high time of at least 14.7 ns and edges of at most 0.19 ns, and gm_cell alone
+(`offset`, no mismatch drawn) read g1 from 340 to 457 uS and a systematic offset under 1 nV. The lowest
+margins are the gain at ss_cold_high, 0.27 dB under the top of its range, and HD3 at sf_cold_high, 2.3 dB
+inside the stretch row of -50 dBc.
+
+HD3 at sf_cold_high (-52.3 dBc) is 16 dB worse than at sf_cold_low and grows with the supply. In copies of
+that run's tones deck with device currents saved (not a make target), the differential drain current of the
+input nMOS and signal pMOS read -72.4 dBc of third harmonic where the output read -52.3, so most of it does
+not come from those currents. Halving the tone (100.8 mVpp at the output) read
+-67.2 dBc, 15 dB lower for 6 dB less swing, and the same deck at 1.8 V (194 mVpp) read -59.9 dBc.
+`signoff sim corners/crossings.toml passband --corner sf_cold_high --schematic` on the same revision read
+-62.0 dBc with trim code 7 (the extracted core takes code 6). The cause was not found.
 
 ## Drawn core
 
@@ -245,10 +283,11 @@ committed were made from the sign-off run of the first cut and were not made aga
 
 ## Simulation cost
 
-The whole of `.ci/run` on revision f46d098, in a fresh clone with an empty HOME and `shared/` beside it, took
-4917 s (82 minutes) of wall time and 272.8 CPU minutes on 8 cores, with `signoff run` taking at most four
-cores and nothing else running on the machine. That is over the budget of 200 CPU minutes (pending list).
-The CPU time of each simulation, sampled from the process table every 5 s, was:
+The whole of `.ci/run` on revision 5e274d3, in a fresh clone with an empty HOME and `shared/` beside it, took
+3568 s (59 minutes) of wall time and 190.5 CPU minutes on 8 cores, with `signoff run` taking at most four
+cores and nothing else running on the machine, under the budget of 200 CPU minutes. Its benches and circuits
+are those of revision f46d098, whose run took 4917 s and 272.8 CPU minutes (below). The CPU time of each
+simulation in the run of f46d098, sampled from the process table every 5 s, was:
 
 | bench | simulated per corner | CPU s at tt, slow_cold, fast_hot | CPU s per simulated us at tt | CPU minutes, all corners |
 |---|---|---|---|---|
