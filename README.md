@@ -286,8 +286,11 @@ committed were made from the sign-off run of the first cut and were not made aga
 The whole of `.ci/run` on revision 5e274d3, in a fresh clone with an empty HOME and `shared/` beside it, took
 3568 s (59 minutes) of wall time and 190.5 CPU minutes on 8 cores, with `signoff run` taking at most four
 cores and nothing else running on the machine, under the budget of 200 CPU minutes. Its benches and circuits
-are those of revision f46d098, whose run took 4917 s and 272.8 CPU minutes (below). The CPU time of each
-simulation in the run of f46d098, sampled from the process table every 5 s, was:
+are those of revision f46d098, whose run took 4917 s and 272.8 CPU minutes (below). The same benches and
+circuits on revision 9361515, run in the same way, took 1562 s and 87.8 CPU minutes on a machine whose
+`/proc/cpuinfo` names 8 AMD EPYC cores at 2.45 GHz, less than half the CPU time of the run of 5e274d3 on the
+machine of that day; `make crossings` (above) ran on the EPYC machine. The CPU time of each simulation in the
+run of f46d098, sampled from the process table every 5 s, was:
 
 | bench | simulated per corner | CPU s at tt, slow_cold, fast_hot | CPU s per simulated us at tt | CPU minutes, all corners |
 |---|---|---|---|---|
