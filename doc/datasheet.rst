@@ -206,14 +206,14 @@ run, and 24.66 and 24.60 dB and 1.00 and 0.52 mV with ss and ff transistors on r
 passband ran that part at every corner, against 23 to 25 dB and 40 mV.
 
 Beyond the three corners of the table, the passband, the common-mode step and each block's shortest bench were
-run once at 17 crossed corners (``make crossings`` on revision 430d953, core extracted): ss and ff at 85 C and
-1.62 V; tt and ff at -40 C and 1.98 V, and ss there with resistors and capacitors high; sf and fs at both ends
-of supply and temperature; tt with resistors and capacitors high and low; ss at -40 C and 1.62 V with them low
-and ff at 85 C and 1.98 V with them high. Each with the trim code of its process held, every figure stayed
-inside its limit: gain 23.63 to 24.73 dB in both ranges, bandwidth 0.941 to 1.028 MHz and 1.825 to 2.056 MHz
-in the two ranges, output CM within 5.0 mV of vcm, CM step overshoot at most 6.7 % and settling at most 1.28
-us, and HD3 at most -52.3 dBc (sf, 1.98 V, -40 C; -62.9 dBc or lower elsewhere). The README holds the table of
-each corner.
+run once at 17 crossed corners (``make crossings`` on revision 430d953, core extracted, charge_share and
+phase_clock on the schematic): ss and ff at 85 C and 1.62 V; tt and ff at -40 C and 1.98 V, and ss there with
+resistors and capacitors high; sf and fs at both ends of supply and temperature; tt with resistors and
+capacitors high and low; ss at -40 C and 1.62 V with them low and ff at 85 C and 1.98 V with them high. Each
+with the trim code of its process held, every figure stayed inside its limit: gain 23.63 to 24.73 dB in both
+ranges, bandwidth 0.941 to 1.028 MHz and 1.825 to 2.056 MHz in the two ranges, output CM within 5.0 mV of vcm,
+CM step overshoot at most 6.7 % and settling at most 1.28 us, and HD3 no worse than -52.3 dBc (sf at 1.98 V
+and -40 C; -62.9 dBc or lower elsewhere). The README holds the table of each corner.
 
 The bandwidth is the -3 dB point of the tones at 250 kHz and around the pole, against a low-frequency gain
 taken from the 250 kHz tone with a first-order correction.

@@ -185,8 +185,8 @@ On the schematic of revision 694a533, the resized transconductor without tails, 
 of IM3 and -78.4 and -48.9 dBc of IM2.
 
 `make crossings` runs the shortest bench of each block (offset, reference, phases, cmstep) and the passband
-at the 17 crossed corners of `corners/crossings.toml`, with the core extracted as in the sign-off run and the
-trim code of each passband chosen at 27 C and 1.8 V of the corner's process with its resistors and
+at the 17 crossed corners of `corners/crossings.toml`, with the core extracted and charge_share and
+phase_clock on the schematic, as in the sign-off run, and the trim code of each passband chosen at 27 C and 1.8 V of the corner's process with its resistors and
 capacitors, then held. It was run once, `make crossings JOBS=8` in a fresh clone of revision 430d953 (the
 circuits and benches of f46d098), in 36 minutes of wall time and 282 CPU minutes on 8 cores. Every row of
 `corners/crossings.toml` was met at every crossed corner, and nothing failed, so nothing was mended:
@@ -220,12 +220,12 @@ margins are the gain at ss_cold_high, 0.27 dB under the top of its range, and HD
 inside the stretch row of -50 dBc.
 
 HD3 at sf_cold_high (-52.3 dBc) is 16 dB worse than at sf_cold_low and grows with the supply. In copies of
-that run's tones deck with device currents saved (not a make target), the differential drain current of the
-input nMOS and signal pMOS read -72.4 dBc of third harmonic where the output read -52.3, so most of it does
-not come from those currents. Halving the tone (100.8 mVpp at the output) read
--67.2 dBc, 15 dB lower for 6 dB less swing, and the same deck at 1.8 V (194 mVpp) read -59.9 dBc.
-`signoff sim corners/crossings.toml passband --corner sf_cold_high --schematic` on the same revision read
--62.0 dBc with trim code 7 (the extracted core takes code 6). The cause was not found.
+that run's tones deck (extracted core, code 6, not a make target) with device currents saved, the
+differential drain current of the input nMOS and signal pMOS read -72.4 dBc of third harmonic where the
+output read -52.3, so most of it does not come from those currents. Halving the tone (100.8 mVpp at the
+output) read -67.2 dBc, 15 dB lower for 6 dB less swing, and the same deck at 1.8 V (194 mVpp) read
+-59.9 dBc. `signoff sim corners/crossings.toml passband --corner sf_cold_high --schematic` on the same
+revision, with every block on the schematic, read -62.0 dBc at trim code 7. The cause was not found.
 
 ## Drawn core
 
